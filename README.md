@@ -1,0 +1,126 @@
+# Yansa: 16-row SRAM column slice on IHP SG13G2
+
+Yansa is a read/write column slice for the embedded SRAM of a low-voltage SoC
+on IHP SG13G2, on the kit's sg13_lv devices: sixteen 6T cells, a
+precharge/equalise trio, an NMOS write driver through column select, a
+cross-coupled latch sense amplifier with NMOS tail and PMOS bitline isolation,
+a DOUT latch, and inverter wordline drivers whose supply a pin (TM) switches to
+an underdrive rail (VWLM) as a test mode. Its main figure is write yield at
+1.08 V, stated as mean/sigma of the accelerated write noise margin (AWNM):
+the write noise margin taken at a wordline WLm where the access device is
+saturated in every sample, extrapolated to VDD with the slope alpha.
+
+## Block diagram
+
+```
+ TM, VWLM ─► yansa_wl_supply ─► VWL ─┐            (TM high: VWL = VWLM >= 0.6 V)
+ WLB<15:0> ─► yansa_wl_driver x16 ───┴─► WL<i>
+                                          ▼
+   yansa_bitcell x16 ══ BL / BLB ══ yansa_sense ── DT/DC ─► yansa_dout_latch ─► DOUT
+   (+ wire load)           ▲        precharge trio (CLK), bitline keeper,
+ D ─► yansa_write_driver ─ WBL/WBLB column select (WE), isolation (SAE or WE),
+                                    latch + buffered tail (SAE)
+```
+
+One block a file in spice/; spice/yansa_col16.spice, the column with its wire
+estimates, is made by tools/gen_netlists.py, which also writes the two
+pattern decks. Ports of the column: VDD VSS VWLM TM CLK SAE WE D DOUT WLB0..15.
+
+## Results
+
+All figures are from the schematic (no block is drawn yet), made by
+`signoff run signoff/yansa.toml` (the CI run, 2026-12-23; its table is
+build/signoff/yansa/spec/table.md). Corners: tt 1.20 V 27 C; ss 1.08 V -40 C
+(read timing also 85 C); ff 1.32 V 85 C; sf 1.08 V -40 C; fs 1.08 V 85 C.
+
+| Figure | Limit | Result, worst corner | Source |
+|---|---|---|---|
+| AWNM mean/sigma, 100 samples | >= 6.0 | 17.0 (sf: mean 627 mV, sigma 36.7 mV); tt 25.1 (977 / 38.9 mV) | schematic |
+| Read SNM mean/sigma, 100 samples (smaller lobe) | >= 5.0 | 17.1 (fs: 167 / 9.7 mV) | schematic |
+| Read SNM each lobe, mean/sigma (project rows) | >= 5.0 | 12.6 (fs, Q = 0 lobe: 176 / 13.9 mV) | schematic |
+| Sense-amplifier offset sigma, 40 samples | <= 10 mV | 5.09 mV (ff); mean -0.5 to -1.0 mV | schematic (extracted: pending) |
+| Bitline split at SAE | >= 60 mV | 343 mV (ss, 85 C) | schematic |
+| Read access, WL 50% to DOUT 50% | <= 3 ns | 0.970 ns (ss, -40 C) | schematic (amplifier extracted: pending) |
+| Pattern 0101/1010, 16 rows, wrong bits | 0 | 0 at all five corners | schematic |
+| Energy per access (VDD and VWLM) | <= 0.25 pJ | 0.221 pJ (tt); input charge 0.039 pJ apart | schematic |
+| Model AWNM sigma against Monte Carlo | within 15% | not built (pending) | - |
+| Standby leakage (stretch) | <= 30 nA | 163 nA (ff): missed | schematic |
+| Amplifier input noise (stretch, estimate) | <= 1 mV | 1.08 mV (fs), 1.05 mV (ff): missed | schematic, .noise estimate |
+| WE to CLK gap at the core (D2) | >= 0.3 ns | 1.09 ns (ss) | schematic |
+| Low bitline while writing (D3) | <= 10 mV | 13.2 mV (ff): missed, pending; 9.6 mV tt | schematic |
+| WL against VWLM at mid-pulse, floor and VDD (D6) | <= 10 mV | 8.7 mV (ss) | schematic |
+| WL over VWLM after a TM or VWLM change, t_tm_wl = 2 ns | <= 10 mV | 9.7 mV (sf) | schematic |
+| DOUT at the opposite rail before the timed read (D1) | 1 | 1 (ss, both ends) | schematic |
+| AWNM fit window inside each sample's linear range (D5) | >= 0 mV | 0 mV (on the common range's edge by construction) | schematic |
+| Linear range to the WL grid's ends (D5) | >= 100 mV | 115 mV (ff) | schematic |
+| Samples' mean alpha against the table | +-1 % | within 0.002 % | schematic |
+
+The AWNM table, benches/cell_margin_wlm.csv (made by `make wlm-table`, 100
+schematic samples a corner):
+
+| Corner | WLm (V) | alpha | fit window (V) | range common to all samples (V) |
+|---|---|---|---|---|
+| tt | 0.720 | 2.208 | +-0.030 | 0.690-0.750 |
+| ss | 0.745 | 2.065 | +-0.020 | 0.725-0.765 |
+| ff | 0.715 | 2.251 | +-0.020 | 0.695-0.735 |
+| sf | 0.760 | 2.161 | +-0.020 | 0.740-0.780 |
+| fs | 0.605 | 2.136 | +-0.010 | 0.595-0.615 |
+
+![WNM against WL](docs/wnm_vs_wl.png)
+
+Underdrive floor: VWLM = 0.6 V. Conventional WNM at WL = VDD, for contrast:
+mean 406-483 mV, sigma 9-11 mV over the corners (its small sigma is the
+linear-access region that AWNM avoids).
+
+## Cycle (10 ns; bench pulses through kit buffers on a bench supply)
+
+From the start T of each cycle, at the bench sources: CLK rises at T+0.2 ns
+(precharge off) and falls at T+5.7 ns. Write: D at T, WE high T+0.5..T+4.6 ns,
+WLB low T+1.0..T+3.8 ns. Read: WLB falls at T+0.8 ns, SAE rises at T+1.25 ns
+(**the sense-enable delay is 0.45 ns after WLB falls, the same at every
+corner**), WLB rises 0.2 ns after SAE, SAE falls with CLK. Test mode: TM and
+VWLM change only while every WL is low, and at least **t_tm_wl = 2 ns** before
+the next WL rise; VWLM from the 0.6 V floor to VDD, never above VDD, and at
+VDD in normal use.
+
+## Commands
+
+The main job, the whole column writing 0101 then 1010 to all sixteen rows and
+reading each back, at typical:
+
+    make column
+
+The measurement code's tests:
+
+    make test
+
+Sign-off needs `signoff` (the project's sign-off tool, installed on the
+machine; see `signoff help`), ngspice 45 and the IHP SG13G2 kit under
+$PDK_ROOT:
+
+    signoff run signoff/yansa.toml
+
+Only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that
+failed is on the pending list (signoff/pending), which CI prints. `.ci/run` is
+CI: it installs what it uses, runs `make test`, checks the generated netlists
+against their generator, runs `signoff run` on each configuration in
+signoff/ and prints the pending list. CI_TIME
+
+Outside CI: `make wlm-table` remakes benches/cell_margin_wlm.csv (WLm and alpha
+per corner from 100 samples each, about 7 minutes on 8 cores) and
+docs/wnm_vs_wl.png; `make netlists` remakes the generated netlist and decks.
+
+## Files
+
+- spice/: the six leaf cells and the generated column.
+- benches/: plain ngspice decks (column, read_timing, cell_margin with its post
+  script, leakage, sa_noise) and one command bench (sa_offset, a trim search by
+  alterparam in one ngspice run per sample); benches/cell_margin_wlm.csv is
+  the committed AWNM table.
+- yansa/: the measurement code (rawfile reader, margins, AWNM, statistics),
+  tested by tests/ with pytest.
+- signoff/: yansa.limits.toml (the specification's locked limits, a copy),
+  yansa.toml (cells, benches, the project's rows and faults), pending.
+- docs/review.md (the design review findings D1-D14 and what shows each),
+  docs/failures.md (design failures, causes and fixes), doc/design_review.rst
+  (cases from the second review of the plan), docs/wnm_vs_wl.png.

@@ -1,0 +1,112 @@
+# Design failures
+
+Each failure met while designing the column, with its cause and its fix.
+Figures are from schematic runs at the corner named.
+
+## Sense core: a write leaked into the latch
+Cause: the column select was gated by WE directly, so BL fell about 0.1 ns
+before the isolation pair turned off, and sal dropped about 0.25 V (tt).
+Fix: the column select's gate is AND(WE, iso): the bitline can only fall once
+the latch is isolated.
+
+## DOUT latch: too slow from DT
+Cause: a NAND-gated SR latch took 0.33-0.38 ns from DT at ss, -40 C, against
+0.3 ns in the read budget.
+Fix: an SAE-gated NMOS set/reset pair on cross-coupled inverters, stronger
+stacks against weak keepers (0.10-0.25 ns).
+
+## Sense core: slow tail enable
+Cause: SAE to tail took 0.23 ns at ss through small NOR, NAND and driver devices.
+Fix: wider gate devices and a 6 um tail; isolation still turns off 32-86 ps
+before the tail conducts over the corners.
+
+## sa_offset: the trim search lost its state
+Cause: ngspice vectors made with `let` belong to the current plot, which each
+`tran` replaces, so the bisection's bounds vanished after the first step.
+Fix: the search keeps its state in the const plot and carries results with
+`set` and `$&`.
+
+## Wordline 26 mV below VWLM at mid-pulse (ss, VWLM = 0.6 V)
+Cause: the 2 um transmission-gate PMOS sits near threshold at the floor and
+must carry the row's charge while refilling VWL.
+Fix: 8/0.20 (1.7 mV at ss).
+
+## Leakage lengths: a longer NMOS leaks more in this kit
+Cause: NMOS off-current grows with L here (halo): 1.9 nA/um at 0.13, 4.3 at
+0.18, 13 at 0.5 (ff, 1.32 V, 85 C); narrow devices leak more per um.
+Fix: NMOS at L 0.13 (fingers of about 1.2 um), stacks where a device is off in
+standby; PMOS at L 0.30. The design review's "L about 0.18 for leakage" holds
+for the PMOS only.
+
+## Write driver: a stacked pull-down cost energy for nothing
+Cause: two stacked 12 um NMOS per side (chosen for off-current) have four times
+the gate of one device of the same resistance; D toggles on every write of the
+0101 pattern, about 90 fJ a toggle (column energy 0.239 pJ at tt against 0.25).
+The stack's lower off-current was eaten by the gate tunnelling of its larger on
+side (about 5 nA/um2 at ff, 85 C).
+Fix: one 10 um NMOS a side at L 0.13.
+
+## Write: the bitline still falling when the wordline rose
+Cause: WE to column select is four gate delays (NOR, inverter, NAND, inverter);
+with WLB falling 0.3 ns after WE the low bitline was still 12 mV at the
+wordline's rise at tt, more at ss.
+Fix: a write's WLB falls at T+1.0 ns (a read's at T+0.8 ns).
+
+## Bitline 15 mV up while a cell flips
+Cause: the flipping cell's node discharges through access, column select
+(5.5/0.18, 133 ohm at sf) and driver (133 ohm): a peak of 50-100 uA for tens
+of ps at tt.
+Fix: column select 8/0.13 (about 75 ohm at sf) and driver 10/0.13 (about 80 ohm); 6/0.13 with 8/0.13 still left 12.3 mV at tt.
+
+## Sense enable too late: a full bitline swing on every read
+Cause: with SAE 1.0 ns after WLB the split at SAE was 0.90-0.96 V at ss: the
+bitline swung nearly fully, costing energy and 0.5 ns of access time.
+Fix: SAE 0.45 ns after WLB: 0.35 V split at ss (limit 60 mV, budget 120 mV).
+
+## Wordline supply: the test-mode switch needs a settling time
+Cause: when TM rises with VWL at VDD and VWLM at the 0.6 V floor, VWL must
+first discharge through the transmission gate; a wordline that rises too early
+starts above VWLM. The least time that keeps WL within VWLM + 10 mV is 0.95 ns
+at ss, 0.85 sf, 0.80 fs, 0.70 tt, 0.55 ff.
+Fix: a stated rule t_tm_wl = 2 ns from any TM or VWLM change to the next WL
+rise; the column bench switches exactly at that limit.
+
+## Wordline peak check caught the turn-off kick
+Cause: WLB rising couples into WL through the driver's gate-drain overlap; at
+the 0.6 V floor WL kicks to about 0.73 V for a few tens of ps after WLB rises,
+as the pulse ends. A window running past WLB's rise reported it as overshoot.
+Fix: the pulse for wl_peak_over_mv runs from the TM or VWLM change to WLB's
+rise at the bench source. The kick itself is listed in docs/review.md as open.
+
+## Write margin: the mouth of the channel taken at its far end
+Cause: taking the mouth of the write channel at the largest gap moved it to
+the far end of the overlap at WL = 1.2 V (519 mV instead of the neck's 479 mV).
+Fix: the mouth is the first interior local maximum from the written end.
+
+## Write margin: the sign taken from the biggest gap
+Cause: a small q0 lobe in a lopsided read butterfly, or a sliver past the
+written state, flipped the sign.
+Fix: the inverters are told apart by their slopes at the q0 corner.
+
+## Rawfile test passed a damaged file
+Cause: the garbled-file test overwrote only the Date line, which no reader
+checks.
+Fix: the test overwrites the variable count and list.
+
+## AWNM: the linear range common to all samples is narrow at fs
+Cause: above the zero crossing, the write channel's neck moves to the end of
+curve A (forced QB at 0 V) once WNM reaches 50-100 mV, which ends the linear
+section; at fs, 1.08 V, 85 C the samples' zero crossings spread over 90 mV
+(WNM sigma 38 mV at 0.62 V), against a 110 mV wide linear section. With a
+10 mV WL grid only 0.60-0.61 V was common to all 100 samples.
+Fix: a 5 mV WL grid; the table's fit window shrinks to the common range
+(fs: WLm 0.605 V, window +-10 mV). Still narrow: listed in docs/review.md.
+
+## Write: the high bitline kicked 0.24 V above VDD
+Cause: with precharge off, the high bitline of a write floats; the column
+select's gate overlap (8 um) kicked it from VDD to VDD + 0.24 V at tt as WE
+rose, and the NMOS select cannot pass it back to the driver's holder. The
+cell's node and the wordline followed (WL 10 mV above VWLM = VDD in the test
+mode, found by the wl_peak_over_mv figure of the column bench).
+Fix: a cross-coupled PMOS keeper pair (0.5/0.13) in the sense core clamps the
+high bitline to VDD.
