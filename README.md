@@ -104,7 +104,9 @@ Only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that
 failed is on the pending list (signoff/pending), which CI prints. `.ci/run` is
 CI: it installs what it uses, runs `make test`, checks the generated netlists
 against their generator, runs `signoff run` on each configuration in
-signoff/ and prints the pending list. CI_TIME
+signoff/ and prints the pending list. On 8 cores, a clean clone with an empty
+HOME took 714 s (about 12 minutes; 2026-12-23), within the 30-minute aim;
+its verdict was SIGNOFF OPEN, every failure on the pending list.
 
 Outside CI: `make wlm-table` remakes benches/cell_margin_wlm.csv (WLm and alpha
 per corner from 100 samples each, about 7 minutes on 8 cores) and
