@@ -314,7 +314,7 @@ def read_timing_deck():
         "* Prints split_mv (bitline split when SAE crosses 50% at the core's pin, least",
         "* of both), access_ns (wordline 50% to DOUT 50%, worst of both), dout_pre_ok.",
         COMMON_TOP,
-        "Vwlm_a vwlm_a 0 {vdd}",
+        "* VWLM is tied to VDD here (TM low, no test mode)",
     ]
     wl_ports = " ".join(f"{{p}}wlb{i}" for i in range(ROWS))
     for p, first in (("a", 0), ("b", 1)):
@@ -330,7 +330,6 @@ def read_timing_deck():
         L.append(f".ic v(x{p}.xsa.sal)={{vdd}} v(x{p}.xsa.salb)={{vdd}}")
         L.append(f".ic v(x{p}.xdl.q)={0 if first == 1 else '{vdd}'} "
                  f"v(x{p}.xdl.qb)={'{vdd}' if first == 1 else 0}")
-    L[L.index("Vwlm_a vwlm_a 0 {vdd}")] = "* VWLM is tied to VDD here (TM low, no test mode)"
     L += ["", ".control", "set num_threads=1",
           "save v(vdd) v(vhalf) v(adout) v(bdout) v(asae) v(bsae) v(xa.bl) v(xa.blb)"
           " v(xb.bl) v(xb.blb) v(xa.wl0) v(xb.wl0)",

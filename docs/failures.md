@@ -1,7 +1,9 @@
 # Design failures
 
 Each failure met while designing the column, with its cause and its fix.
-Figures are from schematic runs at the corner named.
+Figures are from schematic runs made while designing (single benches through
+`signoff sim`, or direct ngspice transients of one block) at the corner named;
+none is from the CI run or from an extracted layout.
 
 ## Sense core: a write leaked into the latch
 Cause: the column select was gated by WE directly, so BL fell about 0.1 ns

@@ -17,7 +17,7 @@ lands in build/signoff/yansa/ (spec/table.md).
 | D7 | Linear sensitivities break on two-sided figures | cell_margin prints each read SNM lobe; project rows hold each lobe's mean/sigma to 5.0 on its own | rows rsnm_q1_mu_sigma and rsnm_q0_mu_sigma; the model's refusal of a nonlinear sensitivity waits for the model | lobes shown in the CI run; the model is not built (pending) |
 | D8 | Near-minimum cell misses AWNM at sf cold | Access 0.28/0.13, pull-down 0.50/0.13, pull-up 0.15/0.20 | awnm_mu_sigma at every corner, 100 samples | shown in the CI run |
 | D9 | The agreement budget sits in sampling noise | The 1000-sample Monte Carlo make target comes with the model | - | waits for the model (pending) |
-| D10 | Offset budget and isolation mismatch | Latch NMOS 4.0/0.3 (1.2 um2), PMOS 1.0/0.3; tail enabled by AND(SAE, iso), so it conducts 32-86 ps after isolation is off over the corners; latch nodes about 15 fF | sa_offset, 40 samples at every corner, signed | shown in the CI run on the schematic; the extracted core waits for its layout (pending) |
+| D10 | Offset budget and isolation mismatch | Latch NMOS 4.0/0.3 (1.2 um2), PMOS 1.0/0.3; tail enabled by AND(SAE, iso), so it conducts 32-86 ps after isolation is off over the corners (direct ngspice transients of the sense core while it was designed, schematic; not a committed bench); latch nodes about 15 fF (the same runs) | sa_offset, 40 samples at every corner, signed | shown in the CI run on the schematic; the extracted core waits for its layout (pending) |
 | D11 | CI budget | One ngspice run per sample (sa_offset's trim search by alterparam in one run); the fault aims at read_timing | CI's time, measured, in the README | shown by CI |
 | D12 | Leakage split | Driver PMOS 0.5/0.30, logic PMOS at L 0.30; NMOS at L 0.13 (in this kit a longer NMOS leaks more) | leakage bench at ff (stretch row) | measured; the stretch row misses, open below |
 | D13 | .noise of a clocked latch misses the sampled noise | noise_mv = tracking-phase .noise on sal/salb (kT/C) with the input pair's noise, loop broken, as an estimate; sal/salb about 15 fF | sa_noise (stretch row, an estimate) | measured; misses 1 mV at ff and fs, open below |
