@@ -26,8 +26,8 @@ WE_FALL = 4.6       # >= 0.3 ns before CLK falls at the core's pins (D2)
 WLB_FALL = 0.8      # read: the selected row's wordline rises
 WLB_FALL_W = 1.0    # write: later, once column select has pulled the bitline low
 WLB_RISE_W = 3.8    # write: wordline falls before WE
-T_SAE = 0.45        # read: SAE rises this long after WLB falls, at every corner
-WL_AFTER_SAE = 0.2  # read: wordline falls this long after SAE rises
+T_SAE = 0.25        # read: SAE rises this long after WLB falls, at every corner
+WL_AFTER_SAE = 0.0  # read: the wordline falls as SAE rises
 T_SAMPLE = 9.6      # DOUT sampled at the end of each read cycle
 EDGE = 0.05         # bench source edges (the kit buffers then shape them)
 T_TM_WL = 2.0       # least time from a TM or VWLM change to the next WL rise
@@ -168,8 +168,8 @@ COMMON_TOP = """.include spice/yansa_col16.spice
 * IP supply (its energy is the column's) and the bench supply of the input buffers
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
-* vdd/2 as a node for the 50% crossings
-Rh1 vdd vhalf 1meg
+* vdd/2 as a node for the 50% crossings, on the bench supply
+Rh1 vbench vhalf 1meg
 Rh2 vhalf 0 1meg"""
 
 
@@ -243,17 +243,27 @@ def column_deck():
           f"let input_energy_pj = qin*vh/{n_pat}*1e12"]
     # reads
     L.append("let errors = 0")
+    L.append("let write_dout_errors = 0")
     L.append(f"let wbl = vector({sum(1 for o in ops[:n_pat] if o[0] == 'w')})")
     L.append("let gap = vector(length(wbl))")
+    L.append("let over_vdd = vector(length(wbl))")
     iw = 0
+    last_read = 0                        # the DOUT latch starts at 0
     for k, op in enumerate(ops[:n_pat]):
         t = T0 + k * CYCLE
+        L.append(f"meas tran d{k} find v(dout) at={t + T_SAMPLE:.2f}n")
         if op[0] == "r":
-            L.append(f"meas tran d{k} find v(dout) at={t + T_SAMPLE:.2f}n")
             L.append(f"let errors = errors + (abs(d{k} - {op[2]}*vh) gt 0.1*vh)")
+            last_read = op[2]
         else:
+            # a write must leave DOUT at the last bit read
+            L.append(f"let write_dout_errors = write_dout_errors + (abs(d{k} - {last_read}*vh) gt 0.1*vh)")
             low = "v(xcol.bl)" if op[2] == 0 else "v(xcol.blb)"
+            high = "v(xcol.blb)" if op[2] == 0 else "v(xcol.bl)"
             L.append(f"meas tran b{k} max {low} from={t + WLB_FALL_W:.2f}n to={t + WLB_RISE_W:.2f}n")
+            L.append(f"meas tran h{k} max {high} from={t:.2f}n to={t + CLK_FALL:.2f}n")
+            L.append(f"meas tran l{k} max {low} from={t:.2f}n to={t + CLK_FALL:.2f}n")
+            L.append(f"let over_vdd[{iw}] = h{k}*(h{k} ge l{k}) + l{k}*(l{k} gt h{k}) - vh")
             L.append(f"meas tran wf{k} when v(we)=v(vhalf) fall=1 td={t:.2f}n")
             L.append(f"meas tran cf{k} when v(clk)=v(vhalf) fall=1 td={t:.2f}n")
             L.append(f"let wbl[{iw}] = b{k}")
@@ -277,6 +287,7 @@ def column_deck():
           "let wl_after = abs(wlm3 - vh)",
           "let write_bl_mv = vecmax(wbl)*1e3",
           "let we_clk_gap_ns = vecmin(gap)*1e9",
+          "let bl_over_vdd_mv = vecmax(over_vdd)*1e3",
           "let wl_underdrive_mv = ud_max*1e3",
           "let wl_underdrive_floor_mv = ud_floor*1e3",
           "let wl_underdrive_vdd_mv = ud_vdd*1e3",
@@ -287,6 +298,8 @@ def column_deck():
           "echo \"input_energy_pj = $&input_energy_pj\"",
           "echo \"write_bl_mv = $&write_bl_mv\"",
           "echo \"we_clk_gap_ns = $&we_clk_gap_ns\"",
+          "echo \"write_dout_errors = $&write_dout_errors\"",
+          "echo \"bl_over_vdd_mv = $&bl_over_vdd_mv\"",
           "echo \"wl_underdrive_mv = $&wl_underdrive_mv\"",
           "echo \"wl_underdrive_floor_mv = $&wl_underdrive_floor_mv\"",
           "echo \"wl_underdrive_vdd_mv = $&wl_underdrive_vdd_mv\"",
