@@ -8,8 +8,9 @@ CONFIG = signoff/yansa.toml
 
 all: test column
 
-# the measurement code's tests (pytest)
+# the measurement code's tests (pytest), after the pinned packages they import
 test:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 # the main job: the column at typical (0101/1010 over all sixteen rows)

@@ -37,9 +37,9 @@ xmn1 sal salb tail VSS sg13_lv_nmos w=4.0u l=0.3u
 xmn2 salb sal tail VSS sg13_lv_nmos w=4.0u l=0.3u
 xmp1 sal salb VDD VDD sg13_lv_pmos w=1.0u l=0.3u
 xmp2 salb sal VDD VDD sg13_lv_pmos w=1.0u l=0.3u
-* tail: 6.0/0.13 moves the common mode fast (SAE to DT near 0.4 ns at ss);
-* its mismatch is common mode and does not enter the offset
-xmt tail ten VSS VSS sg13_lv_nmos w=6.0u l=0.13u
+* tail: 3.0/0.13 brings SAE to DT near 0.5 ns at ss, well inside the read
+* budget; 6 um cost 11 fJ an access more. Its mismatch is common mode.
+xmt tail ten VSS VSS sg13_lv_nmos w=3.0u l=0.13u
 
 * write flag
 * WE pulls wfb low and CLK low resets it, so wflag keeps the latch isolated
@@ -53,29 +53,29 @@ xwkp wfb wflag VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 xwkn wfb wflag VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 
 * isolation control: iso = OR(SAE, WE, wflag)
-* Parallel NMOS 1.0 for a fast fall of isob on SAE; the series PMOS only act
-* at precharge. The inverter's PMOS 2.0 gives a fast rise into the isolation
-* gates and both NANDs.
-xnrp1 nr1 SAE VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-xnrp2 nr2 WE nr1 VDD sg13_lv_pmos w=1.0u l=0.13u
-xnrp3 isob wflag nr2 VDD sg13_lv_pmos w=1.0u l=0.13u
+* Only the fall of isob on SAE is timed (NMOS 1.0); the other inputs and the
+* series PMOS 0.6 act at WE or at precharge. iso toggles every access, so
+* its inverter is small (1.0/0.3); sizes here cost about 10 fJ an access.
+xnrp1 nr1 SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xnrp2 nr2 WE nr1 VDD sg13_lv_pmos w=0.6u l=0.13u
+xnrp3 isob wflag nr2 VDD sg13_lv_pmos w=0.6u l=0.13u
 xnrn1 isob SAE VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-xnrn2 isob WE VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-xnrn3 isob wflag VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xisp iso isob VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-xisn iso isob VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xnrn2 isob WE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xnrn3 isob wflag VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xisp iso isob VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+xisn iso isob VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * tail enable: ten = AND(SAE, iso)
 * The NAND waits for iso to pass its trip, past the isolation devices' off
 * level, so the tail conducts only once the latch is isolated (32-86 ps of
-* margin over the corners). Series NMOS 2.0 and the inverter's PMOS 4.0
-* drive the 6 um tail gate.
+* margin over the corners, first measured with the 6 um tail). Series
+* NMOS 1.0 and the inverter's PMOS 2.0 drive the 3 um tail gate.
 xnap1 tenb SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xnap2 tenb iso VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xnan1 tenb SAE na1 VSS sg13_lv_nmos w=2.0u l=0.13u
-xnan2 na1 iso VSS VSS sg13_lv_nmos w=2.0u l=0.13u
-xtep ten tenb VDD VDD sg13_lv_pmos w=4.0u l=0.13u
-xten ten tenb VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+xnan1 tenb SAE na1 VSS sg13_lv_nmos w=1.0u l=0.13u
+xnan2 na1 iso VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+xtep ten tenb VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+xten ten tenb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * column select enable: csel = AND(WE, iso)
 * The bitline can only fall once the latch is isolated. The 3.0/1.5 inverter

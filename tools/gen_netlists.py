@@ -288,6 +288,7 @@ def column_deck():
           "let write_bl_mv = vecmax(wbl)*1e3",
           "let we_clk_gap_ns = vecmin(gap)*1e9",
           "let bl_over_vdd_mv = vecmax(over_vdd)*1e3",
+          "let bl_peak_v = vh + vecmax(over_vdd)",
           "let wl_underdrive_mv = ud_max*1e3",
           "let wl_underdrive_floor_mv = ud_floor*1e3",
           "let wl_underdrive_vdd_mv = ud_vdd*1e3",
@@ -300,6 +301,7 @@ def column_deck():
           "echo \"we_clk_gap_ns = $&we_clk_gap_ns\"",
           "echo \"write_dout_errors = $&write_dout_errors\"",
           "echo \"bl_over_vdd_mv = $&bl_over_vdd_mv\"",
+          "echo \"bl_peak_v = $&bl_peak_v\"",
           "echo \"wl_underdrive_mv = $&wl_underdrive_mv\"",
           "echo \"wl_underdrive_floor_mv = $&wl_underdrive_floor_mv\"",
           "echo \"wl_underdrive_vdd_mv = $&wl_underdrive_vdd_mv\"",
@@ -328,6 +330,9 @@ def read_timing_deck():
         "* of both), access_ns (wordline 50% to DOUT 50%, worst of both), dout_pre_ok.",
         COMMON_TOP,
         "* VWLM is tied to VDD here (TM low, no test mode)",
+        "* levels for the isolation and tail gates: VDD - 0.45 V and 0.45 V",
+        "Visoth vbench isoth 0.45",
+        "Vtenth tenth 0 0.45",
     ]
     wl_ports = " ".join(f"{{p}}wlb{i}" for i in range(ROWS))
     for p, first in (("a", 0), ("b", 1)):
@@ -345,7 +350,7 @@ def read_timing_deck():
                  f"v(x{p}.xdl.qb)={'{vdd}' if first == 1 else 0}")
     L += ["", ".control", "set num_threads=1",
           "save v(vdd) v(vhalf) v(adout) v(bdout) v(asae) v(bsae) v(xa.bl) v(xa.blb)"
-          " v(xb.bl) v(xb.blb) v(xa.wl0) v(xb.wl0)",
+          " v(xb.bl) v(xb.blb) v(xa.wl0) v(xb.wl0) v(xa.xsa.iso) v(xa.xsa.ten) v(isoth) v(tenth)",
           f"tran 5p {t_end:.1f}n",
           "meas tran vh find v(vdd) at=1n"]
     for p, first in (("a", 0), ("b", 1)):
@@ -356,6 +361,11 @@ def read_timing_deck():
               f"meas tran blb_{p} find v(x{p}.blb) when v({p}sae)=v(vhalf) rise=1 td={t1:.2f}n",
               f"meas tran tw_{p} when v(x{p}.wl0)=v(vhalf) rise=1 td={t1:.2f}n",
               f"meas tran td_{p} when v({p}dout)=v(vhalf) {edge}=1 td={t1:.2f}n"]
+    # D10: the isolation pair is off (gate within 0.45 V of VDD) before the
+    # tail conducts (gate above 0.45 V)
+    L += [f"meas tran t_iso when v(xa.xsa.iso)=v(isoth) rise=1 td={t1:.2f}n",
+          f"meas tran t_ten when v(xa.xsa.ten)=v(tenth) rise=1 td={t1:.2f}n",
+          "let iso_tail_gap_ps = (t_ten - t_iso)*1e12"]
     L += ["let ok_a = pre_a gt 0.9*vh",
           "let ok_b = pre_b lt 0.1*vh",
           "let dout_pre_ok = ok_a*ok_b",
@@ -367,6 +377,7 @@ def read_timing_deck():
           "let access_ns = (ac_a*(ac_a gt ac_b) + ac_b*(ac_b ge ac_a))*1e9",
           "echo \"dout_pre_ok = $&dout_pre_ok\"",
           "echo \"split_mv = $&split_mv\"",
+          "echo \"iso_tail_gap_ps = $&iso_tail_gap_ps\"",
           "if dout_pre_ok gt 0.5",
           "  echo \"access_ns = $&access_ns\"",
           "else",
