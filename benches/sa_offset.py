@@ -10,7 +10,7 @@ split/2 (BLB), a read's common mode; SAE then rises from a kit buffer and
 the decision is read from DOUT (high: BLB was judged lower, DT won).
 
 A trim search in one ngspice run (alterparam, reset, tran): both ends of
-+-80 mV first, then 13 bisection steps (resolution 0.02 mV) for the split at
++-40 mV first, then 8 bisection steps (resolution 0.3 mV, against a 10 mV sigma) for the split at
 which the decision flips.
 
 Sign convention: offset_mv = v(BL) - v(BLB) at the flip, in mV. Positive
@@ -25,8 +25,8 @@ import re
 import subprocess
 import sys
 
-STEPS = 13
-SPAN = 0.080  # V, each side
+STEPS = 8
+SPAN = 0.040  # V, each side
 
 DECK = """* sa_offset: sense core offset trim search
 .include {header}

@@ -1,58 +1,109 @@
-Yansa design review: cases from the second reading of the plan
-===============================================================
+Yansa design review
+===================
 
-Cases found by reading the plan against the specification, each checked with
-the shortest run that shows it and kept as a row of the project's own
-configuration (signoff/yansa.toml). Figures are from the schematic.
+Each case below was found by reading the design against its requirements and
+is kept with the run or row that covers it. Rows named here are in
+``signoff/yansa.toml`` or ``signoff/yansa_sense.toml``; figures name their run
+and say whether they come from the schematic or the extracted core.
 
-1. Read SNM scored by the smaller lobe
---------------------------------------
+Cases from the second reading of the plan
+-----------------------------------------
 
-The specification's row takes mean/sigma of ``rsnm_mv``, the smaller of the
-two lobes of each sample. The minimum of two anti-correlated Gaussians has a
-smaller spread than either, so the row can pass a cell whose lobes each miss
-5 sigma (lobes at 4.3 each read about 5.0 as a minimum), while the true
-failure rate is the sum of the two lobes' tails.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
 
-Handled: ``cell_margin`` prints each lobe (``rsnm_q1_mv``, ``rsnm_q0_mv``),
-and two project rows, ``rsnm_q1_mu_sigma`` and ``rsnm_q0_mu_sigma``, hold each
-lobe's sigma/mean to at most 0.2 over the same 100 samples at every corner,
-beside the specification's row. The CI run shows the narrowing: at tt the
-smaller lobe has sigma 10.0 mV, each lobe 13.1 and 14.3 mV; the worst lobe
-reads 12.6 (fs, Q = 0 lobe) against 17.1 for the smaller-lobe row.
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Read SNM scored by the smaller lobe: the minimum of two
+       anti-correlated Gaussians has a smaller spread than either lobe, so
+       lobes at 4.3 sigma each read about 5.0 as a minimum.
+     - major
+     - ``cell_margin`` prints each lobe; each lobe is held to mean/sigma 5.0
+       on its own.
+     - rows ``rsnm_q1_mu_sigma`` and ``rsnm_q0_mu_sigma`` at every corner
+   * - A committed alpha that no row compares with the present cell: a
+       changed cell moves the true alpha while the table stays, and the
+       extrapolation over VDD - WLm overstates AWNM.
+     - major
+     - each sample fits its own alpha over the table's window and prints
+       ``alpha_dev_pct``.
+     - row ``awnm_alpha_track`` (mean within +-1 %) at every corner
+   * - The test mode writing above VWLM right after a switch: a wordline
+       that rises soon after TM rises starts above VWLM while VWL discharges.
+     - major
+     - a stated least time ``t_tm_wl`` = 2 ns from any TM or VWLM change to
+       the next wordline rise.
+     - row ``wl_peak_over``: the column bench switches exactly ``t_tm_wl``
+       before the wordline
 
-2. A committed alpha that no row compares with the present cell
-----------------------------------------------------------------
+Cases from the review of the first landed column
+------------------------------------------------
 
-AWNM uses one alpha per corner from a table made outside CI. A later change
-of the cell (a stronger pull-up, a narrower access device) moves the true
-alpha, while the fit window may still lie inside every sample's range; the
-extrapolation over VDD - WLm then overstates AWNM (0.08 x 0.38 V = 30 mV, more
-than a sigma, for alpha falling from 1.06 to 0.98). In this cell alpha is
-about 2.1-2.25 and VDD - WLm up to 0.48 V, so the effect of a stale alpha is
-larger still.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
 
-Handled: each sample fits its own alpha over the table's window and prints
-``alpha_dev_pct`` against the committed value; the project row
-``awnm_alpha_track`` holds the mean of the 100 samples within +-1 % at every
-corner, so a changed cell fails until ``make wlm-table`` is run again.
-
-3. Test mode writing above VWLM right after a switch
-----------------------------------------------------
-
-The plan only said that TM and VWLM change while every wordline is low. With
-TM rising while VWL is still at VDD, a wordline that rises soon after starts
-above VWLM while VWL discharges into it; by mid-pulse it has settled, so the
-mid-pulse check passes, but the cell may have been written at a higher
-wordline than recorded.
-
-Handled: the wordline supply states ``t_tm_wl = 2 ns``, the least time from
-any TM or VWLM change to the next wordline rise (the smallest time that keeps
-the wordline within 10 mV of VWLM was 0.55-0.95 ns over the corners). The
-column bench switches TM up, VWLM to VDD, VWLM back to the floor, and TM down,
-each exactly ``t_tm_wl`` before the next wordline rise, and prints
-``wl_peak_over_mv``, the highest wordline over VWLM from the switch to the end
-of the pulse; the project row ``wl_peak_over`` holds it to 10 mV at every
-corner. The same check found the high bitline of a write kicked above VDD by
-the column select's gate overlap, lifting the wordline 10 mV over VWLM = VDD;
-a bitline keeper fixed it (docs/failures.md).
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1: the test mode never flips a cell; its cycles rewrote the data the
+       row already held.
+     - major
+     - R1_FIX
+     - R1_RUN
+   * - R2: the 0.6 V underdrive floor lay inside the fs fit window, so no
+       trip below WLm could be searched there.
+     - major
+     - R2_FIX
+     - R2_RUN
+   * - R3: the wordline kicked above VWLM as each pulse ended (0.72 V at a
+       0.6 V floor, 1.38 V at VDD, tt), so a trip within 0.12 V above VWLM
+       could be written in the kick.
+     - major
+     - R3_FIX
+     - R3_RUN
+   * - R4: the AWNM window was made from the CI seeds, so its rows passed by
+       construction; each sample's linear section ended about 100 mV above
+       WNM = 0.
+     - major
+     - R4_FIX
+     - R4_RUN
+   * - R5: after every write, isolation reconnected a latch node to the
+       floating low bitline for about 1 ns (0.60 V at tt), and DT/DC rose
+       while SAE was low.
+     - major
+     - a write flag, set by WE and reset while CLK is low, holds isolation
+       off until precharge.
+     - row ``write_dout_hold``: the column bench checks DOUT after every
+       write, at every corner
+   * - R6: the 50% divider hung on the IP's VDD (3% of energy), and standby
+       was measured with VWLM at the floor.
+     - minor
+     - the divider is on the bench supply; standby runs with VWLM at VDD,
+       and the floor case is printed apart (``standby_floor_na``).
+     - rows ``energy`` and ``standby_leakage``
+   * - R7: the wordline stayed on 0.2 ns past SAE and the read swung the
+       bitline nearly fully (343 mV split at ss).
+     - major
+     - the wordline falls as SAE rises; SAE 0.25 ns after WLB.
+     - rows ``split_budget`` (120 mV at ss, both ends) and ``energy`` on
+       the extracted core
+   * - R8: the column select's gate overlap kicks the floating high bitline
+       above VDD in every write (1.40 V at tt).
+     - minor
+     - R8_FIX
+     - row ``bl_peak`` at every corner
+   * - R9: a good wl_underdrive_mv near zero was taken as a figure lacking
+       its unit prefix.
+     - minor
+     - ``as_printed = ["wl_underdrive_mv"]`` on the column bench.
+     - row ``wl_underdrive`` measured at every corner
+   * - R10: ``make test`` stopped at once in a fresh Python environment.
+     - minor
+     - ``make test`` installs the pinned ``requirements.txt`` first; CI
+       uses the same file.
+     - ``make test`` in a fresh virtual environment

@@ -65,6 +65,27 @@ Cause: with SAE 1.0 ns after WLB the split at SAE was 0.90-0.96 V at ss: the
 bitline swung nearly fully, costing energy and 0.5 ns of access time.
 Fix: SAE 0.45 ns after WLB: 0.35 V split at ss (limit 60 mV, budget 120 mV).
 
+## The read kept discharging the bitline after SAE
+Cause: the wordline stayed on 0.2 ns past SAE, so the low bitline fell to
+about 0.1 V at tt after the latch had already decided, and the split at SAE
+(343 mV at ss) was three times the 120 mV budget.
+Fix: the wordline falls as SAE rises, and SAE rises 0.25 ns after WLB:
+168-183 mV at ss, 1.08 V, -40 and 85 C (read_timing, schematic).
+
+## A latch node dumped on the low bitline after every write
+Cause: isolation followed WE, so when WE fell the isolation pair reconnected
+sal/salb to the written low bitline, which floats until precharge; the node
+sat at 0.60 V for about 1 ns (tt) and DT/DC rose to 25 mV while SAE was low.
+Fix: a write flag, set by WE and reset while CLK is low, holds isolation off
+until precharge. The column bench checks DOUT after every write.
+
+## Sense control logic took 94 fJ an access
+Cause: the isolation gate toggles on every access and its NOR and 2 um
+inverter cost 35 fJ; the 6 um tail and its driver another 23 fJ (tt, the
+column bench with each group on its own supply, schematic).
+Fix: NOR PMOS 0.6, inverter 1.0/0.3, tail 3.0 um with a 2.0/0.5 driver:
+24 and 12 fJ. Read access at ss went from 0.80 to 0.82 ns.
+
 ## Wordline supply: the test-mode switch needs a settling time
 Cause: when TM rises with VWL at VDD and VWLM at the 0.6 V floor, VWL must
 first discharge through the transmission gate; a wordline that rises too early
