@@ -8,6 +8,8 @@ rd_b.raw (read butterfly) from $SIGNOFF_DIR and prints, as 'name = number':
   lin_lo_mv      lower and upper edge of this sample's linear range of WNM in WL
   lin_hi_mv
   range_end_gap_mv  distance from the linear range to the nearer end of the WL grid
+  neck_clear_mv  distance from the linear range to the nearest WL whose write neck
+                 lies on the end of the forced sweep (the nearer grid end if none)
   wnm_wlm_mv     WNM at the corner's WLm (from the committed table)
   awnm_mv        AWNM = WNM(WLm) + alpha (VDD - WLm), alpha and WLm per corner
   alpha          this sample's own slope over the fit window (a diagnostic)
@@ -30,7 +32,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from yansa.rawfile import read_raw  # noqa: E402
-from yansa.margins import wnm, snm_lobes  # noqa: E402
+from yansa.margins import write_neck, snm_lobes  # noqa: E402
 from yansa.awnm import linear_range, fit_alpha, wnm_at, awnm  # noqa: E402
 
 TABLE = os.path.join(ROOT, "benches", "cell_margin_wlm.csv")
@@ -62,16 +64,21 @@ def main():
     grid_b, curves_b = by_wordline(read_raw(os.path.join(run, "wr_b.raw")))
     if not np.array_equal(grid_a, grid_b) or len(grid_a) < 10:
         sys.exit("cell_margin: the two write sweeps have different wordline grids")
-    margins = np.array([wnm(a, b) for a, b in zip(curves_a, curves_b)])
-    lo, hi = linear_range(grid_a, margins, tol=LINEAR_TOL)
+    necks = [write_neck(a, b) for a, b in zip(curves_a, curves_b)]
+    margins = np.array([n[0] for n in necks])
+    enclosed = np.array([n[2] for n in necks])
+    lo, hi = linear_range(grid_a, margins, tol=LINEAR_TOL, valid=enclosed)
     end_gap = min(lo - grid_a[0], grid_a[-1] - hi)
+    cut = grid_a[~enclosed]
+    neck_clear = np.min(np.maximum(lo - cut, cut - hi)) if cut.size else end_gap
     with open(os.path.join(run, "wnm_wl.json"), "w") as f:
-        json.dump({"wl": grid_a.tolist(), "wnm": margins.tolist(),
+        json.dump({"wl": grid_a.tolist(), "wnm": margins.tolist(), "enclosed": enclosed.tolist(),
                    "lin_lo": lo, "lin_hi": hi, "vdd": vdd, "corner": corner}, f)
 
     print(f"lin_lo_mv = {lo * 1e3:.2f}")
     print(f"lin_hi_mv = {hi * 1e3:.2f}")
     print(f"range_end_gap_mv = {end_gap * 1e3:.2f}")
+    print(f"neck_clear_mv = {neck_clear * 1e3:.2f}")
     print(f"wnm_vdd_mv = {wnm_at(grid_a, margins, vdd) * 1e3:.3f}")
     if os.environ.get("YANSA_CURVES_ONLY") == "1":
         return

@@ -53,3 +53,14 @@ def test_wnm_at_interpolates_and_refuses_outside():
         wnm_at(WL, wnm, 1.33)
     with pytest.raises(ValueError):
         wnm_at(WL, wnm, 0.44)
+
+
+def test_linear_range_stops_at_an_unmeasured_point():
+    valid = np.ones(WL.size, bool)
+    valid[np.argmin(np.abs(WL - 0.78))] = False
+    assert linear_range(WL[::-1], synthetic(WL)[::-1], valid=valid[::-1]) == pytest.approx((LO, 0.77), abs=1e-9)
+    valid[np.argmin(np.abs(WL - 0.76))] = False                 # the reference point itself
+    with pytest.raises(ValueError):
+        linear_range(WL, synthetic(WL), valid=valid)
+    with pytest.raises(ValueError):
+        linear_range(WL, synthetic(WL), valid=valid[1:])

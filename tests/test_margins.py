@@ -6,7 +6,7 @@ side of the square at a vertex (x, y) of the other curve is (1 - x - y) / 2.
 import numpy as np
 import pytest
 
-from yansa.margins import snm_lobes, wnm
+from yansa.margins import snm_lobes, wnm, write_neck
 
 LINE_B = (np.array([0.0, 1.0]), np.array([1.0, 0.0]))          # (q, qb), B drives qb
 
@@ -103,3 +103,41 @@ def test_channel_without_neck_takes_its_flattest_part():
     a = curve((0.0, 1.0), (0.05, 0.6), (0.3, 0.3), (0.45, 0.0))
     for pair in ((a, LINE_B), (LINE_B, a)):
         assert 0.175 - 1e-12 <= wnm(*pair) <= 0.2 + 1e-12
+
+
+# write_a's first segment cut at its middle, (0.225, 0.45): square side 0.1625 there
+A_CUT = curve((0.0, 1.0), (0.05, 0.6), (0.225, 0.45))
+B_CUT = (np.array([0.0, 0.3875]), np.array([1.0, 0.6125]))    # B stopped at the same p
+
+
+def test_neck_found_inside_both_curves():
+    for pair in ((write_a(), LINE_B), (LINE_B, write_a())):
+        margin, p, enclosed = write_neck(*pair)
+        assert margin == pytest.approx(0.15, abs=1e-12)
+        assert p == pytest.approx(-0.1 / np.sqrt(2), abs=1e-12)
+        assert enclosed
+
+
+@pytest.mark.parametrize("pair", [(A_CUT, LINE_B), (LINE_B, A_CUT),
+                                  (write_a(), B_CUT), (B_CUT, write_a())])
+def test_neck_beyond_a_curve_end_is_flagged(pair):
+    margin, p, enclosed = write_neck(*pair)
+    assert margin == pytest.approx(0.1625, abs=1e-12)        # a bound above the true 0.15
+    assert p == pytest.approx(0.225 / np.sqrt(2), abs=1e-12)
+    assert not enclosed
+
+
+def test_crossed_lobe_is_enclosed():
+    margin, _, enclosed = write_neck(write_a(0.25), LINE_B)
+    assert margin == pytest.approx(-0.10, abs=1e-12) and enclosed
+
+
+@pytest.mark.parametrize("pair", [
+    ((np.array([0.3]), np.array([0.3])), LINE_B),                              # one point
+    ((np.array([0.0, 0.1]), np.array([1.0, 0.9])), (np.array([0.9, 1.0]), np.array([0.1, 0.0]))),  # apart
+])
+def test_write_neck_refuses_unusable_curves(pair):
+    with pytest.raises(ValueError):
+        write_neck(*pair)
+    with pytest.raises(ValueError):
+        write_neck(write_a(), LINE_B, written_q=2)

@@ -1,24 +1,16 @@
 #!/usr/bin/env python3
-"""Make benches/cell_margin_wlm.csv: WLm and alpha per corner for AWNM (D5).
+"""Make benches/cell_margin_wlm.csv (WLm and alpha per corner) and docs/wnm_vs_wl.png.
 
-For each corner, runs the cell_margin bench of signoff/yansa.toml on its 100
-fixed-seed mismatch samples of the schematic cell, with YANSA_CURVES_ONLY=1 so
-that each sample writes only its WNM(WL) curve and linear range (wnm_wl.json).
-Then, as the AWNM method asks:
-  WLm   = centre of the WL range common to every sample's linear range;
-  alpha = mean over the samples of each one's least-squares slope dWNM/dWL
-          over the fit window WLm +- fit_half.
-The window half-width is 30 mV, or less where the common range is narrower
-(down to one 5 mV grid step).
-Also plots WNM against WL for the first ten samples of each corner
-(docs/wnm_vs_wl.png). Run by `make wlm-table`; outside CI (about 3 minutes a
-corner on 8 cores). The cell_margin bench's project rows then check on every
-run that the window lies inside each sample's range and that the samples'
-mean alpha still matches the table.
+The samples come from another draw than CI's (signoff's --seed 1, seeds
+10001-10100, where CI runs seeds 1-100), so the cell_margin rows in CI check
+the table on samples that did not make it. For the same reason the fit window
+keeps a guard band inside the range common to the draw's samples.
 """
+import argparse
 import glob
 import json
 import os
+import shutil
 import subprocess
 import sys
 
@@ -31,89 +23,133 @@ from yansa.awnm import fit_alpha  # noqa: E402
 CONFIG = "signoff/yansa.toml"
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 SAMPLES = 100
-FIT_HALF = 0.030
+DRAW = 1              # signoff sim --seed: sample i gets seed 10000 * DRAW + i
+FIT_HALF = 0.020
 GRID = 0.005          # the bench's WL step
+
+# The window stays this far inside the common range at each end. The common
+# range's edges moved by up to 20 mV between three 100-sample draws.
+GUARD = 0.025
+
 TABLE = os.path.join(ROOT, "benches", "cell_margin_wlm.csv")
 PLOT = os.path.join(ROOT, "docs", "wnm_vs_wl.png")
-RUNS = os.path.join(ROOT, "build", "signoff", "yansa.sim.cell_margin", "spec", "cell_margin")
+OUT = os.path.join(ROOT, "build", "wlm-table")
+COLUMNS = ["corner", "wlm_v", "alpha", "fit_half_v", "guard_v", "range_lo_v", "range_hi_v",
+           "alpha_sd", "samples"]
 
 
-def run_corner(corner):
+def seeds(draw=DRAW, samples=SAMPLES):
+    return list(range(10000 * draw + 1, 10000 * draw + samples + 1))
+
+
+def run_corner(corner, jobs=None):
     env = dict(os.environ, YANSA_CURVES_ONLY="1")
-    # the sim's own verdict is ignored here: with the curves alone the rows'
-    # figures are missing; each sample's curve file is checked below instead
-    subprocess.run(["signoff", "sim", CONFIG, "cell_margin", "--corner", corner,
-                    "--samples", str(SAMPLES)], cwd=ROOT, env=env, check=False,
+    out = os.path.join(OUT, corner)
+    command = ["signoff", "sim", CONFIG, "cell_margin", "--corner", corner,
+               "--samples", str(SAMPLES), "--seed", str(DRAW), "--out", out]
+    if jobs:
+        command += ["-j", str(jobs)]
+
+    # The sim's own verdict is ignored: with the curves alone the rows'
+    # figures are missing. Each sample's curve file is checked below instead.
+    shutil.rmtree(out, ignore_errors=True)
+    subprocess.run(command, cwd=ROOT, env=env, check=False,
                    stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+
     curves = []
-    for path in glob.glob(os.path.join(RUNS, f"{corner}_sample_*", "wnm_wl.json")):
+    for path in glob.glob(os.path.join(out, "spec", "cell_margin", f"{corner}_sample_*", "wnm_wl.json")):
         with open(path) as f:
             d = json.load(f)
         if d["corner"] != corner:
             sys.exit(f"make_wlm_table: {path} is from corner {d['corner']}")
-        d["seed"] = int(path.split("_sample_")[1].split(os.sep)[0])
+        d["seed"] = int(os.path.basename(os.path.dirname(path)).split("_sample_")[1])
         curves.append(d)
-    if len(curves) != SAMPLES:
-        sys.exit(f"make_wlm_table: {corner}: {len(curves)} samples, expected {SAMPLES}")
-    return sorted(curves, key=lambda d: d["seed"])
+    curves.sort(key=lambda d: d["seed"])
+    if [d["seed"] for d in curves] != seeds():
+        sys.exit(f"make_wlm_table: {corner}: {len(curves)} samples, expected seeds "
+                 f"{seeds()[0]}-{seeds()[-1]}")
+    return curves
 
 
-def corner_row(corner, curves):
+def corner_row(corner, curves, guard=GUARD):
+    """The table's row: WLm at the centre of the common range, the window guard inside it."""
+    if not curves:
+        raise ValueError(f"{corner}: no samples")
     lo = max(d["lin_lo"] for d in curves)
     hi = min(d["lin_hi"] for d in curves)
-    # the window needs three grid points (5 mV grid): at least 10 mV wide
-    if hi - lo < 2 * GRID - 1e-6:
-        sys.exit(f"make_wlm_table: {corner}: common linear range {lo:.3f}-{hi:.3f} V is too narrow")
-    wlm = round(GRID * round((lo + hi) / 2 / GRID), 4)          # centre, on the grid
-    half = round(min(FIT_HALF, wlm - lo, hi - wlm), 4)
+    wlm = round(GRID * round((lo + hi) / 2 / GRID), 4)
+    room = min(wlm - lo, hi - wlm) - guard
+    half = round(min(FIT_HALF, GRID * float(np.floor(room / GRID + 1e-6))), 4)
+
+    # the fit needs three grid points, a 10 mV window
+    if half < GRID - 1e-9:
+        raise ValueError(f"{corner}: common linear range {lo:.3f}-{hi:.3f} V leaves no 10 mV "
+                         f"window {guard * 1e3:.0f} mV inside each end")
+
     alphas = np.array([fit_alpha(np.array(d["wl"]), np.array(d["wnm"]), wlm - half, wlm + half)
                        for d in curves])
     return dict(corner=corner, wlm_v=wlm, alpha=round(float(alphas.mean()), 4), fit_half_v=half,
-                range_lo_v=round(lo, 3), range_hi_v=round(hi, 3),
+                guard_v=guard, range_lo_v=round(lo, 3), range_hi_v=round(hi, 3),
                 alpha_sd=round(float(alphas.std()), 4), samples=len(curves))
+
+
+def write_table(rows, path=TABLE):
+    first, last = seeds()[0], seeds()[-1]
+    with open(path, "w") as f:
+        f.write("# generated by tools/make_wlm_table.py (make wlm-table); do not edit.\n")
+        f.write(f"# {SAMPLES} mismatch samples of the schematic cell a corner, seeds {first}-{last}\n")
+        f.write(f"# (signoff sim --seed {DRAW}), disjoint from the seeds 1-{SAMPLES} that CI runs.\n")
+        f.write("# WLm: centre of the WL range common to every sample's linear range\n")
+        f.write("# (range_lo_v..range_hi_v); fit window WLm +- fit_half_v, at least guard_v\n")
+        f.write("# inside that range; alpha: mean of the samples' slopes over the window.\n")
+        f.write(",".join(COLUMNS) + "\n")
+        for row in rows:
+            f.write(",".join(str(row[c]) for c in COLUMNS) + "\n")
 
 
 def plot(all_curves, rows):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+
     fig, axes = plt.subplots(1, len(CORNERS), figsize=(15, 3.4), sharey=True)
     for ax, corner in zip(axes, CORNERS):
         r = rows[corner]
         for d in all_curves[corner][:10]:
             ax.plot(d["wl"], np.array(d["wnm"]) * 1e3, lw=0.8)
-        ax.axvspan(r["range_lo_v"], r["range_hi_v"], color="0.85", zorder=0)
+        ax.axvspan(r["range_lo_v"], r["range_hi_v"], color="0.88", zorder=0)
+        ax.axvspan(r["wlm_v"] - r["fit_half_v"], r["wlm_v"] + r["fit_half_v"], color="0.7", zorder=0)
         ax.axvline(r["wlm_v"], color="k", lw=0.8, ls="--")
         ax.axhline(0, color="k", lw=0.5)
         ax.set_title(f"{corner}: WLm {r['wlm_v']:.3f} V, alpha {r['alpha']:.3f}", fontsize=9)
         ax.set_xlabel("WL (V)")
         ax.grid(alpha=0.3)
     axes[0].set_ylabel("WNM (mV)")
-    fig.suptitle("WNM against WL, first ten samples a corner (schematic cell, "
-                 "tools/make_wlm_table.py); grey: range common to all 100 samples", fontsize=9)
+    fig.suptitle(f"WNM against WL, first ten samples a corner (schematic cell, seeds {seeds()[0]}-"
+                 f"{seeds()[-1]}); light grey: range common to all {SAMPLES} samples, dark: fit window",
+                 fontsize=9)
     fig.tight_layout()
     os.makedirs(os.path.dirname(PLOT), exist_ok=True)
     fig.savefig(PLOT, dpi=80)
 
 
 def main():
-    corners = sys.argv[1:] or CORNERS
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("corners", nargs="*", default=CORNERS)
+    parser.add_argument("-j", dest="jobs", type=int, help="cores for signoff sim")
+    args = parser.parse_args()
+
     all_curves, rows = {}, {}
-    for corner in corners:
-        all_curves[corner] = run_corner(corner)
-        rows[corner] = corner_row(corner, all_curves[corner])
+    for corner in args.corners:
+        all_curves[corner] = run_corner(corner, args.jobs)
+        try:
+            rows[corner] = corner_row(corner, all_curves[corner])
+        except ValueError as error:
+            sys.exit(f"make_wlm_table: {error}")
         print(rows[corner], flush=True)
-    cols = ["corner", "wlm_v", "alpha", "fit_half_v", "range_lo_v", "range_hi_v", "alpha_sd", "samples"]
-    with open(TABLE, "w") as f:
-        f.write("# generated by tools/make_wlm_table.py (make wlm-table); do not edit.\n")
-        f.write(f"# From {SAMPLES} fixed-seed mismatch samples of the schematic cell a corner,\n")
-        f.write("# cell_margin bench of signoff/yansa.toml. WLm: centre of the WL range common to\n")
-        f.write("# every sample's linear range (range_lo_v..range_hi_v); alpha: mean of the\n")
-        f.write("# samples' slopes over WLm +- fit_half_v (alpha_sd their spread).\n")
-        f.write(",".join(cols) + "\n")
-        for corner in corners:
-            f.write(",".join(str(rows[corner][c]) for c in cols) + "\n")
-    if set(corners) == set(CORNERS):
+
+    write_table([rows[c] for c in args.corners])
+    if set(args.corners) == set(CORNERS):
         plot(all_curves, rows)
 
 

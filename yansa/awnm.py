@@ -67,19 +67,27 @@ def local_slopes(wl, wnm):
     return k
 
 
-def linear_range(wl, wnm, tol=0.10):
+def linear_range(wl, wnm, tol=0.10, valid=None):
     """(lo, hi), grid points: the sample's linear range of WNM in WL.
 
     The largest contiguous run of grid points around the reference centre in
     which every local (3-point) slope lies within tol of the reference slope,
     |k_i / k_ref - 1| <= tol. The grid's end points have no 3-point window and
-    never belong to the range.
+    never belong to the range, nor does a point whose valid entry is False
+    (a WNM that the sweep could not measure).
     """
+    if valid is not None:
+        valid = np.asarray(valid, dtype=bool)
+        if valid.shape != np.shape(wl):
+            raise ValueError("valid needs one entry per grid point")
+        valid = valid[np.argsort(np.asarray(wl, dtype=float))]
     wl, wnm = _grid(wl, wnm)
     centre, k_ref = reference(wl, wnm)
     if k_ref == 0:
         raise ValueError("reference slope is zero: WNM does not depend on WL")
     ok = np.abs(local_slopes(wl, wnm) / k_ref - 1) <= tol   # NaN compares False
+    if valid is not None:
+        ok &= valid
     i = int(np.argmin(np.abs(wl - centre)))
     if not ok[i]:
         raise ValueError(f"no linear range: local slope at WL = {wl[i]:.3f} V is off the reference")

@@ -101,14 +101,18 @@ def mouth(p, e):
     return min(inner, key=slope)
 
 
-def wnm(curve_a, curve_b, written_q=0):
-    """Signed write noise margin in volts, writing the state q = written_q.
+def write_neck(curve_a, curve_b, written_q=0):
+    """(wnm, p, enclosed): the write margin, where its neck lies, and whether it is a true neck.
 
     From the written state the gap rises to the mouth of its lobe;
     WNM = min of the oriented gap over the rest of the channel / sqrt(2).
     Positive: the smallest embedded square while the channel is open (the
     neck). Negative: minus the largest square of the crossed lobe (the old
     state still holds). Continuous through zero.
+
+    enclosed is False when that minimum lies on the far end of the two curves'
+    common range: the gap was still closing where a curve's sweep stopped, so
+    the value is only an upper bound and the sweep must be forced further.
     """
     if written_q == 1:   # mirror q <-> qb: the q1 state becomes the q0 corner
         curve_a, curve_b = (curve_a[1], curve_a[0]), (curve_b[1], curve_b[0])
@@ -118,7 +122,13 @@ def wnm(curve_a, curve_b, written_q=0):
     i0 = mouth(p, e)
     if i0 is None:
         raise ValueError("no lobe around the written state: the cell cannot hold it")
-    return float(np.min(e[i0:]) / SQRT2)
+    k = i0 + int(np.argmin(e[i0:]))
+    return float(e[k] / SQRT2), float(p[k]), k < e.size - 1
+
+
+def wnm(curve_a, curve_b, written_q=0):
+    """Signed write noise margin in volts, writing the state q = written_q (see write_neck)."""
+    return write_neck(curve_a, curve_b, written_q)[0]
 
 
 def snm_lobes(curve_a, curve_b):

@@ -104,6 +104,22 @@ section; at fs, 1.08 V, 85 C the samples' zero crossings spread over 90 mV
 Fix: a 5 mV WL grid; the table's fit window shrinks to the common range
 (fs: WLm 0.605 V, window +-10 mV). Still narrow: listed in docs/review.md.
 
+## AWNM: the forced sweep cut the write channel short
+Cause: the neck of the entry above was a measurement artefact. Inverter A's
+curve was forced over QB = 0..VDD only, while in the upper part of the linear
+section the channel's narrowest point lies at QB < 0. The smallest gap then sat
+on the end of that curve, and WNM(WL) bent upward there (tt, seed 1: the neck
+inside the channel up to WL 0.83 V, WNM +100 mV, on the curve's end from
+0.85 V). Every sample's linear range ended about 50 mV of WL above its zero
+crossing, and the range common to 100 samples was 25-60 mV wide.
+Fix: the bench forces QB from -0.35 VDD (the neck reaches QB = -0.31 V at ss),
+and the WNM measure flags a minimum on a curve's end, which the linear range
+never includes. The range now ends where the slope falls as the access device
+leaves saturation, 40-160 mV of WL higher, and the common range is 75-205 mV
+wide (schematic, cell_margin with 100 samples at each corner, seeds
+20001-20100). Because the range reaches 1.03 V at ss, the WL grid runs to
+VDD + 0.10 V.
+
 ## Write: the high bitline kicked 0.24 V above VDD
 Cause: with precharge off, the high bitline of a write floats; the column
 select's gate overlap (8 um) kicked it from VDD to VDD + 0.24 V at tt as WE
