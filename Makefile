@@ -21,9 +21,11 @@ column:
 netlists:
 	$(PYTHON) tools/gen_netlists.py
 
-# WLm and alpha per corner from 100 samples each (outside CI, about 15 minutes)
+# WLm and alpha per corner from 100 samples each, on a draw disjoint from CI's
+# (outside CI, about 14 minutes on 3 cores); JOBS=N limits the cores
+JOBS ?= 8
 wlm-table:
-	$(PYTHON) tools/make_wlm_table.py
+	$(PYTHON) tools/make_wlm_table.py -j $(JOBS)
 
 # the whole sign-off, as CI runs it
 signoff:
