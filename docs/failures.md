@@ -149,3 +149,10 @@ cell's node and the wordline followed (WL 10 mV above VWLM = VDD in the test
 mode, found by the wl_peak_over_mv figure of the column bench).
 Fix: a cross-coupled PMOS keeper pair (0.5/0.13) in the sense core clamps the
 high bitline to VDD.
+
+## DOUT latch: 18 fJ an access for one bit
+Cause: 3 um set and reset stacks fought 1.0 um keepers, and a dummy inverter
+on q doubled the output stage's switching while DOUT toggled on every read of
+the pattern (tt, the column bench with the latch on its own supply, schematic).
+Fix: 2 um stacks, 0.6 um keeper PMOS, no dummy inverter: 12 fJ, and read
+access at ss 0.81 ns.
