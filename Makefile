@@ -4,7 +4,7 @@
 PYTHON ?= python3
 CONFIG = signoff/yansa.toml
 
-.PHONY: all test column netlists wlm-table signoff ci
+.PHONY: all test column netlists wlm-table crossings layout signoff ci
 
 all: test column
 
@@ -26,6 +26,17 @@ netlists:
 JOBS ?= 8
 wlm-table:
 	$(PYTHON) tools/make_wlm_table.py -j $(JOBS)
+
+# each block's shortest bench at the crossings of process, supply and
+# temperature that the corners leave out (outside CI; docs/crossings.md)
+CROSSINGS = ss:1.32:-40 ss:1.08:85 ff:1.08:85 ff:1.32:-40 sf:1.32:85 fs:1.32:-40
+CROSSING_BENCHES = cell_margin read_timing write_trip column
+crossings:
+	mkdir -p build/crossings
+	echo $(CROSSINGS) | tr ' ' '\n' | xargs -P 4 -I{} sh -c 'set -- $$(echo {} | tr : " "); \
+	  signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0 \
+	    -j 2 --out build/crossings/$$1_$$2_$$3 > build/crossings/$$1_$$2_$$3.log 2>&1 || true'
+	grep -H "^row\|: " build/crossings/*.log
 
 # the whole sign-off, as CI runs it
 signoff:
