@@ -2,9 +2,10 @@
 # and reading its pattern at typical); `make test` passes the measurement
 # code's tests. Sign-off is `signoff run signoff/yansa.toml` (see README).
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIG = signoff/yansa.toml
 
-.PHONY: all test column netlists wlm-table signoff ci
+.PHONY: all test column netlists wlm-table layout layout-image signoff ci
 
 all: test column
 
@@ -20,12 +21,19 @@ column:
 netlists:
 	$(PYTHON) tools/gen_netlists.py
 
+# the sense core's GDS (build/layout, never committed) and its picture in docs/
+layout:
+	$(PYTHON_EXE) layout/yansa_sense.py
+
+layout-image:
+	$(PYTHON_EXE) layout/yansa_sense.py --image
+
 # WLm and alpha per corner from 100 samples each (outside CI, about 15 minutes)
 wlm-table:
 	$(PYTHON) tools/make_wlm_table.py
 
 # the whole sign-off, as CI runs it
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 ci:

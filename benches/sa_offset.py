@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """sa_offset: input offset of the sense core, one mismatch sample a run.
 
-The core (yansa_sense) drives its real next stage (yansa_dout_latch, DOUT
-with 2 fF of wire and 5 fF of load) and sees 30 fF per bitline (wire
-estimate). CLK low precharges the bitlines through the core's own trio; with
+The core (yansa_sense, from $SIGNOFF_NETLIST: extracted where it is drawn)
+drives its real next stage, the schematic of yansa_dout_latch included from
+spice/ (DOUT with 2 fF of wire and 5 fF of load), and sees 30 fF per bitline
+(wire estimate). CLK low precharges the bitlines through the core's own trio; with
 CLK high, two bench sources step the bitlines through 3 kohm each (standing
 for a cell's read path) to VDD - 50 mV + split/2 (BL) and VDD - 50 mV -
 split/2 (BLB), a read's common mode; SAE then rises from a kit buffer and
@@ -27,10 +28,12 @@ import sys
 
 STEPS = 13
 SPAN = 0.080  # V, each side
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 DECK = """* sa_offset: sense core offset trim search
 .include {header}
 .include {netlist}
+.include {latch}
 .include {stdcells}
 .param split=0
 vdd vdd 0 {{vdd}}
@@ -110,8 +113,9 @@ def main():
     sdir = os.environ.get("SIGNOFF_DIR", ".")
     pdk = os.environ["PDK_ROOT"]
     stdcells = os.path.join(pdk, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    latch = os.path.join(ROOT, "spice/yansa_dout_latch.spice")
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       stdcells=stdcells, span=SPAN, steps=STEPS)
+                       latch=latch, stdcells=stdcells, span=SPAN, steps=STEPS)
     path = os.path.join(sdir, "sa_offset.sp")
     with open(path, "w") as f:
         f.write(deck)

@@ -18,9 +18,10 @@ xkp2 BLB BL VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * column select, gate csel = AND(WE, iso)
 * 8/0.13 is about 75 ohm at sf, 1.08 V, -40 C: with the 80 ohm driver the low
 * bitline stays near 10 mV while a cell flips (its peak current 50-100 uA).
-* L 0.13 because a longer NMOS leaks more in this kit (halo).
-xcs1 BL csel WBL VSS sg13_lv_nmos w=8u l=0.13u ng=6
-xcs2 BLB csel WBLB VSS sg13_lv_nmos w=8u l=0.13u ng=6
+* L 0.13 because a longer NMOS leaks more in this kit (halo). Drawn as eight
+* 1.0 um fingers.
+xcs1 BL csel WBL VSS sg13_lv_nmos w=8u l=0.13u ng=8
+xcs2 BLB csel WBLB VSS sg13_lv_nmos w=8u l=0.13u ng=8
 
 * isolation, off while iso is high
 * 1.0/0.13: sal tracks the bitline within tens of ps, and the charge it
@@ -33,12 +34,18 @@ xiso2 BLB iso salb VDD sg13_lv_pmos w=1.0u l=0.13u
 * inside the 7 mV offset budget; the gate area also puts sal/salb above
 * 10 fF for kT/C noise. The PMOS only conduct after a node has fallen by
 * |Vtp|, after the decision, so 1.0/0.3 is enough to restore the winner.
+* The NMOS are drawn as four 1.0 um instances each (two fingers), in the row
+* dummy ABBABAAB dummy; each instance draws its own mismatch.
 xmn1 sal salb tail VSS sg13_lv_nmos w=4.0u l=0.3u
 xmn2 salb sal tail VSS sg13_lv_nmos w=4.0u l=0.3u
+* dummies at both ends of the drawn NMOS pair, tied off (LVS drops them)
+xmdum1 VSS VSS VSS VSS sg13_lv_nmos w=1.0u l=0.3u ng=2
+xmdum2 VSS VSS VSS VSS sg13_lv_nmos w=1.0u l=0.3u ng=2
 xmp1 sal salb VDD VDD sg13_lv_pmos w=1.0u l=0.3u
 xmp2 salb sal VDD VDD sg13_lv_pmos w=1.0u l=0.3u
 * tail: 6.0/0.13 moves the common mode fast (SAE to DT near 0.4 ns at ss);
-* its mismatch is common mode and does not enter the offset
+* its mismatch is common mode and does not enter the offset. Drawn as two
+* halves, one beyond each dummy.
 xmt tail ten VSS VSS sg13_lv_nmos w=6.0u l=0.13u
 
 * write flag

@@ -1,0 +1,352 @@
+# yansa_sense layout: the sense core from the kit's device cells
+import os
+import sys
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GDS = os.path.join(ROOT, "build/layout/yansa_sense.gds")
+PNG = os.path.join(ROOT, "docs/yansa_sense_layout.png")
+
+# Device sizes, as in spice/yansa_sense.spice: type, W, L (um), fingers per
+# instance, instances, and drain, gate, source. A device drawn as several
+# instances splits W evenly between them.
+DEVICES = {
+    "pc1":  ("pmos", 1.0, 0.13, 1, 1, "BL", "CLK", "VDD"),
+    "pc2":  ("pmos", 1.0, 0.13, 1, 1, "BLB", "CLK", "VDD"),
+    "eq":   ("pmos", 0.5, 0.13, 1, 1, "BLB", "CLK", "BL"),
+    "kp1":  ("pmos", 0.5, 0.13, 1, 1, "BL", "BLB", "VDD"),
+    "kp2":  ("pmos", 0.5, 0.13, 1, 1, "BLB", "BL", "VDD"),
+    "cs1":  ("nmos", 8.0, 0.13, 8, 1, "BL", "csel", "WBL"),
+    "cs2":  ("nmos", 8.0, 0.13, 8, 1, "BLB", "csel", "WBLB"),
+    "iso1": ("pmos", 1.0, 0.13, 1, 1, "sal", "iso", "BL"),
+    "iso2": ("pmos", 1.0, 0.13, 1, 1, "salb", "iso", "BLB"),
+    "mn1":  ("nmos", 4.0, 0.30, 2, 4, "sal", "salb", "tail"),
+    "mn2":  ("nmos", 4.0, 0.30, 2, 4, "salb", "sal", "tail"),
+    "mdum": ("nmos", 2.0, 0.30, 2, 2, "VSS", "VSS", "VSS"),
+    "mp1":  ("pmos", 1.0, 0.30, 1, 1, "sal", "salb", "VDD"),
+    "mp2":  ("pmos", 1.0, 0.30, 1, 1, "salb", "sal", "VDD"),
+    "mt":   ("nmos", 6.0, 0.13, 4, 2, "tail", "ten", "VSS"),
+    "wfs":  ("nmos", 0.5, 0.13, 1, 1, "wfb", "WE", "VSS"),
+    "wfr":  ("pmos", 0.5, 0.13, 1, 1, "wfb", "CLK", "VDD"),
+    "wip":  ("pmos", 0.5, 0.13, 1, 1, "wflag", "wfb", "VDD"),
+    "win":  ("nmos", 0.3, 0.13, 1, 1, "wflag", "wfb", "VSS"),
+    "wkp":  ("pmos", 0.15, 0.50, 1, 1, "wfb", "wflag", "VDD"),
+    "wkn":  ("nmos", 0.15, 0.50, 1, 1, "wfb", "wflag", "VSS"),
+    "nrp1": ("pmos", 1.0, 0.13, 1, 1, "nr1", "SAE", "VDD"),
+    "nrp2": ("pmos", 1.0, 0.13, 1, 1, "nr2", "WE", "nr1"),
+    "nrp3": ("pmos", 1.0, 0.13, 1, 1, "isob", "wflag", "nr2"),
+    "nrn1": ("nmos", 1.0, 0.13, 1, 1, "isob", "SAE", "VSS"),
+    "nrn2": ("nmos", 1.0, 0.13, 1, 1, "isob", "WE", "VSS"),
+    "nrn3": ("nmos", 0.5, 0.13, 1, 1, "isob", "wflag", "VSS"),
+    "isp":  ("pmos", 2.0, 0.13, 2, 1, "iso", "isob", "VDD"),
+    "isn":  ("nmos", 0.5, 0.13, 1, 1, "iso", "isob", "VSS"),
+    "nap1": ("pmos", 0.5, 0.13, 1, 1, "tenb", "SAE", "VDD"),
+    "nap2": ("pmos", 0.5, 0.13, 1, 1, "tenb", "iso", "VDD"),
+    "nan1": ("nmos", 2.0, 0.13, 2, 1, "tenb", "SAE", "na1"),
+    "nan2": ("nmos", 2.0, 0.13, 2, 1, "na1", "iso", "VSS"),
+    "tep":  ("pmos", 4.0, 0.13, 4, 1, "ten", "tenb", "VDD"),
+    "ten":  ("nmos", 1.0, 0.13, 1, 1, "ten", "tenb", "VSS"),
+    "csp1": ("pmos", 0.5, 0.13, 1, 1, "cselb", "WE", "VDD"),
+    "csp2": ("pmos", 0.5, 0.13, 1, 1, "cselb", "iso", "VDD"),
+    "csn1": ("nmos", 1.5, 0.13, 2, 1, "cselb", "WE", "cs1"),
+    "csn2": ("nmos", 1.5, 0.13, 2, 1, "cs1", "iso", "VSS"),
+    "csip": ("pmos", 3.0, 0.13, 3, 1, "csel", "cselb", "VDD"),
+    "csin": ("nmos", 1.5, 0.13, 2, 1, "csel", "cselb", "VSS"),
+    "dtp":  ("pmos", 0.6, 0.13, 1, 1, "DT", "salb", "VDD"),
+    "dtn":  ("nmos", 2.0, 0.13, 2, 1, "DT", "salb", "VSS"),
+    "dcp":  ("pmos", 0.6, 0.13, 1, 1, "DC", "sal", "VDD"),
+    "dcn":  ("nmos", 2.0, 0.13, 2, 1, "DC", "sal", "VSS"),
+}
+
+# Floorplan, from the bitline end (bottom) to the control end (top). Each row
+# lists its instances left to right (name.part, "~" for a mirror image) and
+# its Metal2 track levels: source/drain levels upwards from the devices, gate
+# levels downwards from the gate bars. A level holds nets side by side; "<"
+# and ">" name a net's piece left or right of the axis. The latch pair is
+# dummy, ABBABAAB, dummy: common-centroid, and the mirror image of each
+# other, so that sal and salb see the same wiring.
+LATCH = "ABBABAAB"
+ROWS = [
+    ("precharge", "pmos", ["kp1", "pc1", "eq", "~pc2", "~kp2"],
+     [["BL", "BLB"]],
+     [["CLK"], ["BLB"], ["BL"]]),
+    ("select", "nmos", ["cs1", "~cs2"],
+     [["BL", "BLB"], ["WBL", "WBLB"]],
+     [["csel"]]),
+    ("isolation", "pmos", ["iso1", "mp1", "~mp2", "~iso2"],
+     [["sal<", "salb>"], ["BL", "BLB"]],
+     [["iso"], ["salb<", "sal>"]]),
+    ("latch", "nmos",
+     ["mt.0", "mdum.0"] + ["mn%d.%d" % (1 + (c == "B"), LATCH[:i].count(c)) for i, c in enumerate(LATCH[:4])]
+     + ["~mn%d.%d" % (1 + (c == "B"), 2 + LATCH[4:i].count(c)) for i, c in enumerate(LATCH[4:], 4)]
+     + ["mdum.1", "mt.1"],
+     [["tail"], ["sal<", "salb>"], ["salb<", "sal>"]],
+     [["sal<", "salb>"], ["salb<", "sal>"], ["ten"]]),
+    ("output n", "nmos", ["dcn", "~dtn"],
+     [["DC", "DT"]],
+     [["sal<", "salb>"]]),
+    ("output p", "pmos", ["dcp", "~dtp"],
+     [["DC", "DT"]],
+     [["sal<", "salb>"]]),
+    ("control p", "pmos",
+     ["nap1", "nap2", "tep", "wfr", "wkp", "wip", "nrp1", "nrp2", "nrp3", "isp", "csp1", "csp2", "csip"],
+     [["ten", "wfb", "wflag", "nr1", "isob", "iso"], ["tenb", "nr2", "cselb", "csel"]],
+     [["CLK", "wfb", "isob", "cselb"], ["SAE", "WE"], ["iso"], ["tenb", "wflag"]]),
+    ("control n", "nmos",
+     ["nan1", "nan2", "ten", "wfs", "wkn", "win", "nrn1", "nrn2", "nrn3", "isn", "csn1", "csn2", "csin"],
+     [["ten", "wfb", "wflag", "isob", "cs1", "csel"], ["na1", "iso"], ["tenb", "cselb"]],
+     [["SAE", "isob", "cselb"], ["tenb", "WE"], ["iso"], ["wflag"], ["wfb"]]),
+]
+
+# Metal3 columns: net, x (um), and the block edge a port runs out to. Other
+# nets cross the latch only outside |x| = 9.5 um, in mirrored pairs.
+COLUMNS = [
+    ("BL", -3.0, "bottom"), ("BLB", 3.0, "bottom"),
+    ("WBL", -4.2, "bottom"), ("WBLB", 4.2, "bottom"),
+    ("sal", -5.4, None), ("salb", -3.6, None), ("salb", 5.4, None), ("sal", 3.6, None),
+    ("DC", -7.2, "top"), ("DT", 7.2, "top"),
+    ("CLK", -9.8, "top"), ("iso", 9.8, None), ("ten", -10.4, None), ("csel", 10.4, None),
+    ("tenb", -6.6, None), ("SAE", -4.4, "top"), ("wfb", -1.5, None), ("wflag", -0.3, None),
+    ("WE", 1.8, "top"), ("isob", 3.2, None), ("cselb", 6.2, None),
+]
+
+GAP = 0.34          # Activ to Activ between instances
+PITCH = 0.46        # Metal2 track pitch
+ROW_GAP = 0.6
+STRAP = 1.0         # width of the VSS (left) and VDD (right) Metal2 straps
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+          "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "pSD": (14, 0), "NWell": (31, 0),
+          "Substrate": (40, 0), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
+          "Metal2.text": (10, 25), "Metal3.text": (30, 25)}
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("yansa_sense")
+layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+
+
+def snap(v):
+    return round(v / 0.005) * 0.005
+
+
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def via(name, x, y):
+    box(name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def contacts(x1, x2, y):
+    n = max(1, int((x2 - x1 - 0.30) / 0.36) + 1)
+    start = (x1 + x2) / 2 - (n - 1) * 0.18
+    for k in range(n):
+        box("Cont", start + 0.36 * k - 0.08, y - 0.08, start + 0.36 * k + 0.08, y + 0.08)
+
+
+# device cells
+library = pya.Library.library_by_name("SG13_dev")
+cells = {}
+
+
+def device_cell(name):
+    kind, w, l, ng, parts = DEVICES[name][:5]
+    key = (kind, w / parts, l, ng)
+    if key not in cells:
+        cell = layout.create_cell(kind, "SG13_dev", {"w": "%gu" % key[1], "l": "%gu" % l, "ng": str(ng)})
+        activ = cell.dbbox_per_layer(layer["Activ"])
+        gates = sorted({(s.dbbox().left, s.dbbox().right) for s in cell.each_shape(layer["GatPoly"])})
+        strips = sorted({round(s.dbbox().center().x, 3) for s in cell.each_shape(layer["Metal1"])})
+        cells[key] = (cell, activ, gates, strips)
+    return cells[key]
+
+
+class Row:
+    def __init__(self, name, kind, items, levels, gate_levels, y0):
+        self.name, self.kind, self.levels, self.gate_levels = name, kind, levels, gate_levels
+        self.items = [(item.lstrip("~"), item.startswith("~")) for item in items]
+        self.symmetric = any(mirror for _, mirror in self.items)
+        self.terminals = []                     # (net, x, "sd" or "gate")
+        width = sum(device_cell(item.split(".")[0])[1].width() for item, _ in self.items) + GAP * (len(items) - 1)
+        self.height = max(device_cell(item.split(".")[0])[1].height() for item, _ in self.items)
+        self.bar = y0 + 0.33 + PITCH * (len(gate_levels) - 1) + 0.3
+        self.base = self.bar + 0.33             # Activ bottom
+        self.level_y = [self.base + self.height + 0.5 + PITCH * k for k in range(len(levels))]
+        self.gate_y = [self.bar - PITCH * k for k in range(len(gate_levels))]
+        self.rail = self.level_y[-1] + 0.7      # rail centre
+        self.top = self.rail + 0.45
+        self.bottom = y0
+        x = -width / 2
+        for item, mirror in self.items:
+            x = self.place(item, x, mirror) + GAP
+
+    def place(self, item, x, mirror):
+        name = item.split(".")[0]
+        kind, w, l, ng, parts, drain, gate, source = DEVICES[name]
+        cell, activ, gates, strips = device_cell(name)
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x - activ.left, self.base - activ.bottom)))
+        shift = x - activ.left
+        nets = [source if k % 2 == 0 else drain for k in range(ng + 1)]
+        if mirror:
+            nets.reverse()
+        for net, sx in zip(nets, strips):
+            self.terminals.append((net, sx + shift, "sd"))
+
+        # gate bar: poly below the fingers, a contact on each, Metal1 over them
+        centres = [(a + b) / 2 + shift for a, b in gates]
+        for a, b in gates:
+            box("GatPoly", a + shift, self.base - 0.18, b + shift, self.base)
+        box("GatPoly", centres[0] - 0.15, self.bar - 0.15, centres[-1] + 0.15, self.bar + 0.15)
+        box("GatPoly", centres[0] - 0.15, self.bar, centres[-1] + 0.15, self.base - 0.18)
+        for cx in centres:
+            box("Cont", cx - 0.08, self.bar - 0.08, cx + 0.08, self.bar + 0.08)
+        left, right = centres[0] - 0.145, centres[-1] + 0.145
+        if right - left < 0.4:  # Metal1 area
+            left, right = (left + right) / 2 - 0.2, (left + right) / 2 + 0.2
+        if gate == source == "VSS":
+            # dummy: gate tied to its own source strip
+            left = strips[0] + shift - 0.08
+            box("Metal1", left, self.bar - 0.12, left + 0.16, self.base + 0.2)
+        box("Metal1", left, self.bar - 0.12, right, self.bar + 0.12)
+        if gate != "VSS":
+            self.terminals.append((gate, (centres[0] + centres[-1]) / 2, "gate"))
+        return x + activ.width()
+
+    def keys(self, net, x, levels):
+        side = net + ("<" if x < 0 else ">")
+        return [(k, name) for name in (side, net) for k, level in enumerate(levels) if name in level]
+
+    def wire(self, columns):
+        pieces = {}
+        for net, x, zone in self.terminals:
+            if net in ("VDD", "VSS"):
+                box("Metal1", x - 0.08, self.base, x + 0.08, self.rail)
+                continue
+            levels, ys = (self.levels, self.level_y) if zone == "sd" else (self.gate_levels, self.gate_y)
+            found = self.keys(net, x, levels)
+            assert found, "%s: no track for %s" % (self.name, net)
+            found = found[0]
+            y = ys[found[0]]
+            if zone == "sd":
+                box("Metal1", x - 0.08, self.base, x + 0.08, y)
+            else:
+                box("Metal1", x - 0.08, y, x + 0.08, self.bar)
+            box("Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+            via("Via1", x, y)
+            pieces.setdefault((zone, found), []).append(x)
+        hits = []
+        for net, x, edge in columns:
+            for zone, levels, ys in (("sd", self.levels, self.level_y), ("gate", self.gate_levels, self.gate_y)):
+                for found in self.keys(net, x, levels):
+                    pieces.setdefault((zone, found), []).append(x)
+                    via("Via2", x, ys[found[0]])
+                    hits.append((net, x, ys[found[0]]))
+        spans = {}
+        self.spans = {}
+        for (zone, (k, net)), xs in pieces.items():
+            y = (self.level_y if zone == "sd" else self.gate_y)[k]
+            a, b = min(xs) - 0.145, max(xs) + 0.145
+            if b - a < 0.8:     # Metal2 area
+                a, b = (a + b) / 2 - 0.4, (a + b) / 2 + 0.4
+            if self.symmetric and a < 0 < b:
+                a, b = -max(-a, b), max(-a, b)
+            box("Metal2", a, y - 0.1, b, y + 0.1)
+            for other in spans.get((zone, k), []):
+                assert b + 0.21 <= other[0] or other[1] + 0.21 <= a, "%s: tracks overlap at level %d" % (self.name, k)
+            spans.setdefault((zone, k), []).append((a, b))
+            self.spans[zone, net] = (k, a, b)
+        return hits
+
+    def crossover(self, zone, jumper, jog, e=0.6):
+        ys = self.level_y if zone == "sd" else self.gate_y
+        kl, _, xl = self.spans[zone, jumper + "<"]
+        kr, xr, _ = self.spans[zone, jumper + ">"]
+        yl, yr = ys[kl], ys[kr]
+        box("Metal2", xl, yl - 0.1, -e + 0.145, yl + 0.1)
+        box("Metal2", e - 0.145, yr - 0.1, xr, yr + 0.1)
+        for x, y in ((-e, yl), (e, yr)):
+            via("Via2", x, y)
+            box("Metal3", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        box("Metal3", -e - 0.1, min(yl, yr) - 0.1, -e + 0.1, max(yl, yr) + 0.1)
+        box("Metal3", -e - 0.1, yr - 0.1, e, yr + 0.1)
+        _, jog_right, _ = self.spans[zone, jog + ">"]
+        _, _, jog_left = self.spans[zone, jog + "<"]
+        box("Metal2", -0.1, yl - 0.1, jog_right, yl + 0.1)
+        box("Metal2", -0.1, min(yl, yr) - 0.1, 0.1, max(yl, yr) + 0.1)
+        box("Metal2", jog_left, yr - 0.1, 0.1, yr + 0.1)
+
+    def rails(self, x1, x2):
+        power = "VDD" if self.kind == "pmos" else "VSS"
+        box("Metal1", x1, self.rail - 0.3, x2, self.rail + 0.3)
+        box("Activ", x1 + STRAP + 0.3, self.rail - 0.15, x2 - STRAP - 0.3, self.rail + 0.15)
+        contacts(x1 + STRAP + 0.3, x2 - STRAP - 0.3, self.rail)
+        if self.kind == "nmos":
+            box("pSD", x1 + STRAP, self.rail - 0.2, x2 - STRAP, self.rail + 0.2)
+            box("Substrate", x1 + STRAP + 0.3, self.rail - 0.15, x2 - STRAP - 0.3, self.rail + 0.15)
+        else:
+            box("NWell", x1, self.well_bottom, x2, self.rail + 0.5)
+            box("pSD", x1 + STRAP, self.base - 0.5, x2 - STRAP, self.base + self.height + 0.3)
+        strap = (x1, x1 + STRAP) if power == "VSS" else (x2 - STRAP, x2)
+        for k in range(2):
+            via("Via1", strap[0] + 0.3 + 0.41 * k, self.rail)
+        return power
+
+
+# rows, bottom to top
+rows = []
+y = 0.0
+for spec in ROWS:
+    row = Row(*spec, y0=y)
+    # two n-well rows in a row share one well (NW.b)
+    row.well_bottom = rows[-1].top if rows and rows[-1].kind == row.kind == "pmos" else y
+    rows.append(row)
+    y = row.top + ROW_GAP
+height = rows[-1].top
+half = max(max(abs(x) for _, x, _ in row.terminals) for row in rows) + 1.2 + STRAP
+x1, x2 = -half, half
+
+# tracks, columns and rails
+hits = []
+for row in rows:
+    hits += row.wire(COLUMNS)
+    row.rails(x1, x2)
+
+# The latch row's halves meet in two crossovers. Each of sal and salb jumps
+# once on Metal3 and jogs once on Metal2, so that the two stay alike.
+latch = rows[3]
+latch.crossover("sd", "sal", "salb")
+latch.crossover("gate", "salb", "sal")
+for net, x, edge in COLUMNS:
+    ys = [y for n, cx, y in hits if n == net and cx == x]
+    assert ys, "column %s at %g meets nothing" % (net, x)
+    lo, hi = min(ys) - 0.145, max(ys) + 0.145
+    if edge == "bottom":
+        lo = 0.0
+    if edge == "top":
+        hi = height
+    box("Metal3", x - 0.1, lo, x + 0.1, hi)
+    if edge:
+        yl = 0.3 if edge == "bottom" else height - 0.3
+        box("Metal3.pin", x - 0.1, yl - 0.2, x + 0.1, yl + 0.2)
+        top.shapes(layer["Metal3.text"]).insert(pya.DText(net, x, yl))
+for name, (a, b) in (("VSS", (x1, x1 + STRAP)), ("VDD", (x2 - STRAP, x2))):
+    box("Metal2", a, 0.0, b, height)
+    box("Metal2.pin", a, height - 0.8, b, height - 0.2)
+    top.shapes(layer["Metal2.text"]).insert(pya.DText(name, (a + b) / 2, height - 0.5))
+
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
+layout.write(GDS)
+print("yansa_sense: %.2f x %.2f um, %d instances" % (x2 - x1, height, len(list(top.each_inst()))))
+
+# picture for the docs
+if "--image" in sys.argv:
+    view = pya.LayoutView()
+    view.load_layout(GDS, True)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(PNG, 900, int(900 * height / (x2 - x1)))
