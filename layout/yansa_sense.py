@@ -24,9 +24,9 @@ DEVICES = {
     "cs2":  ("nmos", 8.0, 0.13, 8, 1, "BLB", "csel", "WBLB"),
     "iso1": ("pmos", 1.0, 0.13, 1, 1, "sal", "iso", "BL"),
     "iso2": ("pmos", 1.0, 0.13, 1, 1, "salb", "iso", "BLB"),
-    "mn1":  ("nmos", 4.0, 0.30, 2, 4, "sal", "salb", "tail"),
-    "mn2":  ("nmos", 4.0, 0.30, 2, 4, "salb", "sal", "tail"),
-    "mdum": ("nmos", 2.0, 0.30, 2, 2, "VSS", "VSS", "VSS"),
+    "mn1":  ("nmos", 4.0, 0.30, 1, 4, "sal", "salb", "tail"),
+    "mn2":  ("nmos", 4.0, 0.30, 1, 4, "salb", "sal", "tail"),
+    "mdum": ("nmos", 2.0, 0.30, 1, 2, "VSS", "VSS", "VSS"),
     "mp1":  ("pmos", 1.0, 0.30, 1, 1, "sal", "salb", "VDD"),
     "mp2":  ("pmos", 1.0, 0.30, 1, 1, "salb", "sal", "VDD"),
     "mt":   ("nmos", 6.0, 0.13, 4, 2, "tail", "ten", "VSS"),
@@ -70,6 +70,7 @@ DEVICES = {
 # dummy, ABBABAAB, dummy: common-centroid, and the mirror image of each
 # other, so that sal and salb see the same wiring.
 LATCH = "ABBABAAB"
+LATCH_AXIS = 0.36    # extra room on the axis for the crossovers
 ROWS = [
     ("precharge", "pmos", ["kp1", "pc1", "eq", "~pc2", "~kp2"],
      [["BL", "BLB"]],
@@ -82,7 +83,7 @@ ROWS = [
      [["iso"], ["salb<", "sal>"]]),
     ("latch", "nmos",
      ["mt.0", "mdum.0"] + ["mn%d.%d" % (1 + (c == "B"), LATCH[:i].count(c)) for i, c in enumerate(LATCH[:4])]
-     + ["~mn%d.%d" % (1 + (c == "B"), 2 + LATCH[4:i].count(c)) for i, c in enumerate(LATCH[4:], 4)]
+     + [LATCH_AXIS] + ["~mn%d.%d" % (1 + (c == "B"), 2 + LATCH[4:i].count(c)) for i, c in enumerate(LATCH[4:], 4)]
      + ["mdum.1", "mt.1"],
      [["tail"], ["sal<", "salb>"], ["salb<", "sal>"]],
      [["sal<", "salb>"], ["salb<", "sal>"], ["ten"]]),
@@ -93,33 +94,34 @@ ROWS = [
      [["DC", "DT"]],
      [["sal<", "salb>"]]),
     ("control p", "pmos",
-     ["nap1", "nap2", "tep", "wfr", "wkp", "wip", "nrp1", "nrp2", "nrp3", "isp", "csp1", "csp2", "csip"],
-     [["ten", "wfb", "wflag", "nr1", "isob", "iso"], ["tenb", "nr2", "cselb", "csel"]],
-     [["CLK", "wfb", "isob", "cselb"], ["SAE", "WE"], ["iso"], ["tenb", "wflag"]]),
+     ["wfr", "wkp", "wip", "tep", "nap1", "nap2", "nrp1", "nrp2", "nrp3", "isp", "csp2", "csp1", "csip"],
+     [["ten", "tenb", "iso", "cselb", "csel"], ["wfb", "wflag", "nr2"], ["nr1", "isob"]],
+     [["CLK", "wflag", "cselb"], ["wfb", "tenb", "iso"], ["SAE", "WE"], ["isob"]]),
     ("control n", "nmos",
-     ["nan1", "nan2", "ten", "wfs", "wkn", "win", "nrn1", "nrn2", "nrn3", "isn", "csn1", "csn2", "csin"],
-     [["ten", "wfb", "wflag", "isob", "cs1", "csel"], ["na1", "iso"], ["tenb", "cselb"]],
-     [["SAE", "isob", "cselb"], ["tenb", "WE"], ["iso"], ["wflag"], ["wfb"]]),
+     ["wfs", "wkn", "win", "ten", "nan1", "nan2", "nrn1", "nrn2", "nrn3", "isn", "csn2", "csn1", "csin"],
+     [["ten", "na1", "iso", "cs1", "csel"], ["wfb", "wflag", "tenb", "isob", "cselb"]],
+     [["WE"], ["wflag", "isob", "cselb"], ["wfb", "tenb", "iso"], ["SAE"]]),
 ]
 
 # Metal3 columns: net, x (um), and the block edge a port runs out to. Other
-# nets cross the latch only outside |x| = 9.5 um, in mirrored pairs.
+# nets cross the latch rows on the axis or in mirrored pairs.
 COLUMNS = [
-    ("BL", -3.0, "bottom"), ("BLB", 3.0, "bottom"),
+    ("BL", -3.2, "bottom"), ("BLB", 3.2, "bottom"),
     ("WBL", -4.2, "bottom"), ("WBLB", 4.2, "bottom"),
-    ("sal", -5.4, None), ("salb", -3.6, None), ("salb", 5.4, None), ("sal", 3.6, None),
-    ("DC", -7.2, "top"), ("DT", 7.2, "top"),
-    ("CLK", -9.8, "top"), ("iso", 9.8, None), ("ten", -10.4, None), ("csel", 10.4, None),
-    ("tenb", -6.6, None), ("SAE", -4.4, "top"), ("wfb", -1.5, None), ("wflag", -0.3, None),
-    ("WE", 1.8, "top"), ("isob", 3.2, None), ("cselb", 6.2, None),
+    ("sal", -2.6, None), ("salb", -1.3, None), ("salb", 2.6, None), ("sal", 1.3, None),
+    ("iso", 0.0, None), ("DC", -3.6, "top"), ("DT", 3.6, "top"),
+    ("ten", -8.2, None), ("csel", 8.2, None), ("CLK", -9.2, "top"),
+    ("wfb", -7.0, None), ("wflag", -5.4, None), ("tenb", -2.2, None), ("SAE", -1.0, "top"),
+    ("WE", 1.8, "top"), ("isob", 3.0, None), ("cselb", 6.0, None),
 ]
 
 GAP = 0.34          # Activ to Activ between instances
 PITCH = 0.46        # Metal2 track pitch
-ROW_GAP = 0.6
+ROW_GAP = 0.2
 STRAP = 1.0         # width of the VSS (left) and VDD (right) Metal2 straps
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-          "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "pSD": (14, 0), "NWell": (31, 0),
+          "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+          "Metal4": (50, 0), "pSD": (14, 0), "NWell": (31, 0),
           "Substrate": (40, 0), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
           "Metal2.text": (10, 25), "Metal3.text": (30, 25)}
 
@@ -169,10 +171,13 @@ def device_cell(name):
 class Row:
     def __init__(self, name, kind, items, levels, gate_levels, y0):
         self.name, self.kind, self.levels, self.gate_levels = name, kind, levels, gate_levels
+        self.space = {items[k + 1]: item for k, item in enumerate(items) if not isinstance(item, str)}
+        items = [item for item in items if isinstance(item, str)]
         self.items = [(item.lstrip("~"), item.startswith("~")) for item in items]
         self.symmetric = any(mirror for _, mirror in self.items)
         self.terminals = []                     # (net, x, "sd" or "gate")
         width = sum(device_cell(item.split(".")[0])[1].width() for item, _ in self.items) + GAP * (len(items) - 1)
+        width += sum(self.space.values())
         self.height = max(device_cell(item.split(".")[0])[1].height() for item, _ in self.items)
         self.bar = y0 + 0.33 + PITCH * (len(gate_levels) - 1) + 0.3
         self.base = self.bar + 0.33             # Activ bottom
@@ -183,6 +188,7 @@ class Row:
         self.bottom = y0
         x = -width / 2
         for item, mirror in self.items:
+            x += self.space.get(("~" if mirror else "") + item, 0.0)
             x = self.place(item, x, mirror) + GAP
 
     def place(self, item, x, mirror):
@@ -269,11 +275,14 @@ class Row:
         yl, yr = ys[kl], ys[kr]
         box("Metal2", xl, yl - 0.1, -e + 0.145, yl + 0.1)
         box("Metal2", e - 0.145, yr - 0.1, xr, yr + 0.1)
-        for x, y in ((-e, yl), (e, yr)):
-            via("Via2", x, y)
-            box("Metal3", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-        box("Metal3", -e - 0.1, min(yl, yr) - 0.1, -e + 0.1, max(yl, yr) + 0.1)
-        box("Metal3", -e - 0.1, yr - 0.1, e, yr + 0.1)
+        box("Metal3", -e - 0.2, min(yl, yr) - 0.2, -e + 0.2, max(yl, yr) + 0.2)
+        box("Metal3", e - 0.2, yr - 0.2, e + 0.2, yr + 0.2)       # Metal3 area
+        via("Via2", -e, yl)
+        via("Via2", e, yr)
+        for x in (-e, e):
+            via("Via3", x, yr)
+            box("Metal4", x - 0.145, yr - 0.145, x + 0.145, yr + 0.145)
+        box("Metal4", -e, yr - 0.1, e, yr + 0.1)
         _, jog_right, _ = self.spans[zone, jog + ">"]
         _, _, jog_left = self.spans[zone, jog + "<"]
         box("Metal2", -0.1, yl - 0.1, jog_right, yl + 0.1)
@@ -317,7 +326,8 @@ for row in rows:
     row.rails(x1, x2)
 
 # The latch row's halves meet in two crossovers. Each of sal and salb jumps
-# once on Metal3 and jogs once on Metal2, so that the two stay alike.
+# once (Metal3 and Metal4) and jogs once on Metal2, so that the two stay
+# alike; Metal4 leaves the axis free for the iso column.
 latch = rows[3]
 latch.crossover("sd", "sal", "salb")
 latch.crossover("gate", "salb", "sal")

@@ -34,13 +34,13 @@ xiso2 BLB iso salb VDD sg13_lv_pmos w=1.0u l=0.13u
 * inside the 7 mV offset budget; the gate area also puts sal/salb above
 * 10 fF for kT/C noise. The PMOS only conduct after a node has fallen by
 * |Vtp|, after the decision, so 1.0/0.3 is enough to restore the winner.
-* The NMOS are drawn as four 1.0 um instances each (two fingers), in the row
+* The NMOS are drawn as four 1.0 um instances each, in the row
 * dummy ABBABAAB dummy; each instance draws its own mismatch.
 xmn1 sal salb tail VSS sg13_lv_nmos w=4.0u l=0.3u
 xmn2 salb sal tail VSS sg13_lv_nmos w=4.0u l=0.3u
 * dummies at both ends of the drawn NMOS pair, tied off (LVS drops them)
-xmdum1 VSS VSS VSS VSS sg13_lv_nmos w=1.0u l=0.3u ng=2
-xmdum2 VSS VSS VSS VSS sg13_lv_nmos w=1.0u l=0.3u ng=2
+xmdum1 VSS VSS VSS VSS sg13_lv_nmos w=1.0u l=0.3u
+xmdum2 VSS VSS VSS VSS sg13_lv_nmos w=1.0u l=0.3u
 xmp1 sal salb VDD VDD sg13_lv_pmos w=1.0u l=0.3u
 xmp2 salb sal VDD VDD sg13_lv_pmos w=1.0u l=0.3u
 * tail: 6.0/0.13 moves the common mode fast (SAE to DT near 0.4 ns at ss);
