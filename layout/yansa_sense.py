@@ -69,6 +69,7 @@ DEVICES = {
 # and ">" name a net's piece left or right of the axis. The latch pair is
 # dummy, ABBABAAB, dummy: common-centroid, and the mirror image of each
 # other, so that sal and salb see the same wiring.
+MIRRORED = ("isolation", "latch")
 LATCH = "ABBABAAB"
 LATCH_AXIS = 0.36    # extra room on the axis for the crossovers
 ROWS = [
@@ -87,32 +88,30 @@ ROWS = [
      + ["mdum.1", "mt.1"],
      [["tail"], ["sal<", "salb>"], ["salb<", "sal>"]],
      [["sal<", "salb>"], ["salb<", "sal>"], ["ten"]]),
-    ("output n", "nmos", ["dcn", "~dtn"],
-     [["DC", "DT"]],
-     [["sal<", "salb>"]]),
-    ("output p", "pmos", ["dcp", "~dtp"],
-     [["DC", "DT"]],
-     [["sal<", "salb>"]]),
-    ("control p", "pmos",
-     ["wfr", "wkp", "wip", "tep", "nap1", "nap2", "nrp1", "nrp2", "nrp3", "isp", "csp2", "csp1", "csip"],
-     [["ten", "tenb", "iso", "cselb", "csel"], ["wfb", "wflag", "nr2"], ["nr1", "isob"]],
-     [["CLK", "wflag", "cselb"], ["wfb", "tenb", "iso"], ["SAE", "WE"], ["isob"]]),
-    ("control n", "nmos",
-     ["wfs", "wkn", "win", "ten", "nan1", "nan2", "nrn1", "nrn2", "nrn3", "isn", "csn2", "csn1", "csin"],
-     [["ten", "na1", "iso", "cs1", "csel"], ["wfb", "wflag", "tenb", "isob", "cselb"]],
-     [["WE"], ["wflag", "isob", "cselb"], ["wfb", "tenb", "iso"], ["SAE"]]),
 ]
 
+# Control gates and output inverters, left to right: write flag, isolation
+# NOR, the output inverters about the isolation inverter, tail enable, select
+# enable. Each slot is a PMOS over an NMOS.
+CONTROL = [("wfr", "wfs"), ("wip", "win"), ("wkp", "wkn"), ("nrp1", "nrn1"), ("nrp2", "nrn2"),
+           ("nrp3", "nrn3"), ("dcp", "dcn"), ("isp", "isn"), ("~dtp", "~dtn"), ("nap2", "nan2"),
+           ("nap1", "nan1"), ("tep", "ten"), ("csp2", "csn2"), ("csp1", "csn1"), ("csip", "csin")]
+CONTROL_AXIS = "isp"    # the output inverters sit as mirror images about it
+CONTROL_LEVELS = ([["wfb", "isob", "iso", "na1", "csel"], ["wflag", "DC", "DT", "tenb", "ten", "cs1"], ["cselb"]],
+                  [["WE", "cselb"], ["wfb", "sal<", "salb>", "tenb"], ["CLK", "iso"], ["wflag", "isob"], ["SAE"]],
+                  [["wfb", "nr1", "isob", "iso", "tenb", "csel"], ["wflag", "nr2", "DC", "DT", "ten", "cselb"]])
+
 # Metal3 columns: net, x (um), and the block edge a port runs out to. Other
-# nets cross the latch rows on the axis or in mirrored pairs.
+# nets cross the latch rows on the axis, in mirrored pairs, or clear of sal
+# and salb.
 COLUMNS = [
     ("BL", -3.2, "bottom"), ("BLB", 3.2, "bottom"),
     ("WBL", -4.2, "bottom"), ("WBLB", 4.2, "bottom"),
     ("sal", -2.6, None), ("salb", -1.3, None), ("salb", 2.6, None), ("sal", 1.3, None),
-    ("iso", 0.0, None), ("DC", -3.6, "top"), ("DT", 3.6, "top"),
-    ("ten", -8.2, None), ("csel", 8.2, None), ("CLK", -9.2, "top"),
-    ("wfb", -7.0, None), ("wflag", -5.4, None), ("tenb", -2.2, None), ("SAE", -1.0, "top"),
-    ("WE", 1.8, "top"), ("isob", 3.0, None), ("cselb", 6.0, None),
+    ("iso", 0.0, None), ("DC", -1.3, "top"), ("DT", 1.3, "top"),
+    ("CLK", -6.0, "top"), ("ten", 6.0, None), ("csel", 7.2, None),
+    ("wfb", -7.4, None), ("wflag", -6.8, None), ("SAE", -4.8, "top"), ("WE", -4.2, "top"),
+    ("isob", -2.0, None), ("tenb", 5.4, None), ("cselb", 11.6, None),
 ]
 
 GAP = 0.34          # Activ to Activ between instances
@@ -174,17 +173,19 @@ class Row:
         self.space = {items[k + 1]: item for k, item in enumerate(items) if not isinstance(item, str)}
         items = [item for item in items if isinstance(item, str)]
         self.items = [(item.lstrip("~"), item.startswith("~")) for item in items]
-        self.symmetric = any(mirror for _, mirror in self.items)
+        self.symmetric = name in MIRRORED
         self.terminals = []                     # (net, x, "sd" or "gate")
         width = sum(device_cell(item.split(".")[0])[1].width() for item, _ in self.items) + GAP * (len(items) - 1)
         width += sum(self.space.values())
         self.height = max(device_cell(item.split(".")[0])[1].height() for item, _ in self.items)
-        self.bar = y0 + 0.33 + PITCH * (len(gate_levels) - 1) + 0.3
+        self.bar = y0 + 0.45 + PITCH * (len(gate_levels) - 1)
         self.base = self.bar + 0.33             # Activ bottom
-        self.level_y = [self.base + self.height + 0.5 + PITCH * k for k in range(len(levels))]
+        self.level_y = [self.base + self.height + 0.35 + PITCH * k for k in range(len(levels))]
         self.gate_y = [self.bar - PITCH * k for k in range(len(gate_levels))]
-        self.rail = self.level_y[-1] + 0.7      # rail centre
-        self.top = self.rail + 0.45
+        self.rail = self.level_y[-1] + 0.6      # rail centre
+        self.top = self.rail + 0.3
+        self.zones = {"sd": (self.levels, self.level_y), "gate": (self.gate_levels, self.gate_y)}
+        self.power = {"VDD": self.rail, "VSS": self.rail}
         self.bottom = y0
         x = -width / 2
         for item, mirror in self.items:
@@ -201,7 +202,7 @@ class Row:
         if mirror:
             nets.reverse()
         for net, sx in zip(nets, strips):
-            self.terminals.append((net, sx + shift, "sd"))
+            self.terminals.append((net, sx + shift, "sd", self.base))
 
         # gate bar: poly below the fingers, a contact on each, Metal1 over them
         centres = [(a + b) / 2 + shift for a, b in gates]
@@ -220,7 +221,7 @@ class Row:
             box("Metal1", left, self.bar - 0.12, left + 0.16, self.base + 0.2)
         box("Metal1", left, self.bar - 0.12, right, self.bar + 0.12)
         if gate != "VSS":
-            self.terminals.append((gate, (centres[0] + centres[-1]) / 2, "gate"))
+            self.terminals.append((gate, (centres[0] + centres[-1]) / 2, "gate", self.bar))
         return x + activ.width()
 
     def keys(self, net, x, levels):
@@ -229,25 +230,22 @@ class Row:
 
     def wire(self, columns):
         pieces = {}
-        for net, x, zone in self.terminals:
-            if net in ("VDD", "VSS"):
-                box("Metal1", x - 0.08, self.base, x + 0.08, self.rail)
+        for net, x, zone, start in self.terminals:
+            if net in self.power:
+                box("Metal1", x - 0.08, start, x + 0.08, self.power[net])
                 continue
-            levels, ys = (self.levels, self.level_y) if zone == "sd" else (self.gate_levels, self.gate_y)
+            levels, ys = self.zones[zone]
             found = self.keys(net, x, levels)
             assert found, "%s: no track for %s" % (self.name, net)
             found = found[0]
             y = ys[found[0]]
-            if zone == "sd":
-                box("Metal1", x - 0.08, self.base, x + 0.08, y)
-            else:
-                box("Metal1", x - 0.08, y, x + 0.08, self.bar)
+            box("Metal1", x - 0.08, start, x + 0.08, y)
             box("Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
             via("Via1", x, y)
             pieces.setdefault((zone, found), []).append(x)
         hits = []
         for net, x, edge in columns:
-            for zone, levels, ys in (("sd", self.levels, self.level_y), ("gate", self.gate_levels, self.gate_y)):
+            for zone, (levels, ys) in self.zones.items():
                 for found in self.keys(net, x, levels):
                     pieces.setdefault((zone, found), []).append(x)
                     via("Via2", x, ys[found[0]])
@@ -255,7 +253,7 @@ class Row:
         spans = {}
         self.spans = {}
         for (zone, (k, net)), xs in pieces.items():
-            y = (self.level_y if zone == "sd" else self.gate_y)[k]
+            y = self.zones[zone][1][k]
             a, b = min(xs) - 0.145, max(xs) + 0.145
             if b - a < 0.8:     # Metal2 area
                 a, b = (a + b) / 2 - 0.4, (a + b) / 2 + 0.4
@@ -269,7 +267,7 @@ class Row:
         return hits
 
     def crossover(self, zone, jumper, jog, e=0.6):
-        ys = self.level_y if zone == "sd" else self.gate_y
+        ys = self.zones[zone][1]
         kl, _, xl = self.spans[zone, jumper + "<"]
         kr, xr, _ = self.spans[zone, jumper + ">"]
         yl, yr = ys[kl], ys[kr]
@@ -291,7 +289,7 @@ class Row:
 
     def rails(self, x1, x2):
         power = "VDD" if self.kind == "pmos" else "VSS"
-        box("Metal1", x1, self.rail - 0.3, x2, self.rail + 0.3)
+        box("Metal1", x1, self.rail - 0.2, x2, self.rail + 0.2)
         box("Activ", x1 + STRAP + 0.3, self.rail - 0.15, x2 - STRAP - 0.3, self.rail + 0.15)
         contacts(x1 + STRAP + 0.3, x2 - STRAP - 0.3, self.rail)
         if self.kind == "nmos":
@@ -306,6 +304,95 @@ class Row:
         return power
 
 
+class Logic(Row):
+    """The control gates: PMOS above NMOS, each pair joined by one poly bar
+    where they share a gate, with the gate tracks between the two rows."""
+
+    def __init__(self, name, slots, levels_n, levels_mid, levels_p, y0):
+        self.name, self.symmetric, self.terminals = name, False, []
+        cells_n = [device_cell(n.lstrip("~"))[1] for _, n in slots]
+        cells_p = [device_cell(p.lstrip("~"))[1] for p, _ in slots]
+        height_n = max(c.height() for c in cells_n)
+        height_p = max(c.height() for c in cells_p)
+        self.rail_n = y0 + 0.35
+        top_n = self.rail_n + 0.6 + PITCH * (len(levels_n) - 1) + 0.35 + height_n    # NMOS Activ tops
+        self.bar = top_n + 0.5
+        base_p = self.bar + PITCH * (len(levels_mid) - 1) + 0.5                      # PMOS Activ bottoms
+        self.base, self.height = base_p, height_p
+        level_p = [base_p + height_p + 0.35 + PITCH * k for k in range(len(levels_p))]
+        self.rail = level_p[-1] + 0.6
+        self.top = self.rail + 0.3
+        self.zones = {"n": (levels_n, [top_n - height_n - 0.35 - PITCH * k for k in range(len(levels_n))]),
+                      "mid": (levels_mid, [self.bar + PITCH * k for k in range(len(levels_mid))]),
+                      "p": (levels_p, level_p)}
+        self.power = {"VDD": self.rail, "VSS": self.rail_n}
+        widths = [max(a.width(), b.width()) for a, b in zip(cells_n, cells_p)]
+        axis = [p for p, _ in slots].index(CONTROL_AXIS)
+        x = -sum(widths[:axis]) - GAP * axis - widths[axis] / 2
+        for (pmos, nmos), cell_n, cell_p in zip(slots, cells_n, cells_p):
+            slot = max(cell_n.width(), cell_p.width())
+            fingers = self.pair(pmos, x + (slot - cell_p.width()) / 2, base_p, "p")
+            fingers_n = self.pair(nmos, x + (slot - cell_n.width()) / 2, top_n, "n")
+            gate_p, gate_n = DEVICES[pmos.lstrip("~")][6], DEVICES[nmos.lstrip("~")][6]
+            centre = (fingers[0][0] + fingers[-1][1]) / 2
+            if gate_p == gate_n:
+                for a, b in fingers:
+                    box("GatPoly", a, self.bar, b, base_p)
+                for a, b in fingers_n:
+                    box("GatPoly", a, top_n, b, self.bar)
+                self.gate_bar(fingers, self.bar, fingers + fingers_n)
+                self.terminals.append((gate_n, centre, "mid", self.bar))
+            else:
+                # separate gates: the NMOS bar at the first track, the PMOS bar under its Activ
+                for (a, b), (c, d) in zip(fingers, fingers_n):
+                    box("GatPoly", a, base_p - 0.33, b, base_p)
+                    box("GatPoly", c, top_n, d, self.bar)
+                self.gate_bar(fingers_n, self.bar)
+                self.gate_bar(fingers, base_p - 0.33)
+                self.terminals.append((gate_n, centre, "mid", self.bar))
+                self.terminals.append((gate_p, centre, "mid", base_p - 0.33))
+            x += slot + GAP
+
+    def pair(self, item, x, y, side):
+        name = item.lstrip("~")
+        kind, w, l, ng, parts, drain, gate, source = DEVICES[name]
+        cell, activ, gates, strips = device_cell(name)
+        bottom = y if side == "p" else y - activ.height()
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x - activ.left, bottom - activ.bottom)))
+        shift = x - activ.left
+        nets = [source if k % 2 == 0 else drain for k in range(ng + 1)]
+        if item.startswith("~"):
+            nets.reverse()
+        start = bottom if side == "p" else bottom + activ.height()
+        for net, sx in zip(nets, strips):
+            self.terminals.append((net, sx + shift, side, start))
+        return [(a + shift, b + shift) for a, b in gates]
+
+    def gate_bar(self, fingers, y, span=None):
+        centres = [(a + b) / 2 for a, b in fingers]
+        ends = [(a + b) / 2 for a, b in span or fingers]
+        box("GatPoly", min(ends) - 0.15, y - 0.15, max(ends) + 0.15, y + 0.15)
+        for cx in centres:
+            box("Cont", cx - 0.08, y - 0.08, cx + 0.08, y + 0.08)
+        left, right = centres[0] - 0.145, centres[-1] + 0.145
+        if right - left < 0.4:  # Metal1 area
+            left, right = (left + right) / 2 - 0.2, (left + right) / 2 + 0.2
+        box("Metal1", left, y - 0.12, right, y + 0.12)
+
+    def rails(self, x1, x2):
+        for rail, kind in ((self.rail_n, "nmos"), (self.rail, "pmos")):
+            box("Metal1", x1, rail - 0.2, x2, rail + 0.2)
+            box("Activ", x1 + STRAP + 0.3, rail - 0.15, x2 - STRAP - 0.3, rail + 0.15)
+            contacts(x1 + STRAP + 0.3, x2 - STRAP - 0.3, rail)
+            strap = x1 if kind == "nmos" else x2 - STRAP
+            for k in range(2):
+                via("Via1", strap + 0.3 + 0.41 * k, rail)
+        box("pSD", x1 + STRAP, self.rail_n - 0.2, x2 - STRAP, self.rail_n + 0.2)
+        box("Substrate", x1 + STRAP + 0.3, self.rail_n - 0.15, x2 - STRAP - 0.3, self.rail_n + 0.15)
+        box("NWell", x1, self.base - 0.35, x2, self.rail + 0.5)
+        box("pSD", x1 + STRAP, self.base - 0.3, x2 - STRAP, self.base + self.height + 0.3)
+
+
 # rows, bottom to top
 rows = []
 y = 0.0
@@ -315,8 +402,9 @@ for spec in ROWS:
     row.well_bottom = rows[-1].top if rows and rows[-1].kind == row.kind == "pmos" else y
     rows.append(row)
     y = row.top + ROW_GAP
+rows.append(Logic("control", CONTROL, *CONTROL_LEVELS, y0=y))
 height = rows[-1].top
-half = max(max(abs(x) for _, x, _ in row.terminals) for row in rows) + 1.2 + STRAP
+half = max(max(abs(t[1]) for t in row.terminals) for row in rows) + 1.2 + STRAP
 x1, x2 = -half, half
 
 # tracks, columns and rails
