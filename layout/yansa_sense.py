@@ -69,7 +69,7 @@ DEVICES = {
 # and ">" name a net's piece left or right of the axis. The latch pair is
 # dummy, ABBABAAB, dummy: common-centroid, and the mirror image of each
 # other, so that sal and salb see the same wiring.
-MIRRORED = ("isolation", "latch")
+MIRRORED = ("isolation", "latch", "output n", "output p")
 LATCH = "ABBABAAB"
 LATCH_AXIS = 0.36    # extra room on the axis for the crossovers
 ROWS = [
@@ -88,32 +88,41 @@ ROWS = [
      + ["mdum.1", "mt.1"],
      [["tail"], ["sal<", "salb>"], ["salb<", "sal>"]],
      [["sal<", "salb>"], ["salb<", "sal>"], ["ten"]]),
+    ("output n", "nmos", ["dcn", "~dtn"],
+     [["DC", "DT"]],
+     [["sal<", "salb>"], ["salb<", "sal>"]]),
+    ("output p", "pmos", ["dcp", "~dtp"],
+     [["DC", "DT"]],
+     [["sal<", "salb>"], ["salb<", "sal>"]]),
 ]
 
-# Control gates and output inverters, left to right: write flag, isolation
-# NOR, the output inverters about the isolation inverter, tail enable, select
-# enable. Each slot is a PMOS over an NMOS.
+# Control gates, left to right: write flag, isolation NOR and inverter, tail
+# enable, select enable. Each slot is a PMOS over an NMOS.
 CONTROL = [("wfr", "wfs"), ("wip", "win"), ("wkp", "wkn"), ("nrp1", "nrn1"), ("nrp2", "nrn2"),
-           ("nrp3", "nrn3"), ("dcp", "dcn"), ("isp", "isn"), ("~dtp", "~dtn"), ("nap2", "nan2"),
-           ("nap1", "nan1"), ("tep", "ten"), ("csp2", "csn2"), ("csp1", "csn1"), ("csip", "csin")]
-CONTROL_AXIS = "isp"    # the output inverters sit as mirror images about it
-CONTROL_LEVELS = ([["wfb", "isob", "iso", "na1", "csel"], ["wflag", "DC", "DT", "tenb", "ten", "cs1"], ["cselb"]],
-                  [["WE", "cselb"], ["wfb", "sal<", "salb>", "tenb"], ["CLK", "iso"], ["wflag", "isob"], ["SAE"]],
-                  [["wfb", "nr1", "isob", "iso", "tenb", "csel"], ["wflag", "nr2", "DC", "DT", "ten", "cselb"]])
+           ("nrp3", "nrn3"), ("isp", "isn"), ("nap2", "nan2"), ("nap1", "nan1"), ("tep", "ten"),
+           ("csp2", "csn2"), ("csp1", "csn1"), ("csip", "csin")]
+CONTROL_AXIS = "isp"    # on the iso column
+CONTROL_LEVELS = ([["wfb", "isob", "iso", "na1", "ten", "csel"], ["wflag", "tenb", "cs1"], ["cselb"]],
+                  [["WE"], ["wfb", "SAE", "tenb", "cselb"], ["CLK", "wflag", "iso"], ["isob"]],
+                  [["wfb", "nr1", "isob", "iso", "tenb", "ten", "csel"], ["wflag", "nr2", "cselb"]])
 
-# Metal3 columns: net, x (um), and the block edge a port runs out to. Other
-# nets cross the latch rows on the axis, in mirrored pairs, or clear of sal
-# and salb.
+# Metal3 columns: net, x (um), and the block edge a port runs out to, or
+# the row where a column stops (DT and DC are labelled there, next to the
+# output inverters, so that their loads stay alike). Nets that switch as the latch decides (iso,
+# ten) pass sal and salb on the axis or in mirrored pairs, so that they kick
+# both alike; the left ten column is such a mirror and stops at the output
+# inverters.
 COLUMNS = [
     ("BL", -3.2, "bottom"), ("BLB", 3.2, "bottom"),
     ("WBL", -4.2, "bottom"), ("WBLB", 4.2, "bottom"),
     ("sal", -2.6, None), ("salb", -1.3, None), ("salb", 2.6, None), ("sal", 1.3, None),
-    ("iso", 0.0, None), ("DC", -1.3, "top"), ("DT", 1.3, "top"),
-    ("CLK", -6.0, "top"), ("ten", 6.0, None), ("csel", 7.2, None),
-    ("wfb", -7.4, None), ("wflag", -6.8, None), ("SAE", -4.8, "top"), ("WE", -4.2, "top"),
-    ("isob", -2.0, None), ("tenb", 5.4, None), ("cselb", 11.6, None),
+    ("iso", 0.0, None), ("DC", -3.6, "output p"), ("DT", 3.6, "output p"),
+    ("ten", -6.0, "output p"), ("ten", 6.0, None), ("CLK", -7.2, "top"), ("csel", 7.2, None),
+    ("wfb", -6.6, None), ("wflag", -5.4, None), ("SAE", -4.8, "top"), ("WE", -4.2, "top"),
+    ("isob", -1.6, None), ("tenb", 4.4, None), ("cselb", 9.0, None),
 ]
 
+PORTS = ("BL", "BLB", "CLK", "SAE", "WE", "WBL", "WBLB", "DT", "DC", "VDD", "VSS")
 GAP = 0.34          # Activ to Activ between instances
 PITCH = 0.46        # Metal2 track pitch
 ROW_GAP = 0.2
@@ -296,7 +305,7 @@ class Row:
             box("pSD", x1 + STRAP, self.rail - 0.2, x2 - STRAP, self.rail + 0.2)
             box("Substrate", x1 + STRAP + 0.3, self.rail - 0.15, x2 - STRAP - 0.3, self.rail + 0.15)
         else:
-            box("NWell", x1, self.well_bottom, x2, self.rail + 0.5)
+            box("NWell", x1, self.well_bottom, x2, self.rail + 0.4)
             box("pSD", x1 + STRAP, self.base - 0.5, x2 - STRAP, self.base + self.height + 0.3)
         strap = (x1, x1 + STRAP) if power == "VSS" else (x2 - STRAP, x2)
         for k in range(2):
@@ -409,16 +418,18 @@ x1, x2 = -half, half
 
 # tracks, columns and rails
 hits = []
-for row in rows:
-    hits += row.wire(COLUMNS)
+names = [row.name for row in rows]
+for k, row in enumerate(rows):
+    hits += row.wire([c for c in COLUMNS if c[2] not in names or names.index(c[2]) >= k])
     row.rails(x1, x2)
 
-# The latch row's halves meet in two crossovers. Each of sal and salb jumps
-# once (Metal3 and Metal4) and jogs once on Metal2, so that the two stay
-# alike; Metal4 leaves the axis free for the iso column.
-latch = rows[3]
-latch.crossover("sd", "sal", "salb")
-latch.crossover("gate", "salb", "sal")
+# The two halves of sal and salb meet in two crossovers on the axis, below
+# the output inverters, where only static tracks run beside them. Each of sal
+# and salb jumps once (Metal3 and Metal4, which leaves the axis free for the
+# iso column) and jogs once on Metal2. Crossing inside the latch row put the
+# jogs beside the tail and ten tracks, whose kicks set up to 5 mV of offset.
+rows[4].crossover("gate", "salb", "sal")
+rows[5].crossover("gate", "sal", "salb")
 for net, x, edge in COLUMNS:
     ys = [y for n, cx, y in hits if n == net and cx == x]
     assert ys, "column %s at %g meets nothing" % (net, x)
@@ -427,9 +438,11 @@ for net, x, edge in COLUMNS:
         lo = 0.0
     if edge == "top":
         hi = height
+    if edge in names:
+        hi = rows[names.index(edge)].top
     box("Metal3", x - 0.1, lo, x + 0.1, hi)
-    if edge:
-        yl = 0.3 if edge == "bottom" else height - 0.3
+    if edge and net in PORTS:
+        yl = {"bottom": 0.3, "top": height - 0.3}.get(edge, hi - 0.3)
         box("Metal3.pin", x - 0.1, yl - 0.2, x + 0.1, yl + 0.2)
         top.shapes(layer["Metal3.text"]).insert(pya.DText(net, x, yl))
 for name, (a, b) in (("VSS", (x1, x1 + STRAP)), ("VDD", (x2 - STRAP, x2))):
