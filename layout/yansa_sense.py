@@ -107,11 +107,10 @@ CONTROL_LEVELS = ([["wfb", "isob", "iso", "na1", "ten", "csel"], ["wflag", "tenb
                   [["wfb", "nr1", "isob", "iso", "tenb", "ten", "csel"], ["wflag", "nr2", "cselb"]])
 
 # Metal3 columns: net, x (um), and the block edge a port runs out to, or
-# the row where a column stops (DT and DC are labelled there, next to the
-# output inverters, so that their loads stay alike). Nets that switch as the latch decides (iso,
-# ten) pass sal and salb on the axis or in mirrored pairs, so that they kick
-# both alike; the left ten column is such a mirror and stops at the output
-# inverters.
+# the row where a column stops. DT and DC are labelled at the output
+# inverters, so that their loads stay alike. Nets that switch as the latch
+# decides (iso, ten) pass sal and salb on the axis or in mirrored pairs, so
+# that they kick both alike; the left ten column is only such a mirror.
 COLUMNS = [
     ("BL", -3.2, "bottom"), ("BLB", 3.2, "bottom"),
     ("WBL", -4.2, "bottom"), ("WBLB", 4.2, "bottom"),
@@ -183,7 +182,7 @@ class Row:
         items = [item for item in items if isinstance(item, str)]
         self.items = [(item.lstrip("~"), item.startswith("~")) for item in items]
         self.symmetric = name in MIRRORED
-        self.terminals = []                     # (net, x, "sd" or "gate")
+        self.terminals = []                     # (net, x, zone, y where its Metal1 starts)
         width = sum(device_cell(item.split(".")[0])[1].width() for item, _ in self.items) + GAP * (len(items) - 1)
         width += sum(self.space.values())
         self.height = max(device_cell(item.split(".")[0])[1].height() for item, _ in self.items)

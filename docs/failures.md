@@ -112,3 +112,50 @@ cell's node and the wordline followed (WL 10 mV above VWLM = VDD in the test
 mode, found by the wl_peak_over_mv figure of the column bench).
 Fix: a cross-coupled PMOS keeper pair (0.5/0.13) in the sense core clamps the
 high bitline to VDD.
+
+## Sense core layout: first DRC run
+Cause: the gate bars of single-finger devices were under the Metal1 minimum
+area (M1.d), the tap contacts were spread to the very ends of the tap's Activ
+(Cnt.c), and the strap vias were 0.06 um apart (V1.b).
+Fix: gate bars at least 0.4 um long, the tap contacts counted inside the
+Activ's enclosure, and two strap vias 0.41 um apart.
+
+## Sense core layout: latch nodes 1.4% apart
+Cause: the first cut joined the left and right halves of sal and salb with
+two full-width link tracks stacked above the latch row. The upper one (salb)
+sat next to the VSS rail and the lower one (sal) nearer the tail track, so
+Magic extracted 16.23 fF on sal against 16.46 fF on salb.
+Fix: the halves meet in two crossovers on the axis, one above the devices and
+one below, where sal jumps once and salb once. The same extraction gave
+0.07%; the final layout measures about 1% (latch_caps).
+
+## Sense core layout: Metal3 notch and area at the crossover
+Cause: the jumper's two 0.29 um pads joined by a 0.2 um line left a 0.06 um
+notch (M3.b), and the lone pad on the other side was under the Metal3 minimum
+area (M3.d). Later the BL column at 0.4 um from the sal column broke M3.b.
+Fix: one 0.4 um wide Metal3 bar between the jumper's vias, 0.4 um pads, and
+the bitline columns moved out to +-3.2 um.
+
+## Sense core layout: wiring pushed the access energy over 0.25 pJ
+Cause: the first layout spread the control gates over two full rows and
+brought iso, csel and ten down at the block's edges. Its 118 fF of extracted
+wiring raised the column's energy per access to 0.289 pJ at tt (column bench,
+extracted core), against 0.185 pJ with the core's wiring capacitors removed
+from the same netlist. iso and isob, which switch on every access, were the
+costliest: removing their 12 fF of wiring alone saved 23 fJ.
+Fix, in part: iso on the axis (its crossovers jump on Metal4), the control
+gates as PMOS-over-NMOS pairs on shared gate bars with their tracks between
+the two rows, the output inverters moved into that block, and compact rows.
+The column bench then gave the figure in the README; the row is still missed
+and listed in signoff/pending.
+
+## Control pairs: CLK shorted to WE
+Cause: in the one pair whose PMOS and NMOS have different gates (wfr on CLK,
+wfs on WE), the PMOS fingers' poly was drawn down to the NMOS gate bar.
+Fix: the PMOS poly stops at its own bar; LVS caught the short.
+
+## Control pairs: Metal1 slivers on narrow PMOS strips
+Cause: the strip extension of a 0.15 um PMOS started at the top of its Activ
+box, 0.02 um above the device cell's own strip, leaving a gap and a sliver
+(M1.b, M1.d).
+Fix: every extension starts from the far end of the device cell's strip.
