@@ -2,9 +2,10 @@
 # and reading its pattern at typical); `make test` passes the measurement
 # code's tests. Sign-off is `signoff run signoff/yansa.toml` (see README).
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIG = signoff/yansa.toml
 
-.PHONY: all test column netlists wlm-table crossings layout signoff ci
+.PHONY: all test column netlists wlm-table crossings layout layout-image signoff ci
 
 all: test column
 
@@ -20,6 +21,13 @@ column:
 # generated netlist and decks (committed; the generator says so in each)
 netlists:
 	$(PYTHON) tools/gen_netlists.py
+
+# the sense core's GDS (build/layout, never committed) and its picture in docs/
+layout:
+	$(PYTHON_EXE) layout/yansa_sense.py
+
+layout-image:
+	$(PYTHON_EXE) layout/yansa_sense.py --image
 
 # WLm and alpha per corner from 100 samples each, on a draw disjoint from CI's
 # (outside CI, about 14 minutes on 3 cores); JOBS=N limits the cores
@@ -39,7 +47,7 @@ crossings:
 	grep -H "^row\|: " build/crossings/*.log
 
 # the whole sign-off, as CI runs it
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 ci:
