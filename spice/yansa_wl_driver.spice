@@ -1,18 +1,35 @@
-* yansa_wl_driver: wordline driver, one inverter a row.
-* Ports: WLB (active-low row select from the controller) WL (to the row's cells)
-* VWL (wordline supply from yansa_wl_supply: VDD, or VWLM in test mode) VDD VSS.
-* VDD is not used inside; the port keeps every periphery cell on one pattern.
-* Load: the cell's two access gates (0.28/0.13 each), 1 fF wire, own drains.
-* Sizes:
-*  - xmp 0.5/0.30: PMOS source and n-well on VWL, so at VWL = 0.6 V the device
-*    sees no body effect and still conducts (about 45 uS/um at 10 mV, ss -40 C).
-*    L = 0.30 gives the best drive per leak of the lengths tried (0.2-0.5):
-*    about 0.34 nA off across 1.32 V at ff 85 C, so sixteen rows take 5.4 nA;
-*    0.5 um wide keeps the WL 10-90% rise near 100 ps at ss, 1.08 V, -40 C.
-*  - xmn 0.15/0.13 (minimum): pulls WL to VSS. It is on in standby, so its
-*    gate area is what leaks (about 5 nA/um2 of NMOS gate at ff 85 C, carried by
-*    the WLB driver); minimum width still gives a WL fall well under 100 ps.
+* yansa_wl_driver: wordline driver, one a row
 .subckt yansa_wl_driver WLB WL VWL VDD VSS
-xmp WL WLB VWL VWL sg13_lv_pmos w=0.5u l=0.30u
-xmn WL WLB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* input stage
+* Minimum devices: the PMOS channel couples WLB's fast edge into sel, which
+* reaches WL through xmt while the row sits at a low VWLM.
+xi1p sel WLB VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xi1n sel WLB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* pull-down gate, fast so xmn conducts before xmp turns off
+xi2p pdn sel VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xi2n pdn sel VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* pull-up gate
+* Its fall sets the WL rise at ss, VWL = VDD (113 ps 10-90%, budget
+* 150 ps). The weak PMOS turns xmp off only after xmn has taken WL.
+xi3p pub sel VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xi3n pub sel VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* output stage
+* n-well on VWL, so at a low VWLM the PMOS has no body effect; L 0.2 halves the
+* gate area (and the channel charge it sheds into WL) of a 0.5/0.30 device.
+xmp WL pub VWL VWL sg13_lv_pmos w=0.4u l=0.2u
+* minimum: its overlap couples pdn's rise into WL before it conducts
+xmn WL pdn VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* low-VWLM pull-up and turn-off order
+* At VWLM = 0.45 V, ss, -40 C the PMOS has Vsg = VWLM and carries about
+* 0.1 uA, so xmt (gate at VDD, Vgs about 0.6 V) brings WL to VWLM by mid-pulse.
+* sel falls one gate delay before pdn rises. Through xmt and xmq it pulls WL
+* down first, so the charge that xmn and xmp couple in cannot lift WL above
+* VWL. Without xmq the wordline kicks 26 mV over VDD at ss.
+xmt WL sel VWL VSS sg13_lv_nmos w=0.3u l=0.13u
+xmq WL sel VSS VWL sg13_lv_pmos w=0.15u l=0.13u
 .ends yansa_wl_driver

@@ -13,7 +13,7 @@ saturated in every sample, extrapolated to VDD with the slope alpha.
 ## Block diagram
 
 ```
- TM, VWLM ─► yansa_wl_supply ─► VWL ─┐            (TM high: VWL = VWLM >= 0.6 V)
+ TM, VWLM ─► yansa_wl_supply ─► VWL ─┐            (TM high: VWL = VWLM >= 0.45 V)
  WLB<15:0> ─► yansa_wl_driver x16 ───┴─► WL<i>
                                           ▼
    yansa_bitcell x16 ══ BL / BLB ══ yansa_sense ── DT/DC ─► yansa_dout_latch ─► DOUT
@@ -68,7 +68,23 @@ schematic samples a corner):
 
 ![WNM against WL](docs/wnm_vs_wl.png)
 
-Underdrive floor: VWLM = 0.6 V. Conventional WNM at WL = VDD, for contrast:
+Underdrive floor: VWLM = 0.45 V, at least 0.14 V below every corner's fit
+window.
+
+The test mode at work: benches/write_trip.sp steps VWLM in 20 mV steps about
+the nominal cell's DC trip (where its WNM(WL) crosses zero), writes 0 over 1
+through the underdrive path at each step and reads the row back through DOUT.
+Every step below the DC trip failed and every step above it by 30 mV flipped
+(schematic, `signoff sim signoff/yansa.toml column write_trip --corner
+tt,ss,ff,sf,fs -j 2`):
+
+| Corner | DC trip (mV) | lowest step flipped | highest step held | WL over VWLM, floor / VDD (mV) |
+|---|---|---|---|---|
+| tt | 757.9 | +11.2 | -8.8 | 3.4 / 2.6 |
+| ss | 785.9 | +13.3 | -6.7 | 5.3 / 2.9 |
+| ff | 724.5 | +9.5 | -10.6 | 2.7 / 2.3 |
+| sf | 790.9 | +13.3 | -6.7 | 4.3 / 2.4 |
+| fs | 635.6 | +13.5 | -6.5 | 3.1 / 2.4 | Conventional WNM at WL = VDD, for contrast:
 mean 406-483 mV, sigma 9-11 mV over the corners (its small sigma is the
 linear-access region that AWNM avoids).
 
@@ -80,7 +96,7 @@ WLB low T+1.0..T+3.8 ns. Read: WLB falls at T+0.8 ns, SAE rises at T+1.25 ns
 (**the sense-enable delay is 0.45 ns after WLB falls, the same at every
 corner**), WLB rises 0.2 ns after SAE, SAE falls with CLK. Test mode: TM and
 VWLM change only while every WL is low, and at least **t_tm_wl = 2 ns** before
-the next WL rise; VWLM from the 0.6 V floor to VDD, never above VDD, and at
+the next WL rise; VWLM from the 0.45 V floor to VDD, never above VDD, and at
 VDD in normal use.
 
 ## Commands
@@ -115,8 +131,8 @@ docs/wnm_vs_wl.png; `make netlists` remakes the generated netlist and decks.
 ## Files
 
 - spice/: the six leaf cells and the generated column.
-- benches/: plain ngspice decks (column, read_timing, cell_margin with its post
-  script, leakage, sa_noise) and one command bench (sa_offset, a trim search by
+- benches/: plain ngspice decks (column, read_timing, write_trip and cell_margin
+  with their post scripts, leakage, sa_noise) and one command bench (sa_offset, a trim search by
   alterparam in one ngspice run per sample); benches/cell_margin_wlm.csv is
   the committed AWNM table.
 - yansa/: the measurement code (rawfile reader, margins, AWNM, statistics),

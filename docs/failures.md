@@ -112,3 +112,58 @@ cell's node and the wordline followed (WL 10 mV above VWLM = VDD in the test
 mode, found by the wl_peak_over_mv figure of the column bench).
 Fix: a cross-coupled PMOS keeper pair (0.5/0.13) in the sense core clamps the
 high bitline to VDD.
+
+## Wordline kick at the end of every pulse
+Cause: the single-inverter driver took WLB straight from the controller. As
+WLB rose, the channel charge of the 0.5/0.30 PMOS was pushed into the 2-3 fF
+wordline before the 0.15 um NMOS conducted: WL reached VWLM + 0.13 V at the
+0.6 V floor and 1.38 V at VDD (tt) for tens of ps. A wider NMOS made it worse
+(1 um: 189 mV over VDD), and two inverters in front of the same stage only
+slowed the edge (136 mV).
+Fix: the driver sequences its own turn-off. sel (WLB inverted) falls first and
+pulls WL down through xmt and a small PMOS xmq, the pull-down turns on next,
+and the pull-up PMOS turns off last (column bench, schematic: 2.7-5.3 mV over
+VWLM at the 0.45 V floor, 2.3-2.9 mV over VDD, over the five corners).
+
+## Wordline kick through the input stage
+Cause: with xmt on sel, the input inverter's PMOS channel coupled WLB's fast
+rise into sel (a bump of about 0.15 V) and sel reached WL through xmt's channel
+while the row sat at a low VWLM: 13 mV over VWLM at ss with a 0.3/0.30 PMOS,
+9 mV with 0.15/0.20.
+Fix: a minimum input inverter (0.15/0.13 both), 5 mV at ss.
+
+## Wordline kick at mid-range VWLM
+Cause: with the pull-down and the pull-up on one gate node, the dip that sel
+made was already restored by the PMOS at VWLM 0.65-0.75 V (ss) when that node
+rose, and the PMOS shed its charge before the NMOS conducted: 12-14 mV over
+VWLM, found by the write-trip bench at ss.
+Fix: a separate, faster gate for the pull-down (3.6-5.1 mV over 0.45-0.76 V at
+ss, scratch transients of the column at 5 ps).
+
+## Underdrive floor at 0.45 V: the driver PMOS is off at ss, -40 C
+Cause: at VWL = VWLM the driver PMOS has Vsg = VWLM; at 0.5 V, ss, -40 C a
+0.5/0.30 device carries about 0.24 uA, and WL reached only 0.2 V by the end
+of the pulse.
+Fix: an NMOS pull-up xmt (0.3/0.13, gate at VDD while selected, Vgs about
+0.6 V) beside the PMOS, and a transmission-gate NMOS of 2/0.30 in the supply,
+which at L 0.30 carries four times the current of L 0.13 near threshold. WL
+is within 0.6 mV of VWLM at mid-pulse at the floor (ss, column bench).
+
+## Column bench: the 50 ps step overshoots the wordline's edges
+Cause: the driver delays WL's edges about 0.15 ns after WLB's breakpoints, by
+when ngspice's step has grown to 50 ps; the solution then overshot the 80 ps
+rise by up to 6 mV (9.7 mV over VDD at tt against 3.4 mV at a 1 ps step).
+Fix: a dummy PWL source puts a breakpoint every 10 ps on the edges of the
+pulses that the wordline rows judge.
+
+## Write-trip bench: DC sweeps through the whole column
+Cause: the nominal cell's forced sweeps share the deck with the column, so each
+of the 42 000 DC points solved the column as well: 215 s at tt.
+Fix: the sweeps run 60 mV either side of the cell's free-sweep trip (6 000
+points, about 40 s).
+
+## Write-trip bench: the free sweep started on the metastable point
+Cause: at ff the DC solver put the cell at its metastable point for the first
+wordlines despite the nodeset, so Q never crossed VDD/2 from above.
+Fix: the metastable branch ends at the same wordline as the Q = 1 branch, so
+the bench takes the first drop of Q below VDD/10.
