@@ -7,7 +7,7 @@ Yansa standby leakage: the whole column idle, from a transient
 * already in VDD's), averaged over 20-40 ns after the stated start.
 .include spice/yansa_col16.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param vwlm_floor=0.5
+.param vwlm_floor=0.45
 Vdd vdd 0 {vdd}
 Vddf vddf 0 {vdd}
 Vbench vbench 0 {vdd}
