@@ -39,9 +39,10 @@ wlm-table:
 # temperature that the corners leave out (outside CI; docs/crossings.md)
 CROSSINGS = ss:1.32:-40 ss:1.08:85 ff:1.08:85 ff:1.32:-40 sf:1.32:85 fs:1.32:-40
 CROSSING_BENCHES = cell_margin read_timing write_trip column
+CROSSING_JOBS ?= 3
 crossings:
 	mkdir -p build/crossings
-	echo $(CROSSINGS) | tr ' ' '\n' | xargs -P 4 -I{} sh -c 'set -- $$(echo {} | tr : " "); \
+	echo $(CROSSINGS) | tr ' ' '\n' | xargs -P $(CROSSING_JOBS) -I{} sh -c 'set -- $$(echo {} | tr : " "); \
 	  signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0 \
 	    -j 2 --out build/crossings/$$1_$$2_$$3 > build/crossings/$$1_$$2_$$3.log 2>&1 || true'
 	grep -H "^row\|: " build/crossings/*.log

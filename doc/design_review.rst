@@ -53,25 +53,33 @@ Cases from the review of the first landed column
    * - R1: the test mode never flips a cell; its cycles rewrote the data the
        row already held.
      - major
-     - R1_FIX
-     - R1_RUN
+     - ``benches/write_trip.sp`` writes the opposite data through the
+       underdrive path on a 20 mV VWLM staircase around the nominal cell's DC
+       trip and reads each step back at full wordline.
+     - rows ``write_trip_flips``, ``write_trip_fails``,
+       ``write_trip_flip_gap`` and ``write_trip_hold_gap``, every corner
    * - R2: the 0.6 V underdrive floor lay inside the fs fit window, so no
        trip below WLm could be searched there.
      - major
-     - R2_FIX
-     - R2_RUN
+     - floor 0.45 V; a per-row NMOS pull-up and a 2/0.30 gate NMOS carry
+       WL to VWLM at ss, -40 C.
+     - rows ``wl_underdrive`` and ``wl_peak_over`` at the new floor
    * - R3: the wordline kicked above VWLM as each pulse ended (0.72 V at a
        0.6 V floor, 1.38 V at VDD, tt), so a trip within 0.12 V above VWLM
        could be written in the kick.
      - major
-     - R3_FIX
-     - R3_RUN
+     - the driver orders its turn-off (WL pulled down before the PMOS
+       turns off); the peak is judged until WL is below 10% of VDD.
+     - rows ``wl_peak_over``, ``wl_peak_over_steps``, ``wl_peak_vdd``,
+       ``wl_rise``, every corner
    * - R4: the AWNM window was made from the CI seeds, so its rows passed by
        construction; each sample's linear section ended about 100 mV above
        WNM = 0.
      - major
-     - R4_FIX
-     - R4_RUN
+     - QB is forced from -0.35 VDD so the neck stays on both curves; the
+       table comes from seeds 10001-10100 with a 25 mV guard band.
+     - rows ``awnm_fit_window``, ``awnm_range_end``, ``awnm_neck_clear``,
+       ``awnm_alpha_track`` on the CI seeds; pytest
    * - R5: after every write, isolation reconnected a latch node to the
        floating low bitline for about 1 ns (0.60 V at tt), and DT/DC rose
        while SAE was low.
@@ -95,7 +103,8 @@ Cases from the review of the first landed column
    * - R8: the column select's gate overlap kicks the floating high bitline
        above VDD in every write (1.40 V at tt).
      - minor
-     - R8_FIX
+     - recorded at every corner; it stays under the kit's 1.6 V limit for
+       sg13_lv (1.53 V at ff, schematic), so the select is unchanged.
      - row ``bl_peak`` at every corner
    * - R9: a good wl_underdrive_mv near zero was taken as a figure lacking
        its unit prefix.

@@ -56,15 +56,16 @@ build/signoff/yansa/spec/table.md). Corners: tt 1.20 V 27 C; ss 1.08 V -40 C
 | Samples' mean alpha against the table | +-1 % | within 0.002 % | schematic |
 
 The AWNM table, benches/cell_margin_wlm.csv (made by `make wlm-table`, 100
-schematic samples a corner):
+schematic samples a corner on seeds 10001-10100, disjoint from the CI run's
+seeds 1-100; the fit window lies at least 25 mV inside the common range):
 
 | Corner | WLm (V) | alpha | fit window (V) | range common to all samples (V) |
 |---|---|---|---|---|
-| tt | 0.720 | 2.208 | +-0.030 | 0.690-0.750 |
-| ss | 0.745 | 2.065 | +-0.020 | 0.725-0.765 |
-| ff | 0.715 | 2.251 | +-0.020 | 0.695-0.735 |
-| sf | 0.760 | 2.161 | +-0.020 | 0.740-0.780 |
-| fs | 0.605 | 2.136 | +-0.010 | 0.595-0.615 |
+| tt | 0.780 | 2.236 | +-0.020 | 0.700-0.860 |
+| ss | 0.830 | 2.145 | +-0.020 | 0.730-0.935 |
+| ff | 0.740 | 2.245 | +-0.010 | 0.705-0.780 |
+| sf | 0.840 | 2.242 | +-0.020 | 0.745-0.930 |
+| fs | 0.665 | 2.180 | +-0.020 | 0.605-0.725 |
 
 ![WNM against WL](docs/wnm_vs_wl.png)
 
@@ -84,7 +85,9 @@ tt,ss,ff,sf,fs -j 2`):
 | ss | 785.9 | +13.3 | -6.7 | 5.3 / 2.9 |
 | ff | 724.5 | +9.5 | -10.6 | 2.7 / 2.3 |
 | sf | 790.9 | +13.3 | -6.7 | 4.3 / 2.4 |
-| fs | 635.6 | +13.5 | -6.5 | 3.1 / 2.4 | Conventional WNM at WL = VDD, for contrast:
+| fs | 635.6 | +13.5 | -6.5 | 3.1 / 2.4 |
+
+Conventional WNM at WL = VDD, for contrast:
 mean 406-483 mV, sigma 9-11 mV over the corners (its small sigma is the
 linear-access region that AWNM avoids).
 
@@ -92,9 +95,9 @@ linear-access region that AWNM avoids).
 
 From the start T of each cycle, at the bench sources: CLK rises at T+0.2 ns
 (precharge off) and falls at T+5.7 ns. Write: D at T, WE high T+0.5..T+4.6 ns,
-WLB low T+1.0..T+3.8 ns. Read: WLB falls at T+0.8 ns, SAE rises at T+1.25 ns
-(**the sense-enable delay is 0.45 ns after WLB falls, the same at every
-corner**), WLB rises 0.2 ns after SAE, SAE falls with CLK. Test mode: TM and
+WLB low T+1.0..T+3.8 ns. Read: WLB falls at T+0.8 ns, SAE rises at T+1.05 ns
+(**the sense-enable delay is 0.25 ns after WLB falls, the same at every
+corner**), WLB rises with SAE, SAE falls with CLK. Test mode: TM and
 VWLM change only while every WL is low, and at least **t_tm_wl = 2 ns** before
 the next WL rise; VWLM from the 0.45 V floor to VDD, never above VDD, and at
 VDD in normal use.
@@ -125,12 +128,16 @@ HOME took 714 s (about 12 minutes; 2026-12-23), within the 30-minute aim;
 its verdict was SIGNOFF OPEN, every failure on the pending list.
 
 Outside CI: `make wlm-table` remakes benches/cell_margin_wlm.csv (WLm and alpha
-per corner from 100 samples each, about 7 minutes on 8 cores) and
-docs/wnm_vs_wl.png; `make netlists` remakes the generated netlist and decks.
+per corner from 100 samples each, about 14 minutes on 3 cores) and
+docs/wnm_vs_wl.png; `make netlists` remakes the generated netlist and decks;
+`make layout` builds the sense core's GDS in build/layout (CI runs it);
+`make crossings` runs each block's shortest bench at the six crossings
+recorded in docs/crossings.md.
 
 ## Files
 
 - spice/: the six leaf cells and the generated column.
+- layout/yansa_sense.py: the sense core drawn from the kit's device cells (`make layout`; picture docs/yansa_sense_layout.png).
 - benches/: plain ngspice decks (column, read_timing, write_trip and cell_margin
   with their post scripts, leakage, sa_noise) and one command bench (sa_offset, a trim search by
   alterparam in one ngspice run per sample); benches/cell_margin_wlm.csv is

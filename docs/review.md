@@ -2,7 +2,8 @@
 
 The design review of the plan found D1-D14. This table names, for each, what
 the design does and the test or run that shows it, or why it waits for a later
-part. Figures are from the schematic (no block is drawn yet) in the run named;
+part. Figures name the run that made them and say whether they come from the
+schematic or from the drawn sense core, extracted;
 "CI run" is `signoff run signoff/yansa.toml` as .ci/run calls it, whose table
 lands in build/signoff/yansa/ (spec/table.md).
 
@@ -17,7 +18,8 @@ lands in build/signoff/yansa/ (spec/table.md).
 | D7 | Linear sensitivities break on two-sided figures | cell_margin prints each read SNM lobe; project rows hold each lobe's mean/sigma to 5.0 on its own | rows rsnm_q1_mu_sigma and rsnm_q0_mu_sigma; the model's refusal of a nonlinear sensitivity waits for the model | lobes shown in the CI run; the model is not built (pending) |
 | D8 | Near-minimum cell misses AWNM at sf cold | Access 0.28/0.13, pull-down 0.50/0.13, pull-up 0.15/0.20 | awnm_mu_sigma at every corner, 100 samples | shown in the CI run |
 | D9 | The agreement budget sits in sampling noise | The 1000-sample Monte Carlo make target comes with the model | - | waits for the model (pending) |
-| D10 | Offset budget and isolation mismatch | Latch NMOS 4.0/0.3 (1.2 um2), PMOS 1.0/0.3; tail enabled by AND(SAE, iso), so it conducts 32-86 ps after isolation is off over the corners (direct ngspice transients of the sense core while it was designed, schematic; not a committed bench); latch nodes about 15 fF (the same runs) | sa_offset, 40 samples at every corner, signed | shown in the CI run on the schematic; the extracted core waits for its layout (pending) |
+| D11 (cont.) | CI budget with the extracted core | sa_offset resolves 0.3 mV (8 steps over +-40 mV) in place of 0.02 mV | CI's time on a clean clone, in the README | measured |
+| D10 | Offset budget and isolation mismatch | Latch NMOS 4.0/0.3 (1.2 um2), PMOS 1.0/0.3, drawn dummy-ABBABAAB-dummy with the PMOS and isolation pairs as mirror images; tail enabled by AND(SAE, iso) | read_timing prints iso_tail_gap_ps (row iso_before_tail, every corner; 34-82 ps on the schematic, signoff sim read_timing at tt, ff, sf, fs); sa_offset, 40 samples at every corner on the extracted core, with the mean held to +-2 mV (row sa_offset_mean); latch_caps holds the extracted sal/salb wiring within 2% (0.19%, signoff extract) | extracted in the CI run; the mean at ss is open (signoff/pending) |
 | D11 | CI budget | One ngspice run per sample (sa_offset's trim search by alterparam in one run); the fault aims at read_timing | CI's time, measured, in the README | shown by CI |
 | D12 | Leakage split | Driver PMOS 0.5/0.30, logic PMOS at L 0.30; NMOS at L 0.13 (in this kit a longer NMOS leaks more) | leakage bench at ff (stretch row) | measured; the stretch row misses, open below |
 | D13 | .noise of a clocked latch misses the sampled noise | noise_mv = tracking-phase .noise on sal/salb (kT/C) with the input pair's noise, loop broken, as an estimate; sal/salb about 15 fF | sa_noise (stretch row, an estimate) | measured; misses 1 mV at ff and fs, open below |
@@ -39,6 +41,18 @@ lands in build/signoff/yansa/ (spec/table.md).
 - D14: energy per access is above the plan's 0.10 pJ budget (within the
   specification's 0.25 pJ); the column-select gate and the full write swing
   dominate.
-- The wordline kicks about 0.13 V above VWLM for some tens of ps as WLB rises
-  at the end of a test-mode pulse (coupling through the driver's overlap); it
-  is outside the pulse that wl_peak_over_mv judges.
+
+## Review of the first landed column
+
+| ID | What the design does now | Test or run that shows it | State |
+|---|---|---|---|
+| R1 | benches/write_trip.sp writes the opposite data through the underdrive path on a 20 mV VWLM staircase centred on the nominal cell's DC trip (its WNM(WL) zero crossing, from forced sweeps in the same deck) and reads each step back at full wordline through DOUT | rows write_trip_flips, write_trip_fails, write_trip_flip_gap and write_trip_hold_gap (transient trip within 30 mV of the DC trip, argued from the pulse width and the step beside the rows) at every corner; on the schematic the lowest step that flipped lay 9.5-13.5 mV above the DC trip and the highest that held 6.5-10.6 mV below it (signoff sim write_trip, every corner) | shown by the CI run |
+| R2 | Floor 0.45 V, 0.15 V below the lowest fit window; a per-row NMOS pull-up and a 2/0.30 gate NMOS carry WL to VWLM at ss, -40 C | rows wl_underdrive and wl_peak_over at the new floor, every corner (schematic: 0.54 and 5.3 mV worst, ss) | shown by the CI run |
+| R3 | The wordline driver orders its own turn-off (sel pulls WL down first, then the pull-down turns on, then the PMOS turns off); wl_peak_over judges each pulse until WL is below 10% of VDD | rows wl_peak_over, wl_peak_over_steps, wl_peak_vdd (10 mV) and wl_rise (150 ps) at every corner; kick 2.7-5.3 mV at the floor, 2.3-2.9 mV at VDD (schematic) | shown by the CI run; standby leakage rose by 41 nA at ff (stretch row) |
+| R4 | The write sweep forces QB from -0.35 VDD, so the write neck stays on both curves, and a neck on a curve's end is kept out of the linear range; the table comes from seeds 10001-10100 (signoff sim --seed 1), its window 25 mV inside the common range | pytest (tests/test_margins.py, test_awnm.py, test_make_wlm_table.py); rows awnm_fit_window, awnm_range_end, awnm_neck_clear, awnm_alpha_track on the CI draw (seeds 1-100); common range 65-205 mV over the corners, up from 25-60 mV | shown by the CI run; ff's common range is the narrowest |
+| R5 | A write flag, set by WE and reset while CLK is low, keeps isolation off until precharge | row write_dout_hold: DOUT checked at the end of every write | shown by the CI run |
+| R6 | The 50% divider is on the bench supply; standby runs with VWLM at VDD, the floor case printed apart (standby_floor_na) | rows energy and standby_leakage | shown by the CI run |
+| R7 | The wordline falls as SAE rises, 0.25 ns after WLB | row split_budget (at least 120 mV at ss, both ends) and energy on the extracted core | energy is open (signoff/pending) |
+| R8 | The column prints bl_over_vdd_mv and bl_peak_v over every write; the kick stays below the kit's 1.6 V limit for sg13_lv (VDS_MAX, VGS_MAX in the model parameters), 1.53 V at ff on the schematic, so no driven high side was added (a 2 um PMOS select halved the kick for 5 fJ an access) | row bl_peak at every corner | shown by the CI run |
+| R9 | as_printed = ["wl_underdrive_mv"] on the column bench | row wl_underdrive measured at every corner | shown by the CI run |
+| R10 | make test installs requirements.txt (pinned) before pytest; .ci/run uses the same file | make test in a fresh virtual environment (66 tests passed) | shown |
