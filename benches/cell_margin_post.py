@@ -32,7 +32,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from yansa.rawfile import read_raw  # noqa: E402
-from yansa.margins import write_neck, snm_lobes  # noqa: E402
+from yansa.margins import write_neck, snm_lobes, curves_by_wordline  # noqa: E402
 from yansa.awnm import linear_range, fit_alpha, wnm_at, awnm  # noqa: E402
 
 TABLE = os.path.join(ROOT, "benches", "cell_margin_wlm.csv")
@@ -48,20 +48,13 @@ def table_row(corner):
     sys.exit(f"cell_margin: corner {corner} is not in {TABLE}; run 'make wlm-table'")
 
 
-def by_wordline(raw):
-    """Split a 2-D sweep into (wl, q, qb) blocks, one per grid wordline."""
-    wl = np.round(raw["v(wl)"], 6)
-    grid = np.unique(wl)
-    return grid, [(raw["v(xcell.q)"][wl == w], raw["v(xcell.qb)"][wl == w]) for w in grid]
-
-
 def main():
     run = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ["SIGNOFF_CORNER"]
 
-    grid_a, curves_a = by_wordline(read_raw(os.path.join(run, "wr_a.raw")))
-    grid_b, curves_b = by_wordline(read_raw(os.path.join(run, "wr_b.raw")))
+    grid_a, curves_a = curves_by_wordline(read_raw(os.path.join(run, "wr_a.raw")))
+    grid_b, curves_b = curves_by_wordline(read_raw(os.path.join(run, "wr_b.raw")))
     if not np.array_equal(grid_a, grid_b) or len(grid_a) < 10:
         sys.exit("cell_margin: the two write sweeps have different wordline grids")
     necks = [write_neck(a, b) for a, b in zip(curves_a, curves_b)]

@@ -8,7 +8,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from yansa.rawfile import read_raw  # noqa: E402
-from yansa.margins import wnm  # noqa: E402
+from yansa.margins import wnm, curves_by_wordline  # noqa: E402
 from yansa.awnm import reference  # noqa: E402
 from yansa.trip import read_steps, judge  # noqa: E402
 
@@ -17,16 +17,10 @@ from yansa.trip import read_steps, judge  # noqa: E402
 TOLERANCE = 0.030
 
 
-def by_wordline(raw):
-    wl = np.round(raw["v(cell_wl)"], 6)
-    grid = np.unique(wl)
-    return grid, [(raw["v(xcell.q)"][wl == w], raw["v(xcell.qb)"][wl == w]) for w in grid]
-
-
 def main():
     run = os.environ["SIGNOFF_DIR"]
-    grid_a, curves_a = by_wordline(read_raw(os.path.join(run, "trip_a.raw")))
-    grid_b, curves_b = by_wordline(read_raw(os.path.join(run, "trip_b.raw")))
+    grid_a, curves_a = curves_by_wordline(read_raw(os.path.join(run, "trip_a.raw")), "v(cell_wl)")
+    grid_b, curves_b = curves_by_wordline(read_raw(os.path.join(run, "trip_b.raw")), "v(cell_wl)")
     if not np.array_equal(grid_a, grid_b):
         sys.exit("write_trip: the two forced sweeps have different wordline grids")
     margins = np.array([wnm(a, b) for a, b in zip(curves_a, curves_b)])

@@ -161,3 +161,10 @@ def snm_lobes(curve_a, curve_b):
     lobe_q0 = np.max(e if i1 is None else e[:i1 + 1]) / SQRT2
     lobe_q1 = np.max(-e if i0 is None else -e[i0:]) / SQRT2
     return float(lobe_q1), float(lobe_q0)
+
+
+def curves_by_wordline(raw, wl="v(wl)"):
+    """Split a 2-D forced sweep into its wordline grid and one (q, qb) curve per grid point."""
+    levels = np.round(raw[wl], 6)
+    grid = np.unique(levels)
+    return grid, [(raw["v(xcell.q)"][levels == w], raw["v(xcell.qb)"][levels == w]) for w in grid]
