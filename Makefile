@@ -45,7 +45,7 @@ crossings:
 	echo $(CROSSINGS) | tr ' ' '\n' | xargs -P $(CROSSING_JOBS) -I{} sh -c 'set -- $$(echo {} | tr : " "); \
 	  signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0 \
 	    -j 2 --out build/crossings/$$1_$$2_$$3 > build/crossings/$$1_$$2_$$3.log 2>&1 || true'
-	grep -H "^row\|: " build/crossings/*.log
+	$(PYTHON) tools/crossings_table.py
 
 # the whole sign-off, as CI runs it
 signoff: layout

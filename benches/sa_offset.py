@@ -8,7 +8,10 @@ spice/ (DOUT with 2 fF of wire and 5 fF of load), and sees 30 fF per bitline
 CLK high, two bench sources step the bitlines through 3 kohm each (standing
 for a cell's read path) to VDD - 50 mV + split/2 (BL) and VDD - 50 mV -
 split/2 (BLB), a read's common mode; SAE then rises from a kit buffer and
-the decision is read from DOUT (high: BLB was judged lower, DT won).
+the decision is read from DOUT (high: BLB was judged lower, DT won) at the
+end of SAE's high time in the column's cycle (4.5 ns). Near balance the latch
+decides slowly (over 1 ns at ss, -40 C), and a DOUT read earlier keeps the
+latch's previous bit: a bias of +5.5 mV from DOUT low, -8.9 mV from DOUT high.
 
 A trim search in one ngspice run (alterparam, reset, tran): both ends of
 +-40 mV first, then 8 bisection steps (resolution 0.3 mV, against a 10 mV sigma) for the split at
@@ -28,6 +31,7 @@ import sys
 
 STEPS = 8
 SPAN = 0.040  # V, each side
+T_END = 5.6   # ns: SAE rises at 1.1 ns and stays high 4.5 ns, as in a read cycle
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 DECK = """* sa_offset: sense core offset trim search
@@ -71,7 +75,7 @@ let hi = {span}
 let k = 0
 alterparam split = $&lo
 reset
-tran 5p 2.4n
+tran 5p {t_end}n 0 20p
 let dd = v(dout)[length(v(dout)) - 1] gt 0.5 * v(vdd)[length(v(vdd)) - 1]
 set dv = $&dd
 setplot const
@@ -79,7 +83,7 @@ destroy all
 echo sa_step lo $&lo $dv
 alterparam split = $&hi
 reset
-tran 5p 2.4n
+tran 5p {t_end}n 0 20p
 let dd = v(dout)[length(v(dout)) - 1] gt 0.5 * v(vdd)[length(v(vdd)) - 1]
 set dv = $&dd
 setplot const
@@ -89,7 +93,7 @@ while k lt {steps}
   let mid = (lo + hi) / 2
   alterparam split = $&mid
   reset
-  tran 5p 2.4n
+  tran 5p {t_end}n 0 20p
   let dd = v(dout)[length(v(dout)) - 1] gt 0.5 * v(vdd)[length(v(vdd)) - 1]
   set dv = $&dd
   setplot const
@@ -115,7 +119,7 @@ def main():
     stdcells = os.path.join(pdk, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     latch = os.path.join(ROOT, "spice/yansa_dout_latch.spice")
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       latch=latch, stdcells=stdcells, span=SPAN, steps=STEPS)
+                       latch=latch, stdcells=stdcells, span=SPAN, steps=STEPS, t_end=T_END)
     path = os.path.join(sdir, "sa_offset.sp")
     with open(path, "w") as f:
         f.write(deck)

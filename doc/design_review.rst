@@ -97,9 +97,10 @@ Cases from the review of the first landed column
    * - R7: the wordline stayed on 0.2 ns past SAE and the read swung the
        bitline nearly fully (343 mV split at ss).
      - major
-     - the wordline falls as SAE rises; SAE 0.25 ns after WLB.
-     - rows ``split_budget`` (120 mV at ss, both ends) and ``energy`` on
-       the extracted core
+     - the wordline falls as SAE rises; SAE 0.40 ns after WLB (0.25 ns left
+       48 mV at ss once the core was drawn and the driver had three stages).
+     - rows ``split_budget`` (120 mV at ss, both ends) and ``energy_margin``
+       (0.2125 pJ, 15% under the limit) on the extracted core
    * - R8: the column select's gate overlap kicks the floating high bitline
        above VDD in every write (1.40 V at tt).
      - minor

@@ -26,7 +26,7 @@ WE_FALL = 4.6       # >= 0.3 ns before CLK falls at the core's pins (D2)
 WLB_FALL = 0.8      # read: the selected row's wordline rises
 WLB_FALL_W = 1.0    # write: later, once column select has pulled the bitline low
 WLB_RISE_W = 3.8    # write: wordline falls before WE
-T_SAE = 0.25        # read: SAE rises this long after WLB falls, at every corner
+T_SAE = 0.40        # read: SAE rises this long after WLB falls, at every corner
 WL_AFTER_SAE = 0.0  # read: the wordline falls as SAE rises
 T_SAMPLE = 9.6      # DOUT sampled at the end of each read cycle
 EDGE = 0.05         # bench source edges (the kit buffers then shape them)
@@ -228,7 +228,7 @@ def column_deck():
           ".control",
           "set num_threads=1",
           "save v(vdd) i(vdd) v(vwlm) i(vamvwlm) v(vhalf) v(dout) v(clk) v(we)"
-          f" v(xcol.bl) v(xcol.blb) v(xcol.wl{TM_ROW}) "
+          " v(xcol.bl) v(xcol.blb) " + " ".join(f"v(xcol.wl{i})" for i in range(ROWS)) + " "
           + " ".join(f"i(vam{n})" for n, _ in pins),
           f"tran 50p {t_end:.1f}n",
           "meas tran vh find v(vdd) at=1n"]
@@ -243,6 +243,7 @@ def column_deck():
           f"let energy_pj = e_ip/{n_pat}*1e12",
           f"let input_energy_pj = qin*vh/{n_pat}*1e12"]
     # reads
+    L.append("let wl_low = 0.1*vh")
     L.append("let errors = 0")
     L.append("let write_dout_errors = 0")
     L.append(f"let wbl = vector({sum(1 for o in ops[:n_pat] if o[0] == 'w')})")
@@ -261,7 +262,9 @@ def column_deck():
             L.append(f"let write_dout_errors = write_dout_errors + (abs(d{k} - {last_read}*vh) gt 0.1*vh)")
             low = "v(xcol.bl)" if op[2] == 0 else "v(xcol.blb)"
             high = "v(xcol.blb)" if op[2] == 0 else "v(xcol.bl)"
-            L.append(f"meas tran b{k} max {low} from={t + WLB_FALL_W:.2f}n to={t + WLB_RISE_W:.2f}n")
+            # while the wordline writes: from WL 10% up until WLB rises
+            L.append(f"meas tran wr{k} when v(xcol.wl{op[1]})=$&wl_low rise=1 td={t + WLB_FALL_W:.2f}n")
+            L.append(f"meas tran b{k} max {low} from=$&wr{k} to={t + WLB_RISE_W:.2f}n")
             L.append(f"meas tran h{k} max {high} from={t:.2f}n to={t + CLK_FALL:.2f}n")
             L.append(f"meas tran l{k} max {low} from={t:.2f}n to={t + CLK_FALL:.2f}n")
             L.append(f"let over_vdd[{iw}] = h{k}*(h{k} ge l{k}) + l{k}*(l{k} gt h{k}) - vh")
@@ -273,7 +276,6 @@ def column_deck():
     # test mode
     # A pulse is judged from the TM or VWLM change until WL is back below 10%
     # of VDD, so the kick as WLB rises counts.
-    L.append("let wl_low = 0.1*vh")
     L.append("let over = vector(4)")
     for j, k in enumerate(tm_cycles):
         t = T0 + k * CYCLE

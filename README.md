@@ -95,8 +95,8 @@ linear-access region that AWNM avoids).
 
 From the start T of each cycle, at the bench sources: CLK rises at T+0.2 ns
 (precharge off) and falls at T+5.7 ns. Write: D at T, WE high T+0.5..T+4.6 ns,
-WLB low T+1.0..T+3.8 ns. Read: WLB falls at T+0.8 ns, SAE rises at T+1.05 ns
-(**the sense-enable delay is 0.25 ns after WLB falls, the same at every
+WLB low T+1.0..T+3.8 ns. Read: WLB falls at T+0.8 ns, SAE rises at T+1.2 ns
+(**the sense-enable delay is 0.40 ns after WLB falls, the same at every
 corner**), WLB rises with SAE, SAE falls with CLK. Test mode: TM and
 VWLM change only while every WL is low, and at least **t_tm_wl = 2 ns** before
 the next WL rise; VWLM from the 0.45 V floor to VDD, never above VDD, and at

@@ -258,3 +258,31 @@ Cause: at ff the DC solver put the cell at its metastable point for the first
 wordlines despite the nodeset, so Q never crossed VDD/2 from above.
 Fix: the metastable branch ends at the same wordline as the Q = 1 branch, so
 the bench takes the first drop of Q below VDD/10.
+
+## Offset mean +5.7 mV at ss on the extracted core: the DOUT read came too early
+Cause: sa_offset read DOUT 1.3 ns after SAE rose. With the drawn core's wiring
+(about 12 fF on each of sal and salb, 4.5 fF between them) the latch at ss,
+1.08 V, -40 C sinks both nodes to about 0.45 V and then separates them slowly:
+45 mV apart 0.8 ns after SAE for a 1 mV input. A decision that late had not
+reached DOUT, which kept its previous bit, so the search found +5.5 mV with
+DOUT starting low and -8.9 mV with DOUT starting high (nominal extracted core,
+ss); without the DOUT latch it found +0.5 mV.
+Fix: the bench reads DOUT at the end of SAE's high time in the cycle (4.5 ns),
+as the column does: +0.16 mV at ss from either start. A 20 ps step limit
+keeps the longer run at 7.6 s; the tt samples are unchanged to the last digit.
+
+## write_bl read 1174 mV at ss: its window opened before the wordline rose
+Cause: the row judged the low bitline from WLB's fall. At ss, -40 C the column
+select (AND of WE and iso, four gates) rises 0.4 ns after WE with the drawn
+core's 8.6 fF on csel, so the bitline starts falling at WLB's fall and is down
+0.15 ns before WL rises. The window saw the bitline still at VDD.
+Fix: the window opens when the written row's WL passes 10% of VDD, which is
+what the row means (the low bitline while a wordline writes); a late select
+still shows there as a high bitline.
+
+## Split 48 mV at ss with the extracted core and the new wordline driver
+Cause: the one SAE delay (0.25 ns from WLB) was chosen on the schematic core
+with the earlier two-inverter driver. The new driver's three stages put WL's
+50% point 0.28 ns after WLB at ss, leaving 0.11 ns of development.
+Fix: SAE 0.40 ns after WLB: 151 mV at ss 85 C and 156 mV at -40 C (budget
+120 mV), access 1.03 ns.

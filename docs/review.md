@@ -19,7 +19,7 @@ lands in build/signoff/yansa/ (spec/table.md).
 | D8 | Near-minimum cell misses AWNM at sf cold | Access 0.28/0.13, pull-down 0.50/0.13, pull-up 0.15/0.20 | awnm_mu_sigma at every corner, 100 samples | shown in the CI run |
 | D9 | The agreement budget sits in sampling noise | The 1000-sample Monte Carlo make target comes with the model | - | waits for the model (pending) |
 | D11 (cont.) | CI budget with the extracted core | sa_offset resolves 0.3 mV (8 steps over +-40 mV) in place of 0.02 mV | CI's time on a clean clone, in the README | measured |
-| D10 | Offset budget and isolation mismatch | Latch NMOS 4.0/0.3 (1.2 um2), PMOS 1.0/0.3, drawn dummy-ABBABAAB-dummy with the PMOS and isolation pairs as mirror images; tail enabled by AND(SAE, iso) | read_timing prints iso_tail_gap_ps (row iso_before_tail, every corner; 34-82 ps on the schematic, signoff sim read_timing at tt, ff, sf, fs); sa_offset, 40 samples at every corner on the extracted core, with the mean held to +-2 mV (row sa_offset_mean); latch_caps holds the extracted sal/salb wiring within 2% (0.19%, signoff extract) | extracted in the CI run; the mean at ss is open (signoff/pending) |
+| D10 | Offset budget and isolation mismatch | Latch NMOS 4.0/0.3 (1.2 um2), PMOS 1.0/0.3, drawn dummy-ABBABAAB-dummy with the PMOS and isolation pairs as mirror images; tail enabled by AND(SAE, iso) | read_timing prints iso_tail_gap_ps (row iso_before_tail, every corner; 34-82 ps on the schematic, signoff sim read_timing at tt, ff, sf, fs); sa_offset, 40 samples at every corner on the extracted core, with the mean held to +-2 mV (row sa_offset_mean); latch_caps holds the extracted sal/salb wiring within 2% (0.19%, signoff extract) | extracted in the CI run; sa_offset reads DOUT at the end of SAE's high time (an earlier read kept the previous bit and leant +5.7 mV at ss) |
 | D11 | CI budget | One ngspice run per sample (sa_offset's trim search by alterparam in one run); the fault aims at read_timing | CI's time, measured, in the README | shown by CI |
 | D12 | Leakage split | Driver PMOS 0.5/0.30, logic PMOS at L 0.30; NMOS at L 0.13 (in this kit a longer NMOS leaks more) | leakage bench at ff (stretch row) | measured; the stretch row misses, open below |
 | D13 | .noise of a clocked latch misses the sampled noise | noise_mv = tracking-phase .noise on sal/salb (kT/C) with the input pair's noise, loop broken, as an estimate; sal/salb about 15 fF | sa_noise (stretch row, an estimate) | measured; misses 1 mV at ff and fs, open below |
@@ -40,7 +40,8 @@ lands in build/signoff/yansa/ (spec/table.md).
   latch node would meet it at the cost of latch speed.
 - D14: energy per access is above the plan's 0.10 pJ budget (within the
   specification's 0.25 pJ); the column-select gate and the full write swing
-  dominate.
+  dominate, and the drawn core's control wiring (iso, csel, ten) adds about
+  20 fJ. The 15% margin of R7 is open (row energy_margin).
 
 ## Review of the first landed column
 
@@ -52,7 +53,7 @@ lands in build/signoff/yansa/ (spec/table.md).
 | R4 | The write sweep forces QB from -0.35 VDD, so the write neck stays on both curves, and a neck on a curve's end is kept out of the linear range; the table comes from seeds 10001-10100 (signoff sim --seed 1), its window 25 mV inside the common range | pytest (tests/test_margins.py, test_awnm.py, test_make_wlm_table.py); rows awnm_fit_window, awnm_range_end, awnm_neck_clear, awnm_alpha_track on the CI draw (seeds 1-100); common range 65-205 mV over the corners, up from 25-60 mV | shown by the CI run; ff's common range is the narrowest |
 | R5 | A write flag, set by WE and reset while CLK is low, keeps isolation off until precharge | row write_dout_hold: DOUT checked at the end of every write | shown by the CI run |
 | R6 | The 50% divider is on the bench supply; standby runs with VWLM at VDD, the floor case printed apart (standby_floor_na) | rows energy and standby_leakage | shown by the CI run |
-| R7 | The wordline falls as SAE rises, 0.25 ns after WLB | row split_budget (at least 120 mV at ss, both ends) and energy on the extracted core | energy is open (signoff/pending) |
+| R7 | The wordline falls as SAE rises, 0.40 ns after WLB (0.25 ns left 48 mV at ss with the drawn core and the three-stage driver) | row split_budget (at least 120 mV at ss, both ends: 151 and 156 mV, signoff sim read_timing --corner ss, extracted core); row energy_margin (at most 0.2125 pJ, 15% under the limit) on the extracted core | split met; energy_margin open (0.238 pJ, signoff/pending) |
 | R8 | The column prints bl_over_vdd_mv and bl_peak_v over every write; the kick stays below the kit's 1.6 V limit for sg13_lv (VDS_MAX, VGS_MAX in the model parameters), 1.53 V at ff on the schematic, so no driven high side was added (a 2 um PMOS select halved the kick for 5 fJ an access) | row bl_peak at every corner | shown by the CI run |
 | R9 | as_printed = ["wl_underdrive_mv"] on the column bench | row wl_underdrive measured at every corner | shown by the CI run |
 | R10 | make test installs requirements.txt (pinned) before pytest; .ci/run uses the same file | make test in a fresh virtual environment (66 tests passed) | shown |
