@@ -14,7 +14,10 @@ ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: (\S+) ?([^(]*?) \(")
 # the rows the table shows, in order (the others are listed by name with their state)
 SHOWN = ["pattern", "bitline_split", "read_access", "energy", "write_bl", "bl_peak",
          "wl_underdrive", "wl_peak_over", "wl_rise", "write_trip_flip_gap",
-         "write_trip_hold_gap", "iso_before_tail", "awnm_neck_clear"]
+         "write_trip_hold_gap", "iso_before_tail"]
+# the nominal cell's figures from cell_margin's line (its rows need samples)
+CELL = [("wnm_vdd_mv", "mV"), ("awnm_mv", "mV"), ("alpha", ""), ("rsnm_mv", "mV")]
+FIGS = re.compile(r"^cell_margin [^:]*: (.*)$")
 
 INTRO = """# Crossings
 
@@ -41,13 +44,38 @@ crossing for information and judged only at tt.
 """
 
 
+FINDINGS = """
+## What the crossings found
+
+- energy: above 0.25 pJ at 1.32 V. The specification sets energy at typical,
+  1.2 V, 27 C only, so these figures are for information; the energy of a
+  CV^2 column grows with the square of the supply (0.238 pJ at tt, 1.2 V,
+  scales to about 0.29 pJ at 1.32 V). energy_margin likewise.
+- write_bl: missed at every crossing with a fast device and at ff 1.08 V,
+  85 C, as at the ff corner; the row is on the pending list with its three
+  attempts (the flipping cell's peak current through select and driver).
+- bl_peak: the high bitline's kick reaches 1.59 V at 1.32 V, under the kit's
+  1.6 V for sg13_lv; at 1.08 V it stays near 1.30 V.
+- ss, 1.08 V, 85 C is the slowest read: split 151 mV (budget 120 mV) and the
+  slowest wordline rise (131 ps, row 150 ps); every row is met there.
+- No block stopped working at any crossing: the pattern read back without
+  error everywhere, and the test mode's trip search resolved the nominal
+  cell's trip within 14 mV at every case.
+- A case that lacks energy_margin ran before that row was added to
+  signoff/yansa.toml; its energy figure is printed beside the others.
+"""
+
+
 def parse(path):
-    rows = {}
+    rows, figs = {}, {}
     for line in open(path):
         m = ROW.match(line)
         if m:
             rows[m.group(1)] = (m.group(2) == "met", m.group(3), m.group(4).strip())
-    return rows
+        m = FIGS.match(line)
+        if m:
+            figs = dict(kv.split("=", 1) for kv in m.group(1).split(", "))
+    return rows, figs
 
 
 def main():
@@ -59,29 +87,35 @@ def main():
     for path in logs:
         name = os.path.basename(path)[:-4]
         proc, vdd, temp = name.split("_")
-        rows = parse(path)
-        if not rows:
-            sys.stderr.write("crossings_table: %s holds no rows\n" % path)
+        rows, figs = parse(path)
+        if not rows or not all(name in figs for name, _ in CELL):
+            sys.stderr.write("crossings_table: %s lacks rows or cell_margin's figures\n" % path)
             return 1
-        cases.append((proc, vdd, temp, rows))
-    out = [INTRO, "## Figures\n",
+        cases.append((proc, vdd, temp, rows, figs))
+    import time
+    day = time.strftime("%Y-%m-%d", time.gmtime(max(os.path.getmtime(p) for p in logs)))
+    out = [INTRO, "## Figures\n", "From the run of %s (schematic cells, sense core extracted).\n" % day,
            "| Row | " + " | ".join("%s %s V %s C" % c[:3] for c in cases) + " |",
            "|---|" + "---|" * len(cases)]
     for row in SHOWN:
         cells = []
-        for *_, rows in cases:
+        for *_, rows, _ in cases:
             if row not in rows:
                 cells.append("-")
                 continue
             ok, value, unit = rows[row]
             cells.append(("%s %s" % (value, unit)).strip() + ("" if ok else " **missed**"))
         out.append("| %s | %s |" % (row, " | ".join(cells)))
+    for name, unit in CELL:
+        out.append("| cell_margin.%s (nominal cell) | %s |"
+                   % (name, " | ".join(("%s %s" % (c[4][name], unit)).strip() for c in cases)))
     out.append("\n## Every row, by case\n")
-    for proc, vdd, temp, rows in cases:
+    for proc, vdd, temp, rows, _ in cases:
         missed = [r for r, (ok, _, _) in rows.items() if not ok]
         out.append("- %s, %s V, %s C (`--corner %s --at vdd=%s --at temp=%s`): %d rows, %s."
                    % (proc, vdd, temp, proc, vdd, temp, len(rows),
                       "missed: " + ", ".join(missed) if missed else "all met"))
+    out.append(FINDINGS)
     with open(os.path.join(ROOT, "docs/crossings.md"), "w") as f:
         f.write("\n".join(out) + "\n")
     print("wrote docs/crossings.md")
