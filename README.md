@@ -28,32 +28,46 @@ pattern decks. Ports of the column: VDD VSS VWLM TM CLK SAE WE D DOUT WLB0..15.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), made by
-`signoff run signoff/yansa.toml` (the CI run, 2026-12-23; its table is
-build/signoff/yansa/spec/table.md). Corners: tt 1.20 V 27 C; ss 1.08 V -40 C
-(read timing also 85 C); ff 1.32 V 85 C; sf 1.08 V -40 C; fs 1.08 V 85 C.
+Figures from the CI run of 2026-12-23 (`signoff run signoff/yansa.toml` on a
+clean clone; its table is build/signoff/yansa/spec/table.md and
+spec/values.csv). Corners: tt 1.20 V 27 C; ss 1.08 V -40 C (read timing also
+85 C); ff 1.32 V 85 C; sf 1.08 V -40 C; fs 1.08 V 85 C. The sense core
+(yansa_sense) is drawn: every bench of the column simulates its extraction
+(about 91 fF of wiring) with the other cells as schematics. signoff's table
+labels such a mixed netlist "schematic" (and the offset bench "configured");
+the Netlist column here says which cell is extracted.
 
-| Figure | Limit | Result, worst corner | Source |
+| Figure | Limit | Result, worst corner | Netlist |
 |---|---|---|---|
-| AWNM mean/sigma, 100 samples | >= 6.0 | 17.0 (sf: mean 627 mV, sigma 36.7 mV); tt 25.1 (977 / 38.9 mV) | schematic |
-| Read SNM mean/sigma, 100 samples (smaller lobe) | >= 5.0 | 17.1 (fs: 167 / 9.7 mV) | schematic |
-| Read SNM each lobe, mean/sigma (project rows) | >= 5.0 | 12.6 (fs, Q = 0 lobe: 176 / 13.9 mV) | schematic |
-| Sense-amplifier offset sigma, 40 samples | <= 10 mV | 5.09 mV (ff); mean -0.5 to -1.0 mV | schematic (extracted: pending) |
-| Bitline split at SAE | >= 60 mV | 343 mV (ss, 85 C) | schematic |
-| Read access, WL 50% to DOUT 50% | <= 3 ns | 0.970 ns (ss, -40 C) | schematic (amplifier extracted: pending) |
-| Pattern 0101/1010, 16 rows, wrong bits | 0 | 0 at all five corners | schematic |
-| Energy per access (VDD and VWLM) | <= 0.25 pJ | 0.221 pJ (tt); input charge 0.039 pJ apart | schematic |
+| AWNM mean/sigma, 100 samples | >= 6.0 | 16.6 (sf); tt 25.2 (sigma 39.4 mV) | cell, schematic |
+| Read SNM mean/sigma, 100 samples (smaller lobe) | >= 5.0 | 17.1 (fs) | cell, schematic |
+| Read SNM each lobe, mean/sigma (project rows) | >= 5.0 | 12.6 (fs, Q = 0 lobe) | cell, schematic |
+| Sense-amplifier offset sigma, 40 samples | <= 10 mV | 5.57 mV (ff); 4.97-5.57 mV over the corners | core extracted |
+| Offset mean, 40 samples (project row) | +-2 mV | +0.37 to +0.43 mV | core extracted |
+| Latch nodes' extracted wiring, sal against salb (project row) | <= 2% | 0.19% | core extracted |
+| Bitline split at SAE | >= 60 mV | 151 mV (ss, 85 C); 156 mV at -40 C | core extracted |
+| Split budget, abs(mean) + 6 sigma and 120 mV (project row) | >= 120 mV | 151 mV (ss, 85 C) | core extracted |
+| Read access, WL 50% to DOUT 50% | <= 3 ns | 1.033 ns (ss, -40 C); 1.032 ns at 85 C | core extracted |
+| Pattern 0101/1010, 16 rows, wrong bits | 0 | 0 at all five corners | core extracted |
+| Energy per access (VDD and VWLM) | <= 0.25 pJ | 0.238 pJ (tt) | core extracted |
+| Energy 15% under the limit (project row, R7) | <= 0.2125 pJ | 0.238 pJ: missed, pending | core extracted |
 | Model AWNM sigma against Monte Carlo | within 15% | not built (pending) | - |
-| Standby leakage (stretch) | <= 30 nA | 163 nA (ff): missed | schematic |
-| Amplifier input noise (stretch, estimate) | <= 1 mV | 1.08 mV (fs), 1.05 mV (ff): missed | schematic, .noise estimate |
-| WE to CLK gap at the core (D2) | >= 0.3 ns | 1.09 ns (ss) | schematic |
-| Low bitline while writing (D3) | <= 10 mV | 13.2 mV (ff): missed, pending; 9.6 mV tt | schematic |
-| WL against VWLM at mid-pulse, floor and VDD (D6) | <= 10 mV | 8.7 mV (ss) | schematic |
-| WL over VWLM after a TM or VWLM change, t_tm_wl = 2 ns | <= 10 mV | 9.7 mV (sf) | schematic |
-| DOUT at the opposite rail before the timed read (D1) | 1 | 1 (ss, both ends) | schematic |
-| AWNM fit window inside each sample's linear range (D5) | >= 0 mV | 0 mV (on the common range's edge by construction) | schematic |
-| Linear range to the WL grid's ends (D5) | >= 100 mV | 115 mV (ff) | schematic |
-| Samples' mean alpha against the table | +-1 % | within 0.002 % | schematic |
+| Standby leakage (stretch) | <= 30 nA | 185 nA (ff): missed | core extracted |
+| Amplifier input noise (stretch, estimate) | <= 1 mV | 0.69 mV (sf) | core extracted, .noise estimate |
+| WE to CLK gap at the core (D2) | >= 0.3 ns | 1.096 ns (ss) | core extracted |
+| Low bitline while the wordline writes (D3) | <= 10 mV | 13.5 mV (ff): missed, pending; 9.7 mV tt | core extracted |
+| DOUT kept through every write (R5) | 0 errors | 0 at all five corners | core extracted |
+| Highest bitline in a write (R8) | <= 1.6 V | 1.58 V (ff) | core extracted |
+| Isolation off before the tail conducts (D10) | >= 0 ps | 48 ps (ff) | core extracted |
+| WL against VWLM at mid-pulse, floor and VDD (D6) | <= 10 mV | 0.56 mV (ss) | core extracted |
+| WL over VWLM until WL is below 10% (R3), floor / steps / VDD | <= 10 mV | 5.3 / 3.8 / 4.7 mV (ss, ss, sf) | core extracted |
+| WL rise 10-90% (project row) | <= 150 ps | 120 ps (fs) | core extracted |
+| Test-mode trip search: flips above, holds below (R1) | 1 and 1 | 1 and 1 at all five corners | core extracted |
+| Transient trip against the DC trip (R1) | <= 30 mV | 13.5 mV above (fs), 10.6 mV below (ff) | core extracted |
+| DOUT at the opposite rail before the timed read (D1) | 1 | 1 (ss, both ends) | core extracted |
+| AWNM fit window inside each sample's linear range (D5) | >= 0 mV | 10 mV | cell, schematic |
+| Linear range to the WL grid's ends, neck clear of a curve's end (D5, R4) | >= 100 mV | 115 mV | cell, schematic |
+| Samples' mean alpha against the table | +-1 % | within 0.64 % (sf) | cell, schematic |
 
 The AWNM table, benches/cell_margin_wlm.csv (made by `make wlm-table`, 100
 schematic samples a corner on seeds 10001-10100, disjoint from the CI run's
@@ -76,8 +90,7 @@ The test mode at work: benches/write_trip.sp steps VWLM in 20 mV steps about
 the nominal cell's DC trip (where its WNM(WL) crosses zero), writes 0 over 1
 through the underdrive path at each step and reads the row back through DOUT.
 Every step below the DC trip failed and every step above it by 30 mV flipped
-(schematic, `signoff sim signoff/yansa.toml column write_trip --corner
-tt,ss,ff,sf,fs -j 2`):
+(the CI run, core extracted; the WL-over columns from the column bench):
 
 | Corner | DC trip (mV) | lowest step flipped | highest step held | WL over VWLM, floor / VDD (mV) |
 |---|---|---|---|---|
@@ -124,8 +137,10 @@ failed is on the pending list (signoff/pending), which CI prints. `.ci/run` is
 CI: it installs what it uses, runs `make test`, checks the generated netlists
 against their generator, runs `signoff run` on each configuration in
 signoff/ and prints the pending list. On 8 cores, a clean clone with an empty
-HOME took 714 s (about 12 minutes; 2026-12-23), within the 30-minute aim;
-its verdict was SIGNOFF OPEN, every failure on the pending list.
+HOME took 1008 s (about 17 minutes; 2026-12-23), within the 30-minute aim;
+its verdicts were SIGNOFF OPEN for yansa (every failure on the pending list)
+and SIGNOFF PASS for yansa_sense (the drawn core: DRC, LVS, extraction, its
+offset at tt and the latch-capacitance row).
 
 Outside CI: `make wlm-table` remakes benches/cell_margin_wlm.csv (WLm and alpha
 per corner from 100 samples each, about 14 minutes on 3 cores) and

@@ -17,27 +17,21 @@ lands in build/signoff/yansa/ (spec/table.md).
 | D6 | The underdrive path dies at low VWLM | Driver PMOS and the gate's PMOS with n-well on VWL, header well on VDD; gate PMOS 8/0.20; floor 0.6 V; t_tm_wl = 2 ns | column prints wl_underdrive_mv at the floor and at VDD (project row <= 10 mV at every corner) and wl_peak_over_mv after each TM or VWLM change made exactly t_tm_wl before the wordline (project row <= 10 mV) | shown in the CI run |
 | D7 | Linear sensitivities break on two-sided figures | cell_margin prints each read SNM lobe; project rows hold each lobe's mean/sigma to 5.0 on its own | rows rsnm_q1_mu_sigma and rsnm_q0_mu_sigma; the model's refusal of a nonlinear sensitivity waits for the model | lobes shown in the CI run; the model is not built (pending) |
 | D8 | Near-minimum cell misses AWNM at sf cold | Access 0.28/0.13, pull-down 0.50/0.13, pull-up 0.15/0.20 | awnm_mu_sigma at every corner, 100 samples | shown in the CI run |
-| D9 | The agreement budget sits in sampling noise | The 1000-sample Monte Carlo make target comes with the model | - | waits for the model (pending) |
-| D11 (cont.) | CI budget with the extracted core | sa_offset resolves 0.3 mV (8 steps over +-40 mV) in place of 0.02 mV | CI's time on a clean clone, in the README | measured |
+| D9 | The agreement budget sits in sampling noise | The 1000-sample Monte Carlo make target comes with the model | - | waits for the model (pending); the CI run's AWNM sigma at tt is 39.4 mV from 100 schematic samples |
+| D11 (cont.) | CI budget with the extracted core | sa_offset resolves 0.3 mV (8 steps over +-40 mV) in place of 0.02 mV, with a 20 ps step limit over its longer 5.6 ns window | CI on a clean clone, 8 cores: 1008 s (2026-12-23), in the README | measured |
 | D10 | Offset budget and isolation mismatch | Latch NMOS 4.0/0.3 (1.2 um2), PMOS 1.0/0.3, drawn dummy-ABBABAAB-dummy with the PMOS and isolation pairs as mirror images; tail enabled by AND(SAE, iso) | read_timing prints iso_tail_gap_ps (row iso_before_tail, every corner; 34-82 ps on the schematic, signoff sim read_timing at tt, ff, sf, fs); sa_offset, 40 samples at every corner on the extracted core, with the mean held to +-2 mV (row sa_offset_mean); latch_caps holds the extracted sal/salb wiring within 2% (0.19%, signoff extract) | extracted in the CI run; sa_offset reads DOUT at the end of SAE's high time (an earlier read kept the previous bit and leant +5.7 mV at ss) |
-| D11 | CI budget | One ngspice run per sample (sa_offset's trim search by alterparam in one run); the fault aims at read_timing | CI's time, measured, in the README | shown by CI |
-| D12 | Leakage split | Driver PMOS 0.5/0.30, logic PMOS at L 0.30; NMOS at L 0.13 (in this kit a longer NMOS leaks more) | leakage bench at ff (stretch row) | measured; the stretch row misses, open below |
-| D13 | .noise of a clocked latch misses the sampled noise | noise_mv = tracking-phase .noise on sal/salb (kT/C) with the input pair's noise, loop broken, as an estimate; sal/salb about 15 fF | sa_noise (stretch row, an estimate) | measured; misses 1 mV at ff and fs, open below |
+| D11 | CI budget | One ngspice run per sample (sa_offset's trim search by alterparam in one run); the circuit fault aims at read_timing, the layout fault at LVS | CI on a clean clone: 1008 s, both configurations (faults caught: swapped DOUT inputs by read_access, the latch pattern typo by LVS) | shown by the CI run of 2026-12-23 |
+| D12 | Leakage split | Driver PMOS 0.5/0.30, logic PMOS at L 0.30; NMOS at L 0.13 (in this kit a longer NMOS leaks more) | leakage bench at ff (stretch row): 185 nA in the CI run of 2026-12-23, core extracted | measured; the stretch row misses, open below |
+| D13 | .noise of a clocked latch misses the sampled noise | noise_mv = tracking-phase .noise on sal/salb (kT/C) with the input pair's noise, loop broken, as an estimate; the drawn core puts about 12 fF of wiring on each of sal and salb | sa_noise (stretch row, an estimate): 0.69 mV worst (sf) in the CI run of 2026-12-23, core extracted | met as an estimate |
 | D14 | Energy budget counted wrongly | energy_pj from VDD and VWLM only; input charge apart (input_energy_pj) | column at tt, row energy | shown in the CI run; above the 0.10 pJ budget, open below |
 
 ## Open
 
-- D3: the low bitline reaches 13.2 mV at ff while a cell flips (the flip's
+- D3: the low bitline reaches 13.5 mV at ff (CI run, core extracted) while a cell flips (the flip's
   peak current of about 110 uA at 1.32 V); three sizings recorded in
   signoff/pending.
-- D5: the range common to all 100 samples is 20 mV at fs and 40 mV at ss, ff
-  and sf. The linear section ends above the zero crossing where the write
-  channel's neck moves to the end of the forced curve; the samples' spread in
-  WL nearly fills it at fs (fs, 85 C: WNM sigma about 38 mV at WL 0.62 V).
 - D12: the periphery leaks above its 15 nA budget at ff (the write driver's
   10 um pull-downs and the column select); the standby row is a stretch row.
-- D13: noise_mv misses 1 mV at the hot corners by about 8%; 5 fF more on each
-  latch node would meet it at the cost of latch speed.
 - D14: energy per access is above the plan's 0.10 pJ budget (within the
   specification's 0.25 pJ); the column-select gate and the full write swing
   dominate, and the drawn core's control wiring (iso, csel, ten) adds about
