@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIG = signoff/yansa.toml
 
-.PHONY: all test column netlists wlm-table crossings layout layout-image signoff ci
+.PHONY: all test column netlists wlm-table crossings layout layout-image read-plot signoff ci
 
 all: test column
 
@@ -28,6 +28,10 @@ layout:
 
 layout-image:
 	$(PYTHON_EXE) layout/yansa_sense.py --image
+
+# docs/read_ss.png: one read at ss, 85 C, with the drawn core extracted
+read-plot: layout
+	$(PYTHON) tools/plot_read.py
 
 # WLm and alpha per corner from 100 samples each, on a draw disjoint from CI's
 # (outside CI, about 14 minutes on 3 cores); JOBS=N limits the cores

@@ -94,11 +94,11 @@ Every step below the DC trip failed and every step above it by 30 mV flipped
 
 | Corner | DC trip (mV) | lowest step flipped | highest step held | WL over VWLM, floor / VDD (mV) |
 |---|---|---|---|---|
-| tt | 757.9 | +11.2 | -8.8 | 3.4 / 2.6 |
-| ss | 785.9 | +13.3 | -6.7 | 5.3 / 2.9 |
-| ff | 724.5 | +9.5 | -10.6 | 2.7 / 2.3 |
-| sf | 790.9 | +13.3 | -6.7 | 4.3 / 2.4 |
-| fs | 635.6 | +13.5 | -6.5 | 3.1 / 2.4 |
+| tt | 759.1 | +11.2 | -8.8 | 3.4 / 2.6 |
+| ss | 789.2 | +13.3 | -6.7 | 5.3 / 4.3 |
+| ff | 723.9 | +9.5 | -10.6 | 2.7 / 2.3 |
+| sf | 794.2 | +13.3 | -6.7 | 4.3 / 4.7 |
+| fs | 639.1 | +13.5 | -6.5 | 3.1 / 2.4 |
 
 Conventional WNM at WL = VDD, for contrast:
 mean 406-483 mV, sigma 9-11 mV over the corners (its small sigma is the
