@@ -10,6 +10,11 @@ an underdrive rail (VWLM) as a test mode. Its main figure is write yield at
 the write noise margin taken at a wordline WLm where the access device is
 saturated in every sample, extrapolated to VDD with the slope alpha.
 
+The datasheet, docs/datasheet.md, gives pins, cycle, operating range,
+results by corner and the test-mode procedure. The slice contains no logic:
+every pulse comes from the bench (from the macro's control in a product), so
+the logic checks and the place-and-route flow do not apply.
+
 ## Block diagram
 
 ```
