@@ -51,7 +51,7 @@ the Netlist column here says which cell is extracted.
 | Pattern 0101/1010, 16 rows, wrong bits | 0 | 0 at all five corners | core extracted |
 | Energy per access (VDD and VWLM) | <= 0.25 pJ | 0.238 pJ (tt) | core extracted |
 | Energy 15% under the limit (project row, R7) | <= 0.2125 pJ | 0.238 pJ: missed, pending | core extracted |
-| Model AWNM sigma against Monte Carlo | within 15% | not built (pending) | - |
+| Model AWNM sigma against Monte Carlo | within 15% | 42.3 mV at tt against 39.4 mV (+7.3%), `signoff sim` run of the model bench | cell, schematic |
 | Standby leakage (stretch) | <= 30 nA | 185 nA (ff): missed | core extracted |
 | Amplifier input noise (stretch, estimate) | <= 1 mV | 0.69 mV (sf) | core extracted, .noise estimate |
 | WE to CLK gap at the core (D2) | >= 0.3 ns | 1.096 ns (ss) | core extracted |
@@ -154,10 +154,12 @@ recorded in docs/crossings.md.
 - spice/: the six leaf cells and the generated column.
 - layout/yansa_sense.py: the sense core drawn from the kit's device cells (`make layout`; picture docs/yansa_sense_layout.png).
 - benches/: plain ngspice decks (column, read_timing, write_trip and cell_margin
-  with their post scripts, leakage, sa_noise) and one command bench (sa_offset, a trim search by
-  alterparam in one ngspice run per sample); benches/cell_margin_wlm.csv is
+  with their post scripts, leakage, sa_noise) and two command benches (sa_offset, a trim search by
+  alterparam in one ngspice run per sample, and model, the error model's own
+  sensitivity runs); benches/cell_margin_wlm.csv is
   the committed AWNM table.
-- yansa/: the measurement code (rawfile reader, margins, AWNM, statistics),
+- yansa/: the measurement code (rawfile reader, margins, AWNM, statistics) and
+  the linear error model (model.py),
   tested by tests/ with pytest.
 - signoff/: yansa.limits.toml (the specification's locked limits, a copy),
   yansa.toml (cells, benches, the project's rows and faults), pending.

@@ -286,3 +286,13 @@ with the earlier two-inverter driver. The new driver's three stages put WL's
 50% point 0.28 ns after WLB at ss, leaving 0.11 ns of development.
 Fix: SAE 0.40 ns after WLB: 151 mV at ss 85 C and 156 mV at -40 C (budget
 120 mV), access 1.03 ns.
+
+## Model: the pull-up width's one-sided slopes disagree
+Cause: WNM at WLm is not monotonic in the pull-up's width near the drawn
+0.15 um. In the kit's sg13_lv_pmos it peaks at about 0.154 um (tt, 1.2 V:
+49.5 mV at 0.150 um, 49.9 mV at 0.154 um, 48.8 mV at 0.160 um), so a 4 nm step
+up gives +0.44 mV and a step down -1.72 mV, and the model refused the figure.
+Fix: an uneven pair whose larger slope, with every other such pair's, adds
+under 1% to the figure's variance is taken at its larger slope instead of
+being refused (yansa.model.NOISE_SHARE). The pull-up width adds about 0.2%
+to the AWNM variance at tt.
