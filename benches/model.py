@@ -30,6 +30,7 @@ from yansa import model  # noqa: E402
 
 K = 1.0
 TABLE = os.path.join(ROOT, "benches", "cell_margin_wlm.csv")
+ALPHA_TOL = 0.10
 
 # Kit mismatch, $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib,
 # section "ngspice mismatch parameters"; applied as in sg13g2_moslv_mod_mismatch.lib
@@ -140,7 +141,7 @@ def alter_lines(changes, restore=False):
             for inst, param, value, nominal in changes]
 
 
-def cell_deck(header, netlist, vdd, wlm, cases, devices):
+def cell_deck(header, netlist, vdd, wlm, cases, devices, slope_wl=()):
     lines = [
         "* model: bit cell at nominal and each mismatch parameter at +-K sigma",
         f".include {header}",
@@ -195,8 +196,34 @@ def cell_deck(header, netlist, vdd, wlm, cases, devices):
             "destroy all",
         ]
         lines += alter_lines(changes, restore=True)
+
+    # the nominal cell's own slope over the fit window
+    for index, wl in enumerate(slope_wl):
+        tag = f"w{index}"
+        lines += [
+            "alter vbl dc=0",
+            f"alter vwl dc={wl:.6g}",
+            "alter rfa 1e-3",
+            f"dc vnfa {QB_FROM} 1.0001 {STEP:.9f}",
+            f"write {tag}_wa.raw v(xcell.q) v(xcell.qb)",
+            "alter rfa 1e15",
+            "alter rfb 1e-3",
+            f"dc vnfb 0 1.0001 {STEP:.9f}",
+            f"write {tag}_wb.raw v(xcell.q) v(xcell.qb)",
+            "alter rfb 1e15",
+            "destroy all",
+        ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def write_margin(run, tag):
+    wa = read_raw(os.path.join(run, f"{tag}_wa.raw"))
+    wb = read_raw(os.path.join(run, f"{tag}_wb.raw"))
+    wnm, _, enclosed = write_neck((wa["v(xcell.q)"], wa["v(xcell.qb)"]), (wb["v(xcell.q)"], wb["v(xcell.qb)"]))
+    if not enclosed:
+        raise BenchError(f"case {tag}: the write neck lies on the end of the forced sweep")
+    return wnm
 
 
 def cell_figures(run, tag, vdd):
@@ -322,7 +349,7 @@ def wlm_of(corner):
     with open(TABLE, newline="") as f:
         for row in csv.DictReader(line for line in f if not line.startswith("#")):
             if row["corner"] == corner:
-                return float(row["wlm_v"]), float(row["alpha"])
+                return float(row["wlm_v"]), float(row["alpha"]), float(row["fit_half_v"])
     raise BenchError(f"corner {corner} is not in {TABLE}")
 
 
@@ -330,7 +357,7 @@ def measure():
     run = os.environ.get("SIGNOFF_DIR", ".")
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    wlm, alpha = wlm_of(os.environ["SIGNOFF_CORNER"])
+    wlm, alpha, half = wlm_of(os.environ["SIGNOFF_CORNER"])
     with open(netlist) as f:
         netlist_text = f.read()
     started = time.time()
@@ -338,7 +365,8 @@ def measure():
     # cell
     cell = subckt_devices(netlist_text, "yansa_bitcell")
     cases = cell_cases(cell)
-    log = ngspice(run, "model_cell", cell_deck(header, netlist, vdd, wlm, cases, cell))
+    log = ngspice(run, "model_cell", cell_deck(header, netlist, vdd, wlm, cases, cell, (wlm - half, wlm + half)))
+    alpha_own = (write_margin(run, "w1") - write_margin(run, "w0")) / (2 * half)
     for name, value in re.findall(r"^model_nominal (\S+) (\S+)", log, re.M):
         param = name.split(".")[1]
         expected = NOMINAL.get(param)
@@ -377,8 +405,20 @@ def measure():
 
     cell_params = [f"{d[0]}.{p}" for d in cell for p in CELL_PARAMS]
     amp_params = [f"{name}.{p}" for name in groups for p in AMP_PARAMS[name]]
-    return {"run": run, "vdd": vdd, "wlm": wlm, "alpha": alpha, "cell_params": cell_params,
+    return {"run": run, "vdd": vdd, "wlm": wlm, "alpha": alpha, "alpha_own": alpha_own, "cell_params": cell_params,
             "amp_params": amp_params, "seconds": time.time() - started}
+
+
+def line_alpha(alpha, alpha_own):
+    """The slope that carries WNM(WLm) to VDD: the table's, unless the nominal cell leaves it.
+
+    The table's alpha describes the designed cell (its samples spread by 1.3-2.9%).
+    A nominal cell whose own slope over the fit window is more than ALPHA_TOL
+    away is another cell, for which the table's line would overstate AWNM (a
+    pull-up ten times too wide reads 300 mV at sf on the table's line and 21 mV
+    on its own), so we take its own slope.
+    """
+    return alpha if abs(alpha_own / alpha - 1) <= ALPHA_TOL else alpha_own
 
 
 def judge(text, vdd, wlm, alpha, cell_params, amp_params):
@@ -403,12 +443,16 @@ def main():
     try:
         bench = measure()
         with open(os.path.join(bench["run"], "model_cases.txt")) as f:
-            out = judge(f.read(), bench["vdd"], bench["wlm"], bench["alpha"],
+            alpha = line_alpha(bench["alpha"], bench["alpha_own"])
+            out = judge(f.read(), bench["vdd"], bench["wlm"], alpha,
                         bench["cell_params"], bench["amp_params"])
     except (BenchError, model.SensitivityError, ValueError) as err:
         sys.stderr.write(f"model: {err}\n")
         return 1
     mv, ua = 1e3, 1e6
+    print(f"alpha_own = {bench['alpha_own']:.4f}")
+    print(f"alpha_dev_pct = {(bench['alpha_own'] / bench['alpha'] - 1) * 100:.2f}")
+    print(f"alpha_used = {alpha:.4f}")
     print(f"awnm_mean_mv = {out['awnm_mean'] * mv:.3f}")
     print(f"awnm_sigma_mv = {out['awnm_sigma'] * mv:.3f}")
     print(f"awnm_mu_sigma = {out['awnm_mu_sigma']:.3f}")

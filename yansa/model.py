@@ -162,18 +162,23 @@ def fail_of_many(p, n):
 def yields(p_write, p_read, p_sense, rows=ROWS, columns=COLUMNS):
     """Column and macro yields, and the macro's write failure alone.
 
-    P_bit = 2 P_WF + P_RF (each bit written both ways and read);
-    Y_col = (1 - P_bit)^rows (1 - P_SF); the macro is `columns` columns.
+    P_bit = 1 - (1 - P_WF)^2 (1 - P_RF), about 2 P_WF + P_RF (each bit
+    written both ways and read); Y_col = (1 - P_bit)^rows (1 - P_SF); the
+    macro is `columns` columns.
     """
-    p_bit = 2 * p_write + p_read
-    if not 0 <= p_bit < 1:
-        raise SensitivityError(f"a bit fails with probability {p_bit:.3g}")
+    # the lobes' sum can pass 1 when both fail
+    p_read = min(p_read, 1.0)
+    for name, p in (("write", p_write), ("read", p_read), ("sense", p_sense)):
+        if not 0 <= p <= 1:
+            raise SensitivityError(f"{name} failure probability {p:.3g} is not a probability")
+    p_both = p_write * (2 - p_write)
+    p_bit = p_both + p_read - p_both * p_read
     column_fail = 1 - (1 - fail_of_many(p_bit, rows)) * (1 - p_sense)
     return {
         "p_bit": p_bit,
         "column_yield": 1 - column_fail,
         "macro_yield": 1 - fail_of_many(column_fail, columns),
-        "macro_write_fail_ppm": 1e6 * fail_of_many(2 * p_write, rows * columns),
+        "macro_write_fail_ppm": 1e6 * fail_of_many(p_both, rows * columns),
     }
 
 

@@ -296,3 +296,14 @@ Fix: an uneven pair whose larger slope, with every other such pair's, adds
 under 1% to the figure's variance is taken at its larger slope instead of
 being refused (yansa.model.NOISE_SHARE). The pull-up width adds about 0.2%
 to the AWNM variance at tt.
+
+## A pull-up ten times too wide passed the model's write row
+Cause: the model carried WNM(WLm) to VDD on the corner's table line. A cell
+with one pull-up typed 1.5 um has WNM(WLm) = -238 mV at sf and only 13 mV of
+WNM at VDD, but on the table's alpha (2.24) it still read an AWNM of 300 mV,
+mean/sigma 17. Its own slope over the fit window is 1.08.
+Fix: the model bench measures the nominal cell's own slope over the fit
+window and uses it in place of the table's once the two differ by more than
+10% (the table's samples spread by 1.3-2.9%); the slipped cell then reads
+about 21 mV, and the macro write row fails (planted fault
+pullup_width_typo).
