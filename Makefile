@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIG = signoff/yansa.toml
 
-.PHONY: all test column netlists wlm-table crossings layout layout-image signoff ci
+.PHONY: all test column netlists wlm-table mc-1000 crossings layout layout-image signoff ci
 
 all: test column
 
@@ -34,6 +34,12 @@ layout-image:
 JOBS ?= 8
 wlm-table:
 	$(PYTHON) tools/make_wlm_table.py -j $(JOBS)
+
+# AWNM and conventional WNM of 1000 schematic cell samples at tt and sf, seeds
+# 1-1000 (outside CI, docs/mc1000.md); 4 cores here, JOBS=N on the command line
+mc-1000: JOBS = 4
+mc-1000:
+	$(PYTHON) tools/mc_1000.py -j $(JOBS)
 
 # each block's shortest bench at the crossings of process, supply and
 # temperature that the corners leave out (outside CI; docs/crossings.md)
