@@ -21,7 +21,12 @@ At sf, the 0.1% quantile is 441.9 mV against 439.7 mV on the line (mean - 3.09 s
 
 ## Model AWNM sigma against the Monte Carlo (D9)
 
-Not filled: the model's AWNM mean and sigma were not given to this run. `python3 tools/mc_1000.py --from-existing --model tt:MEAN_MV:SIGMA_MV,sf:MEAN_MV:SIGMA_MV` adds them here and draws the model's line on the plot without rerunning.
+The model's AWNM figures were given to the generator (`--model`); they come from the model, not from a simulation. The sigma error is model sigma over Monte Carlo sigma, less one (the goal model_awnm_sigma_error_pct holds its magnitude to 15% against the 100 samples of CI). The Monte Carlo sigma has a relative standard error of about 1/sqrt(2N), 2.2% for 1000 samples.
+
+| Corner | Model mean (mV) | Model sigma (mV) | Monte Carlo sigma (mV) | Sigma error (%) | Monte Carlo standard error (%) |
+|---|---|---|---|---|---|
+| tt | 988.8 | 42.26 | 41.13 | +2.7 | 2.2 |
+| sf | 647.3 | 41.68 | 40.76 | +2.2 | 2.2 |
 
 ## Run
 
