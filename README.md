@@ -151,8 +151,10 @@ Outside CI: `make wlm-table` remakes benches/cell_margin_wlm.csv (WLm and alpha
 per corner from 100 samples each, about 14 minutes on 3 cores) and
 docs/wnm_vs_wl.png; `make netlists` remakes the generated netlist and decks;
 `make layout` builds the sense core's GDS in build/layout (CI runs it);
-`make crossings` runs each block's shortest bench at the six crossings
-recorded in docs/crossings.md.
+`make crossings` runs each block's shortest bench at the six crossings and
+writes docs/crossings.md; `make mc-1000` runs 1000 samples of the cell at tt
+and sf (about 52 minutes on 4 cores) and writes docs/mc1000.md, its CSV and
+the normal-probability plot; `make read-plot` draws docs/read_ss.png.
 
 ## Files
 

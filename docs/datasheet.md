@@ -118,6 +118,43 @@ resolves within 0.3 ns.
 
 ![Read at ss, 85 C](read_ss.png)
 
+## Yield from the error model
+
+The error model (yansa/model.py, run by the model bench at every corner)
+takes the nominal cell and the sense core, moves each device's mismatch
+parameters (delvto, factuo, w and l, with the kit's sigmas) by one sigma
+either way, and treats each figure as a Gaussian with sigma = sqrt(sum of
+the squared slopes). Each read SNM lobe is its own Gaussian, and a figure
+whose two one-sided slopes differ by more than 10% is refused. The figures
+below are from `signoff sim signoff/yansa.toml model` at each corner
+(2026-12-23), model figures on the schematic cell and the extracted core.
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| AWNM mean (mV) | 989 | 630 | 1337 | 647 | 969 |
+| AWNM sigma (mV) | 42.3 | 39.6 | 43.7 | 41.7 | 41.2 |
+| AWNM mean/sigma | 23.4 | 15.9 | 30.6 | 15.5 | 23.5 |
+| Offset sigma (mV) | 5.70 | 5.53 | 5.91 | 5.54 | 5.72 |
+| 16 kbit macro write failure (ppm), row at most 32.3 | 7e-111 | below 1e-30 | 7e-195 | below 1e-30 | 4e-112 |
+| 16 kbit macro yield | 1 | 1 | 1 | 1 | 1 |
+
+The bound of 32.3 ppm is what an AWNM mean/sigma of exactly 6.0 would give
+over 16 kbit written both ways. Against 1000 transistor samples (`make
+mc-1000`, docs/mc1000.md) the model's AWNM sigma is 2.7% high at tt and 2.2%
+high at sf, inside the sampling error of 2.2%; against CI's 100 samples it
+is 7.3% high at tt (the agreement goal allows 15%). The model's split at SAE
+is optimistic, because it holds the read current constant over a fixed
+0.2 ns; its sense failure is shown for completeness, and the measured split
+(151 mV at ss) is the figure to use.
+
+Conventional WNM at WL = VDD is the wrong measure of write yield here: its
+sigma of about 10.5 mV comes from the access device in its linear region and
+says nothing about the tail that matters at low wordline. On
+normal-probability axes conventional WNM shows no tail on its small side in
+1000 samples, at tt or sf.
+
+![WNM and AWNM on normal-probability axes](wnm_normal_probability.png)
+
 ## Write margin and its measurement
 
 The write noise margin WNM(WL) is the smallest square in the write channel of

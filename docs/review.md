@@ -15,9 +15,9 @@ lands in build/signoff/yansa/ (spec/table.md).
 | D4 | Largest square in one opening is the wrong write margin | yansa.margins.wnm: minimum of the signed 45-degree gap over the channel past its mouth, over sqrt(2); read SNM reports each lobe | pytest tests/test_margins.py: a pair shifted through touching gives one line through zero in both orders; known squares in both orders; asymmetric lobes not swapped | shown by pytest |
 | D5 | Per-sample alpha; fit window outside the linear range | One WLm and alpha per corner in benches/cell_margin_wlm.csv, made by `make wlm-table` (tools/make_wlm_table.py) from 100 samples a corner; WL grid in 5 mV from VDD - 0.85 V to VDD + 0.02 V | project rows awnm_fit_window (window inside every sample's range), awnm_range_end (>= 100 mV from each range to the grid's ends), awnm_alpha_track (samples' mean alpha within 1% of the table's) at every corner; the plot docs/wnm_vs_wl.png | shown in the CI run; the common range is narrow at fs (20 mV) and ss, ff, sf (40 mV): open below |
 | D6 | The underdrive path dies at low VWLM | Driver PMOS and the gate's PMOS with n-well on VWL, header well on VDD; gate PMOS 8/0.20; floor 0.6 V; t_tm_wl = 2 ns | column prints wl_underdrive_mv at the floor and at VDD (project row <= 10 mV at every corner) and wl_peak_over_mv after each TM or VWLM change made exactly t_tm_wl before the wordline (project row <= 10 mV) | shown in the CI run |
-| D7 | Linear sensitivities break on two-sided figures | cell_margin prints each read SNM lobe; project rows hold each lobe's mean/sigma to 5.0 on its own | rows rsnm_q1_mu_sigma and rsnm_q0_mu_sigma; the model's refusal of a nonlinear sensitivity waits for the model | lobes shown in the CI run; the model is not built (pending) |
+| D7 | Linear sensitivities break on two-sided figures | cell_margin prints each read SNM lobe; project rows hold each lobe's mean/sigma to 5.0 on its own; the model takes each lobe as its own Gaussian and refuses a slope whose one-sided values differ by more than 10% | rows rsnm_q1_mu_sigma and rsnm_q0_mu_sigma; pytest tests/test_model.py (unequal slopes refused in both orders, lobes apart) | shown in the CI run and by pytest |
 | D8 | Near-minimum cell misses AWNM at sf cold | Access 0.28/0.13, pull-down 0.50/0.13, pull-up 0.15/0.20 | awnm_mu_sigma at every corner, 100 samples | shown in the CI run |
-| D9 | The agreement budget sits in sampling noise | The 1000-sample Monte Carlo make target comes with the model | - | waits for the model (pending); the CI run's AWNM sigma at tt is 39.4 mV from 100 schematic samples |
+| D9 | The agreement budget sits in sampling noise | `make mc-1000` runs 1000 fixed-seed samples of the cell at tt and sf (tools/mc_1000.py, record in docs/mc1000.md and docs/mc1000.csv) | the model bench against them: AWNM sigma +2.7% at tt and +2.2% at sf (Monte Carlo standard error 2.2%); against CI's 100 samples +7.3% (goal 15%) | measured, 2026-12-23 |
 | D11 (cont.) | CI budget with the extracted core | sa_offset resolves 0.3 mV (8 steps over +-40 mV) in place of 0.02 mV, with a 20 ps step limit over its longer 5.6 ns window | CI on a clean clone, 8 cores: 1008 s (2026-12-23), in the README | measured |
 | D10 | Offset budget and isolation mismatch | Latch NMOS 4.0/0.3 (1.2 um2), PMOS 1.0/0.3, drawn dummy-ABBABAAB-dummy with the PMOS and isolation pairs as mirror images; tail enabled by AND(SAE, iso) | read_timing prints iso_tail_gap_ps (row iso_before_tail, every corner; 34-82 ps on the schematic, signoff sim read_timing at tt, ff, sf, fs); sa_offset, 40 samples at every corner on the extracted core, with the mean held to +-2 mV (row sa_offset_mean); latch_caps holds the extracted sal/salb wiring within 2% (0.19%, signoff extract) | extracted in the CI run; sa_offset reads DOUT at the end of SAE's high time (an earlier read kept the previous bit and leant +5.7 mV at ss) |
 | D11 | CI budget | One ngspice run per sample (sa_offset's trim search by alterparam in one run); the circuit fault aims at read_timing, the layout fault at LVS | CI on a clean clone: 1008 s, both configurations (faults caught: swapped DOUT inputs by read_access, the latch pattern typo by LVS) | shown by the CI run of 2026-12-23 |
