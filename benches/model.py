@@ -409,16 +409,17 @@ def measure():
             "amp_params": amp_params, "seconds": time.time() - started}
 
 
-def line_alpha(alpha, alpha_own):
-    """The slope that carries WNM(WLm) to VDD: the table's, unless the nominal cell leaves it.
+def calibrated(alpha, alpha_own):
+    """True while the nominal cell keeps to the table's line (its samples spread by 1.3-2.9%).
 
-    The table's alpha describes the designed cell (its samples spread by 1.3-2.9%).
-    A nominal cell whose own slope over the fit window is more than ALPHA_TOL
-    away is another cell, for which the table's line would overstate AWNM (a
-    pull-up ten times too wide reads 300 mV at sf on the table's line and 21 mV
-    on its own), so we take its own slope.
+    WLm and alpha belong to the designed cell. A nominal cell whose own slope
+    over the fit window is more than ALPHA_TOL away is another cell: on the
+    table's line a pull-up ten times too wide still reads 300 mV of AWNM at
+    sf (13 mV of WNM at VDD, own slope 1.08 against 2.24). Its yield cannot
+    be stated until its own table is made, so the bench reports its macro
+    write yield as failed.
     """
-    return alpha if abs(alpha_own / alpha - 1) <= ALPHA_TOL else alpha_own
+    return abs(alpha_own / alpha - 1) <= ALPHA_TOL
 
 
 def judge(text, vdd, wlm, alpha, cell_params, amp_params):
@@ -443,9 +444,16 @@ def main():
     try:
         bench = measure()
         with open(os.path.join(bench["run"], "model_cases.txt")) as f:
-            alpha = line_alpha(bench["alpha"], bench["alpha_own"])
-            out = judge(f.read(), bench["vdd"], bench["wlm"], alpha,
-                        bench["cell_params"], bench["amp_params"])
+            text = f.read()
+        inside = calibrated(bench["alpha"], bench["alpha_own"])
+        alpha = bench["alpha"] if inside else bench["alpha_own"]
+        try:
+            out = judge(text, bench["vdd"], bench["wlm"], alpha, bench["cell_params"], bench["amp_params"])
+        except model.SensitivityError as err:
+            if inside:
+                raise
+            sys.stderr.write(f"model: {err}\n")
+            out = None
     except (BenchError, model.SensitivityError, ValueError) as err:
         sys.stderr.write(f"model: {err}\n")
         return 1
@@ -453,6 +461,17 @@ def main():
     print(f"alpha_own = {bench['alpha_own']:.4f}")
     print(f"alpha_dev_pct = {(bench['alpha_own'] / bench['alpha'] - 1) * 100:.2f}")
     print(f"alpha_used = {alpha:.4f}")
+    if not inside:
+        sys.stderr.write("model: the nominal cell has left the table's line (alpha %.3f against %.3f); "
+                         "its macro write yield is reported as failed\n" % (bench["alpha_own"], bench["alpha"]))
+        print("column_yield = 0")
+        print("macro_yield = 0")
+        print("macro_write_fail_ppm = 1e6")
+        if out is None:
+            print(f"runtime_s = {bench['seconds']:.1f}")
+            return 0
+        for name in ("column_yield", "macro_yield", "macro_write_fail_ppm"):
+            out.pop(name)
     print(f"awnm_mean_mv = {out['awnm_mean'] * mv:.3f}")
     print(f"awnm_sigma_mv = {out['awnm_sigma'] * mv:.3f}")
     print(f"awnm_mu_sigma = {out['awnm_mu_sigma']:.3f}")
@@ -468,9 +487,12 @@ def main():
     print(f"split_mv = {out['split'] * mv:.2f}")
     print(f"split_sigma_mv = {out['split_sigma'] * mv:.2f}")
     print(f"p_sense_fail = {out['p_sense_fail']:.4g}")
-    print(f"column_yield = {out['column_yield']:.9f}")
-    print(f"macro_yield = {out['macro_yield']:.9f}")
-    print(f"macro_write_fail_ppm = {out['macro_write_fail_ppm']:.4g}")
+    if "column_yield" in out:
+        print(f"column_yield = {out['column_yield']:.9f}")
+    if "macro_yield" in out:
+        print(f"macro_yield = {out['macro_yield']:.9f}")
+    if "macro_write_fail_ppm" in out:
+        print(f"macro_write_fail_ppm = {out['macro_write_fail_ppm']:.4g}")
     print(f"runtime_s = {bench['seconds']:.1f}")
     return 0
 

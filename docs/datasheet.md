@@ -139,7 +139,10 @@ below are from `signoff sim signoff/yansa.toml model` at each corner
 | 16 kbit macro yield | 1 | 1 | 1 | 1 | 1 |
 
 The bound of 32.3 ppm is what an AWNM mean/sigma of exactly 6.0 would give
-over 16 kbit written both ways. Against 1000 transistor samples (`make
+over 16 kbit written both ways. The model also checks that the nominal cell
+still follows the table's line (its own slope within 10% of alpha, 0.3-0.4%
+at every corner). A changed cell that does not is reported as a failed macro
+until its own table is made with `make wlm-table`. Against 1000 transistor samples (`make
 mc-1000`, docs/mc1000.md) the model's AWNM sigma is 2.7% high at tt and 2.2%
 high at sf, inside the sampling error of 2.2%; against CI's 100 samples it
 is 7.3% high at tt (the agreement goal allows 15%). The model's split at SAE

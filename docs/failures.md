@@ -303,7 +303,9 @@ with one pull-up typed 1.5 um has WNM(WLm) = -238 mV at sf and only 13 mV of
 WNM at VDD, but on the table's alpha (2.24) it still read an AWNM of 300 mV,
 mean/sigma 17. Its own slope over the fit window is 1.08.
 Fix: the model bench measures the nominal cell's own slope over the fit
-window and uses it in place of the table's once the two differ by more than
-10% (the table's samples spread by 1.3-2.9%); the slipped cell then reads
-about 21 mV, and the macro write row fails (planted fault
-pullup_width_typo).
+window. Once it differs from the table's by more than 10% (the table's
+samples spread by 1.3-2.9%) the cell is not the one the table was made for,
+and the bench reports its macro write yield as failed (planted fault
+pullup_width_typo). A first fix that carried WNM(WLm) on the cell's own slope
+read 21 mV at sf, but at tt the slipped cell's sensitivities were refused as
+nonlinear (xmd1.delvto, 13% apart), and a bench that stops is no catch.
