@@ -56,7 +56,8 @@ the Netlist column here says which cell is extracted.
 | Pattern 0101/1010, 16 rows, wrong bits | 0 | 0 at all five corners | core extracted |
 | Energy per access (VDD and VWLM) | <= 0.25 pJ | 0.238 pJ (tt) | core extracted |
 | Energy 15% under the limit (project row, R7) | <= 0.2125 pJ | 0.238 pJ: missed, pending | core extracted |
-| Model AWNM sigma against Monte Carlo | within 15% | 42.3 mV at tt against 39.4 mV (+7.3%), `signoff sim` run of the model bench | cell, schematic |
+| Model AWNM sigma against Monte Carlo | within 15% | 42.3 mV at tt against 39.4 mV (+7.4%, CI run); +2.7% against 1000 samples (docs/mc1000.md) | model, schematic cell |
+| Model 16 kbit macro write failure (project row) | <= 32.3 ppm | 3e-44 ppm at most (sf), CI run | model, schematic cell |
 | Standby leakage (stretch) | <= 30 nA | 185 nA (ff): missed | core extracted |
 | Amplifier input noise (stretch, estimate) | <= 1 mV | 0.69 mV (sf) | core extracted, .noise estimate |
 | WE to CLK gap at the core (D2) | >= 0.3 ns | 1.096 ns (ss) | core extracted |
@@ -142,10 +143,11 @@ failed is on the pending list (signoff/pending), which CI prints. `.ci/run` is
 CI: it installs what it uses, runs `make test`, checks the generated netlists
 against their generator, runs `signoff run` on each configuration in
 signoff/ and prints the pending list. On 8 cores, a clean clone with an empty
-HOME took 1008 s (about 17 minutes; 2026-12-23), within the 30-minute aim;
-its verdicts were SIGNOFF OPEN for yansa (every failure on the pending list)
-and SIGNOFF PASS for yansa_sense (the drawn core: DRC, LVS, extraction, its
-offset at tt and the latch-capacitance row).
+HOME took 1285 s (about 21 minutes; 2026-12-23, with the error model's
+bench and its fault), within the 30-minute aim; its verdicts were SIGNOFF
+OPEN for yansa (every failure on the pending list) and SIGNOFF PASS for
+yansa_sense (the drawn core: DRC, LVS, extraction, its offset at tt and the
+latch-capacitance row).
 
 Outside CI: `make wlm-table` remakes benches/cell_margin_wlm.csv (WLm and alpha
 per corner from 100 samples each, about 14 minutes on 3 cores) and

@@ -135,7 +135,7 @@ below are from `signoff sim signoff/yansa.toml model` at each corner
 | AWNM sigma (mV) | 42.3 | 39.6 | 43.7 | 41.7 | 41.2 |
 | AWNM mean/sigma | 23.4 | 15.9 | 30.6 | 15.5 | 23.5 |
 | Offset sigma (mV) | 5.70 | 5.53 | 5.91 | 5.54 | 5.72 |
-| 16 kbit macro write failure (ppm), row at most 32.3 | 7e-111 | below 1e-30 | 7e-195 | below 1e-30 | 4e-112 |
+| 16 kbit macro write failure (ppm), row at most 32.3 | 7e-111 | 9e-47 | 7e-195 | 3e-44 | 4e-112 |
 | 16 kbit macro yield | 1 | 1 | 1 | 1 | 1 |
 
 The bound of 32.3 ppm is what an AWNM mean/sigma of exactly 6.0 would give
