@@ -27,6 +27,7 @@ from yansa.rawfile import read_raw  # noqa: E402
 from yansa.margins import write_neck, snm_lobes  # noqa: E402
 from yansa.awnm import awnm  # noqa: E402
 from yansa import model  # noqa: E402
+from benches import sa_offset  # noqa: E402
 
 K = 1.0
 TABLE = os.path.join(ROOT, "benches", "cell_margin_wlm.csv")
@@ -53,7 +54,6 @@ SEARCH_SPAN = 0.015
 SEARCH_STEPS = 9
 CASE_SPAN = 0.010
 CASE_STEPS = 8
-T_END = 5.6
 
 # amplifier devices by their nets in the core: (kind, gate, {drain, source})
 AMP_DEVICES = {
@@ -141,6 +141,21 @@ def alter_lines(changes, restore=False):
             for inst, param, value, nominal in changes]
 
 
+def write_sweeps(tag, wl):
+    """Both write curves at one wordline; Q's forcing is left on."""
+    return [
+        "alter vbl dc=0",
+        f"alter vwl dc={wl:.6g}",
+        "alter rfa 1e-3",
+        f"dc vnfa {QB_FROM} 1.0001 {STEP:.9f}",
+        f"write {tag}_wa.raw v(xcell.q) v(xcell.qb)",
+        "alter rfa 1e15",
+        "alter rfb 1e-3",
+        f"dc vnfb 0 1.0001 {STEP:.9f}",
+        f"write {tag}_wb.raw v(xcell.q) v(xcell.qb)",
+    ]
+
+
 def cell_deck(header, netlist, vdd, wlm, cases, devices, slope_wl=()):
     lines = [
         "* model: bit cell at nominal and each mismatch parameter at +-K sigma",
@@ -170,16 +185,8 @@ def cell_deck(header, netlist, vdd, wlm, cases, devices, slope_wl=()):
     for index, (case, changes) in enumerate(cases):
         tag = f"c{index:02d}"
         lines += alter_lines(changes)
+        lines += write_sweeps(tag, wlm)
         lines += [
-            f"alter vbl dc=0",
-            f"alter vwl dc={wlm}",
-            "alter rfa 1e-3",
-            f"dc vnfa {QB_FROM} 1.0001 {STEP:.9f}",
-            f"write {tag}_wa.raw v(xcell.q) v(xcell.qb)",
-            "alter rfa 1e15",
-            "alter rfb 1e-3",
-            f"dc vnfb 0 1.0001 {STEP:.9f}",
-            f"write {tag}_wb.raw v(xcell.q) v(xcell.qb)",
             f"alter vbl dc={vdd}",
             f"alter vwl dc={vdd}",
             f"dc vnfb 0 1.0001 {STEP:.9f}",
@@ -199,20 +206,7 @@ def cell_deck(header, netlist, vdd, wlm, cases, devices, slope_wl=()):
 
     # the nominal cell's own slope over the fit window
     for index, wl in enumerate(slope_wl):
-        tag = f"w{index}"
-        lines += [
-            "alter vbl dc=0",
-            f"alter vwl dc={wl:.6g}",
-            "alter rfa 1e-3",
-            f"dc vnfa {QB_FROM} 1.0001 {STEP:.9f}",
-            f"write {tag}_wa.raw v(xcell.q) v(xcell.qb)",
-            "alter rfa 1e15",
-            "alter rfb 1e-3",
-            f"dc vnfb 0 1.0001 {STEP:.9f}",
-            f"write {tag}_wb.raw v(xcell.q) v(xcell.qb)",
-            "alter rfb 1e15",
-            "destroy all",
-        ]
+        lines += write_sweeps(f"w{index}", wl) + ["alter rfb 1e15", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -227,50 +221,16 @@ def write_margin(run, tag):
 
 
 def cell_figures(run, tag, vdd):
-    wa = read_raw(os.path.join(run, f"{tag}_wa.raw"))
-    wb = read_raw(os.path.join(run, f"{tag}_wb.raw"))
+    wnm = write_margin(run, tag)
     ra = read_raw(os.path.join(run, f"{tag}_ra.raw"))
     rb = read_raw(os.path.join(run, f"{tag}_rb.raw"))
-    wnm, _, enclosed = write_neck((wa["v(xcell.q)"], wa["v(xcell.qb)"]), (wb["v(xcell.q)"], wb["v(xcell.qb)"]))
-    if not enclosed:
-        raise BenchError(f"case {tag}: the write neck lies on the end of the forced sweep")
     q1, q0 = snm_lobes((ra["v(xcell.q)"], ra["v(xcell.qb)"]), (rb["v(xcell.q)"], rb["v(xcell.qb)"]))
     return {"wnm_v": wnm, "rsnm_q1_v": q1, "rsnm_q0_v": q0}
 
 
 # ---- amplifier ----
-AMP_DECK = """* model: sense core offset at nominal and each mismatch parameter at +-K sigma
-.include {header}
-.include {netlist}
-.include {latch}
-.include {stdcells}
-.param split=0
-vdd vdd 0 {{vdd}}
-vbench vbench 0 {{vdd}}
-vclk clki 0 pwl(0 0 0.30n 0 0.33n {{vdd}})
-vsae saei 0 pwl(0 0 1.10n 0 1.13n {{vdd}})
-xbclk clk clki vbench 0 sg13g2_buf_2
-xbsae sae saei vbench 0 sg13g2_buf_2
-vwe we 0 0
-rwbl wbl vdd 150
-rwblb wblb vdd 150
-vbls bls 0 pwl(0 {{vdd}} 0.35n {{vdd}} 0.40n {{vdd-0.05+split/2}})
-vblbs blbs 0 pwl(0 {{vdd}} 0.35n {{vdd}} 0.40n {{vdd-0.05-split/2}})
-rbl bls bl 3k
-rblb blbs blb 3k
-cbl bl 0 30f
-cblb blb 0 30f
-xsa bl blb clk sae we wbl wblb dt dc vdd 0 yansa_sense
-xdl dt dc sae dout vdd 0 yansa_dout_latch
-cdout dout 0 7f
-.ic v(bl)={{vdd}} v(blb)={{vdd}} v(xsa.sal)={{vdd}} v(xsa.salb)={{vdd}} v(xdl.q)=0 v(xdl.qb)={{vdd}}
-.control
-set num_threads=1
-save dout vdd
-{body}
-.endc
-.end
-"""
+AMP_DECK = ("* model: sense core offset at nominal and each mismatch parameter at +-K sigma\n"
+            + sa_offset.BENCH + ".control\nset num_threads=1\nsave dout vdd\n{body}\n.endc\n.end\n")
 
 # one decision at split = $&mid; the search state lives in the const plot,
 # and alters are made again after each reset, which reloads the circuit
@@ -292,7 +252,7 @@ end"""
 def search(tag, alters, centre, span, steps):
     body = [f"let lo = {centre} - {span}", f"let hi = {centre} + {span}", "let k = 0",
             f"while k lt {steps}", "let mid = (lo + hi) / 2",
-            DECIDE.format(alters="\n".join(alters), t_end=T_END), "let k = k + 1", "end",
+            DECIDE.format(alters="\n".join(alters), t_end=sa_offset.T_END), "let k = k + 1", "end",
             "let off = (lo + hi) / 2", f"echo model_amp {tag} $&off"]
     return body
 
@@ -321,15 +281,12 @@ def amp_cases(groups):
 
 
 def amp_deck(header, netlist, cases):
-    pdk = os.environ["PDK_ROOT"]
-    stdcells = os.path.join(pdk, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    latch = os.path.join(ROOT, "spice/yansa_dout_latch.spice")
     body = search("a00", [], 0, SEARCH_SPAN, SEARCH_STEPS)
     body.append("let centre = off")
     for index, (_, changes) in enumerate(cases, 1):
         alters = alter_lines(changes)
         body += search(f"a{index:02d}", alters, "centre", CASE_SPAN, CASE_STEPS)
-    return AMP_DECK.format(header=header, netlist=netlist, latch=latch, stdcells=stdcells, body="\n".join(body))
+    return AMP_DECK.format(header=header, netlist=netlist, **sa_offset.included(), body="\n".join(body))
 
 
 # ---- runs ----

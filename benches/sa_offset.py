@@ -34,8 +34,7 @@ SPAN = 0.040  # V, each side
 T_END = 5.6   # ns: SAE rises at 1.1 ns and stays high 4.5 ns, as in a read cycle
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-DECK = """* sa_offset: sense core offset trim search
-.include {header}
+BENCH = """.include {header}
 .include {netlist}
 .include {latch}
 .include {stdcells}
@@ -66,7 +65,9 @@ xdl dt dc sae dout vdd 0 yansa_dout_latch
 cdout dout 0 7f
 * stated start: bitlines and latch nodes precharged, DOUT low
 .ic v(bl)={{vdd}} v(blb)={{vdd}} v(xsa.sal)={{vdd}} v(xsa.salb)={{vdd}} v(xdl.q)=0 v(xdl.qb)={{vdd}}
-.control
+"""
+
+DECK = "* sa_offset: sense core offset trim search\n" + BENCH + """.control
 set num_threads=1
 save dout vdd
 * search state lives in the const plot (a tran makes a new current plot)
@@ -113,13 +114,17 @@ echo sa_result $&off
 """
 
 
+def included():
+    """The DOUT latch and the kit's standard cells, which BENCH includes."""
+    pdk = os.environ["PDK_ROOT"]
+    return {"latch": os.path.join(ROOT, "spice/yansa_dout_latch.spice"),
+            "stdcells": os.path.join(pdk, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")}
+
+
 def main():
     sdir = os.environ.get("SIGNOFF_DIR", ".")
-    pdk = os.environ["PDK_ROOT"]
-    stdcells = os.path.join(pdk, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    latch = os.path.join(ROOT, "spice/yansa_dout_latch.spice")
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       latch=latch, stdcells=stdcells, span=SPAN, steps=STEPS, t_end=T_END)
+                       **included(), span=SPAN, steps=STEPS, t_end=T_END)
     path = os.path.join(sdir, "sa_offset.sp")
     with open(path, "w") as f:
         f.write(deck)
