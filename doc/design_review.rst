@@ -84,8 +84,8 @@ Cases from the review of the first landed column
        floating low bitline for about 1 ns (0.60 V at tt), and DT/DC rose
        while SAE was low.
      - major
-     - a write flag, set by WE and reset while CLK is low, holds isolation
-       off until precharge.
+     - the isolation gate, set by SAE or WE and reset only while CLK is
+       low, holds isolation off until precharge.
      - row ``write_dout_hold``: the column bench checks DOUT after every
        write, at every corner
    * - R6: the 50% divider hung on the IP's VDD (3% of energy), and standby
@@ -99,6 +99,9 @@ Cases from the review of the first landed column
      - major
      - the wordline falls as SAE rises; SAE 0.40 ns after WLB (0.25 ns left
        48 mV at ss once the core was drawn and the driver had three stages).
+       Energy: the write flag merged into the isolation gate, smaller tail,
+       isolation, output and DOUT latch devices, and the control row placed
+       beside the select and isolation rows it drives.
      - rows ``split_budget`` (120 mV at ss, both ends) and ``energy_margin``
        (0.2125 pJ, 15% under the limit) on the extracted core
    * - R8: the column select's gate overlap kicks the floating high bitline

@@ -29,40 +29,39 @@ DEVICES = {
     "mdum": ("nmos", 2.0, 0.30, 1, 2, "VSS", "VSS", "VSS"),
     "mp1":  ("pmos", 1.0, 0.30, 1, 1, "sal", "salb", "VDD"),
     "mp2":  ("pmos", 1.0, 0.30, 1, 1, "salb", "sal", "VDD"),
-    "mt":   ("nmos", 3.0, 0.13, 4, 2, "tail", "ten", "VSS"),
-    "wfs":  ("nmos", 0.5, 0.13, 1, 1, "wfb", "WE", "VSS"),
-    "wfr":  ("pmos", 0.5, 0.13, 1, 1, "wfb", "CLK", "VDD"),
-    "wip":  ("pmos", 0.5, 0.13, 1, 1, "wflag", "wfb", "VDD"),
-    "win":  ("nmos", 0.3, 0.13, 1, 1, "wflag", "wfb", "VSS"),
-    "wkp":  ("pmos", 0.15, 0.50, 1, 1, "wfb", "wflag", "VDD"),
-    "wkn":  ("nmos", 0.15, 0.50, 1, 1, "wfb", "wflag", "VSS"),
+    "mt":   ("nmos", 2.0, 0.13, 2, 2, "tail", "ten", "VSS"),
     "nrp1": ("pmos", 0.6, 0.13, 1, 1, "nr1", "SAE", "VDD"),
     "nrp2": ("pmos", 0.6, 0.13, 1, 1, "nr2", "WE", "nr1"),
-    "nrp3": ("pmos", 0.6, 0.13, 1, 1, "isob", "wflag", "nr2"),
+    "nrp3": ("pmos", 0.6, 0.13, 1, 1, "isob", "CLK", "nr2"),
     "nrn1": ("nmos", 1.0, 0.13, 1, 1, "isob", "SAE", "VSS"),
     "nrn2": ("nmos", 0.5, 0.13, 1, 1, "isob", "WE", "VSS"),
-    "nrn3": ("nmos", 0.3, 0.13, 1, 1, "isob", "wflag", "VSS"),
+    "ikp":  ("pmos", 0.15, 0.30, 1, 1, "isob", "iso", "VDD"),
+    "ikn":  ("nmos", 0.15, 0.30, 1, 1, "isob", "iso", "ik"),
+    "ikc":  ("nmos", 0.15, 0.13, 1, 1, "ik", "CLK", "VSS"),
     "isp":  ("pmos", 1.0, 0.13, 2, 1, "iso", "isob", "VDD"),
     "isn":  ("nmos", 0.3, 0.13, 1, 1, "iso", "isob", "VSS"),
     "nap1": ("pmos", 0.5, 0.13, 1, 1, "tenb", "SAE", "VDD"),
     "nap2": ("pmos", 0.5, 0.13, 1, 1, "tenb", "iso", "VDD"),
-    "nan1": ("nmos", 1.0, 0.13, 2, 1, "tenb", "SAE", "na1"),
-    "nan2": ("nmos", 1.0, 0.13, 2, 1, "na1", "iso", "VSS"),
-    "tep":  ("pmos", 2.0, 0.13, 4, 1, "ten", "tenb", "VDD"),
+    "nan1": ("nmos", 0.7, 0.13, 2, 1, "tenb", "SAE", "na1"),
+    "nan2": ("nmos", 0.7, 0.13, 2, 1, "na1", "iso", "VSS"),
+    "tep":  ("pmos", 1.4, 0.13, 2, 1, "ten", "tenb", "VDD"),
     "ten":  ("nmos", 0.5, 0.13, 1, 1, "ten", "tenb", "VSS"),
     "csp1": ("pmos", 0.5, 0.13, 1, 1, "cselb", "WE", "VDD"),
     "csp2": ("pmos", 0.5, 0.13, 1, 1, "cselb", "iso", "VDD"),
-    "csn1": ("nmos", 1.5, 0.13, 2, 1, "cselb", "WE", "cs1"),
-    "csn2": ("nmos", 1.5, 0.13, 2, 1, "cs1", "iso", "VSS"),
+    "csn1": ("nmos", 1.0, 0.13, 2, 1, "cselb", "WE", "cs1"),
+    "csn2": ("nmos", 1.0, 0.13, 2, 1, "cs1", "iso", "VSS"),
     "csip": ("pmos", 3.0, 0.13, 3, 1, "csel", "cselb", "VDD"),
-    "csin": ("nmos", 1.5, 0.13, 2, 1, "csel", "cselb", "VSS"),
-    "dtp":  ("pmos", 0.6, 0.13, 1, 1, "DT", "salb", "VDD"),
-    "dtn":  ("nmos", 2.0, 0.13, 2, 1, "DT", "salb", "VSS"),
-    "dcp":  ("pmos", 0.6, 0.13, 1, 1, "DC", "sal", "VDD"),
-    "dcn":  ("nmos", 2.0, 0.13, 2, 1, "DC", "sal", "VSS"),
+    "csin": ("nmos", 0.5, 0.13, 1, 1, "csel", "cselb", "VSS"),
+    "dtp":  ("pmos", 0.3, 0.13, 1, 1, "DT", "salb", "VDD"),
+    "dtn":  ("nmos", 1.0, 0.13, 2, 1, "DT", "salb", "VSS"),
+    "dcp":  ("pmos", 0.3, 0.13, 1, 1, "DC", "sal", "VDD"),
+    "dcn":  ("nmos", 1.0, 0.13, 2, 1, "DC", "sal", "VSS"),
 }
 
-# Floorplan, from the bitline end (bottom) to the control end (top). Each row
+# Floorplan, from the bitline end (bottom) up; the control gates sit between
+# the select and isolation rows, next to the select and isolation gates they
+# drive, so that csel and iso (which switch every write or access) stay short
+# (with the control row on top they carried 8.6 and 7.0 fF). Each row
 # lists its instances left to right (name.part, "~" for a mirror image) and
 # its Metal2 track levels: source/drain levels upwards from the devices, gate
 # levels downwards from the gate bars. A level holds nets side by side; "<"
@@ -70,6 +69,7 @@ DEVICES = {
 # dummy, ABBABAAB, dummy: common-centroid, and the mirror image of each
 # other, so that sal and salb see the same wiring.
 MIRRORED = ("isolation", "latch", "output n", "output p")
+CONTROL_AFTER = "select"
 LATCH = "ABBABAAB"
 LATCH_AXIS = 0.36    # extra room on the axis for the crossovers
 ROWS = [
@@ -96,28 +96,30 @@ ROWS = [
      [["sal<", "salb>"], ["salb<", "sal>"]]),
 ]
 
-# Control gates, left to right: write flag, isolation NOR and inverter, tail
-# enable, select enable. Each slot is a PMOS over an NMOS.
-CONTROL = [("wfr", "wfs"), ("wip", "win"), ("wkp", "wkn"), ("nrp1", "nrn1"), ("nrp2", "nrn2"),
-           ("nrp3", "nrn3"), ("isp", "isn"), ("nap2", "nan2"), ("nap1", "nan1"), ("tep", "ten"),
+# Control gates, left to right: isolation set-reset gate, its keeper and
+# inverter, tail enable, select enable. Each slot is a PMOS over an NMOS.
+CONTROL = [("nrp1", "nrn1"), ("nrp2", "nrn2"), ("nrp3", "ikc"), ("ikp", "ikn"), ("isp", "isn"),
+           ("nap2", "nan2"), ("nap1", "nan1"), ("tep", "ten"),
            ("csp2", "csn2"), ("csp1", "csn1"), ("csip", "csin")]
 CONTROL_AXIS = "isp"    # on the iso column
-CONTROL_LEVELS = ([["wfb", "isob", "iso", "na1", "ten", "csel"], ["wflag", "tenb", "cs1"], ["cselb"]],
-                  [["WE"], ["wfb", "SAE", "tenb", "cselb"], ["CLK", "wflag", "iso"], ["isob"]],
-                  [["wfb", "nr1", "isob", "iso", "tenb", "ten", "csel"], ["wflag", "nr2", "cselb"]])
+CONTROL_LEVELS = ([["isob", "iso", "na1", "ten", "csel"], ["ik", "tenb", "cs1"], ["cselb"]],
+                  [["WE"], ["SAE", "tenb", "cselb"], ["CLK", "iso"], ["isob"]],
+                  [["nr1", "isob", "iso", "tenb", "ten", "csel"], ["nr2", "cselb"]])
 
 # Metal3 columns: net, x (um), and the block edge a port runs out to, or
 # the row where a column stops. DT and DC are labelled at the output
-# inverters, so that their loads stay alike. Nets that switch as the latch
-# decides (iso, ten) pass sal and salb on the axis or in mirrored pairs, so
-# that they kick both alike; the left ten column is only such a mirror.
+# inverters, so that their loads stay alike. The control inputs come in at
+# the bitline end and stop at the control row, so none passes the latch.
+# Nets that switch as the latch decides (iso, ten) meet sal and salb only on
+# the axis (iso) or far outside them (ten at 6 um, where no sal or salb
+# track runs), so that they kick both alike.
 COLUMNS = [
     ("BL", -3.2, "bottom"), ("BLB", 3.2, "bottom"),
     ("WBL", -4.2, "bottom"), ("WBLB", 4.2, "bottom"),
     ("sal", -2.6, None), ("salb", -1.3, None), ("salb", 2.6, None), ("sal", 1.3, None),
     ("iso", 0.0, None), ("DC", -3.6, "output p"), ("DT", 3.6, "output p"),
-    ("ten", -6.0, "output p"), ("ten", 6.0, None), ("CLK", -7.2, "top"), ("csel", 7.2, None),
-    ("wfb", -6.6, None), ("wflag", -5.4, None), ("SAE", -4.8, "top"), ("WE", -4.2, "top"),
+    ("ten", 6.0, None), ("CLK", -7.2, "bottom"), ("csel", 7.2, None),
+    ("SAE", -4.8, "bottom"), ("WE", -5.4, "bottom"),
     ("isob", -1.6, None), ("tenb", 4.4, None), ("cselb", 9.0, None),
 ]
 
@@ -407,10 +409,12 @@ y = 0.0
 for spec in ROWS:
     row = Row(*spec, y0=y)
     # two n-well rows in a row share one well (NW.b)
-    row.well_bottom = rows[-1].top if rows and rows[-1].kind == row.kind == "pmos" else y
+    row.well_bottom = rows[-1].top if rows and getattr(rows[-1], "kind", None) == row.kind == "pmos" else y
     rows.append(row)
     y = row.top + ROW_GAP
-rows.append(Logic("control", CONTROL, *CONTROL_LEVELS, y0=y))
+    if row.name == CONTROL_AFTER:
+        rows.append(Logic("control", CONTROL, *CONTROL_LEVELS, y0=y))
+        y = rows[-1].top + ROW_GAP
 height = rows[-1].top
 half = max(max(abs(t[1]) for t in row.terminals) for row in rows) + 1.2 + STRAP
 x1, x2 = -half, half
@@ -427,8 +431,9 @@ for k, row in enumerate(rows):
 # and salb jumps once (Metal3 and Metal4, which leaves the axis free for the
 # iso column) and jogs once on Metal2. Crossing inside the latch row put the
 # jogs beside the tail and ten tracks, whose kicks set up to 5 mV of offset.
-rows[4].crossover("gate", "salb", "sal")
-rows[5].crossover("gate", "sal", "salb")
+names = [row.name for row in rows]
+rows[names.index("output n")].crossover("gate", "salb", "sal")
+rows[names.index("output p")].crossover("gate", "sal", "salb")
 for net, x, edge in COLUMNS:
     ys = [y for n, cx, y in hits if n == net and cx == x]
     assert ys, "column %s at %g meets nothing" % (net, x)

@@ -1,19 +1,19 @@
 * yansa_dout_latch: read data latch, set and reset only while SAE is high
 .subckt yansa_dout_latch DT DC SAE DOUT VDD VSS
 * set and reset stacks
-* 2.0/0.13 each, about three times the 0.6 um keeper PMOS's current at ss,
+* 1.0/0.13 each, about three times the 0.3 um keeper PMOS's current at ss,
 * -40 C, so a stack overrides the held bit in tens of ps. While SAE is low
 * DOUT cannot move, so it changes only once the amplifier has decided.
-xsn1 qb DT s1 VSS sg13_lv_nmos w=2.0u l=0.13u
-xsn2 s1 SAE VSS VSS sg13_lv_nmos w=2.0u l=0.13u
-xrn1 q DC r1 VSS sg13_lv_nmos w=2.0u l=0.13u
-xrn2 r1 SAE VSS VSS sg13_lv_nmos w=2.0u l=0.13u
+xsn1 qb DT s1 VSS sg13_lv_nmos w=1.0u l=0.13u
+xsn2 s1 SAE VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+xrn1 q DC r1 VSS sg13_lv_nmos w=1.0u l=0.13u
+xrn2 r1 SAE VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 
 * keeper, q = DOUT
-* PMOS 0.6 weak against the stacks; NMOS 0.5 hold the low node while SAE is low
-xqp q qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+* PMOS 0.3 weak against the stacks; NMOS 0.5 hold the low node while SAE is low
+xqp q qb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xqn q qb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xbp qb q VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xbp qb q VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xbn qb q VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * output

@@ -47,10 +47,11 @@ crossing for information and judged only at tt.
 FINDINGS = """
 ## What the crossings found
 
-- energy: above 0.25 pJ at 1.32 V. The specification sets energy at typical,
-  1.2 V, 27 C only, so these figures are for information; the energy of a
-  CV^2 column grows with the square of the supply (0.238 pJ at tt, 1.2 V,
-  scales to about 0.29 pJ at 1.32 V). energy_margin likewise.
+- energy: above 0.25 pJ at 1.32 V but at ss, -40 C (0.248 pJ). The
+  specification sets energy at typical, 1.2 V, 27 C only, so these figures
+  are for information; the energy of a CV^2 column grows with the square of
+  the supply (0.207 pJ at tt, 1.2 V, scales to about 0.25 pJ at 1.32 V).
+  energy_margin likewise.
 - write_bl: missed at every crossing with a fast device and at ff 1.08 V,
   85 C, as at the ff corner; the row is on the pending list with its three
   attempts (the flipping cell's peak current through select and driver).
@@ -61,8 +62,6 @@ FINDINGS = """
 - No block stopped working at any crossing: the pattern read back without
   error everywhere, and the test mode's trip search resolved the nominal
   cell's trip within 14 mV at every case.
-- A case that lacks energy_margin ran before that row was added to
-  signoff/yansa.toml; its energy figure is printed beside the others.
 """
 
 

@@ -38,7 +38,7 @@ clean clone; its table is build/signoff/yansa/spec/table.md and
 spec/values.csv). Corners: tt 1.20 V 27 C; ss 1.08 V -40 C (read timing also
 85 C); ff 1.32 V 85 C; sf 1.08 V -40 C; fs 1.08 V 85 C. The sense core
 (yansa_sense) is drawn: every bench of the column simulates its extraction
-(about 91 fF of wiring) with the other cells as schematics. signoff's table
+(about 78 fF of wiring) with the other cells as schematics. signoff's table
 labels such a mixed netlist "schematic" (and the offset bench "configured");
 the Netlist column here says which cell is extracted.
 
@@ -47,24 +47,24 @@ the Netlist column here says which cell is extracted.
 | AWNM mean/sigma, 100 samples | >= 6.0 | 16.6 (sf); tt 25.2 (sigma 39.4 mV) | cell, schematic |
 | Read SNM mean/sigma, 100 samples (smaller lobe) | >= 5.0 | 17.1 (fs) | cell, schematic |
 | Read SNM each lobe, mean/sigma (project rows) | >= 5.0 | 12.6 (fs, Q = 0 lobe) | cell, schematic |
-| Sense-amplifier offset sigma, 40 samples | <= 10 mV | 5.57 mV (ff); 4.97-5.57 mV over the corners | core extracted |
-| Offset mean, 40 samples (project row) | +-2 mV | +0.37 to +0.43 mV | core extracted |
-| Latch nodes' extracted wiring, sal against salb (project row) | <= 2% | 0.19% | core extracted |
-| Bitline split at SAE | >= 60 mV | 151 mV (ss, 85 C); 156 mV at -40 C | core extracted |
-| Split budget, abs(mean) + 6 sigma and 120 mV (project row) | >= 120 mV | 151 mV (ss, 85 C) | core extracted |
-| Read access, WL 50% to DOUT 50% | <= 3 ns | 1.033 ns (ss, -40 C); 1.032 ns at 85 C | core extracted |
+| Sense-amplifier offset sigma, 40 samples | <= 10 mV | 6.64 mV (ff); 6.21-6.64 mV over the corners; 5.80 mV at tt over 200 samples (`signoff sim signoff/yansa_sense.toml sa_offset --corner tt --samples 200`) | core extracted |
+| Offset mean, 40 samples (project row) | +-2 mV | -0.41 to -0.67 mV | core extracted |
+| Latch nodes' extracted wiring, sal against salb (project row) | <= 2% | 0.19% (`signoff run signoff/yansa_sense.toml`) | core extracted |
+| Bitline split at SAE | >= 60 mV | 169 mV (ss, 85 C); 175 mV at -40 C | core extracted |
+| Split budget, abs(mean) + 6 sigma and 120 mV (project row) | >= 120 mV | 169 mV (ss, 85 C) | core extracted |
+| Read access, WL 50% to DOUT 50% | <= 3 ns | 1.180 ns (ss, -40 C); 1.170 ns at 85 C | core extracted |
 | Pattern 0101/1010, 16 rows, wrong bits | 0 | 0 at all five corners | core extracted |
-| Energy per access (VDD and VWLM) | <= 0.25 pJ | 0.238 pJ (tt) | core extracted |
-| Energy 15% under the limit (project row, R7) | <= 0.2125 pJ | 0.238 pJ: missed, pending | core extracted |
+| Energy per access (VDD and VWLM) | <= 0.25 pJ | 0.206 pJ (tt) | core extracted |
+| Energy 15% under the limit (project row, R7) | <= 0.2125 pJ | 0.206 pJ (tt) | core extracted |
 | Model AWNM sigma against Monte Carlo | within 15% | 42.3 mV at tt against 39.4 mV (+7.4%, CI run); +2.7% against 1000 samples (docs/mc1000.md) | model, schematic cell |
 | Model 16 kbit macro write failure (project row) | <= 32.3 ppm | 3e-44 ppm at most (sf), CI run | model, schematic cell |
-| Standby leakage (stretch) | <= 30 nA | 185 nA (ff): missed | core extracted |
-| Amplifier input noise (stretch, estimate) | <= 1 mV | 0.69 mV (sf) | core extracted, .noise estimate |
-| WE to CLK gap at the core (D2) | >= 0.3 ns | 1.096 ns (ss) | core extracted |
+| Standby leakage (stretch) | <= 30 nA | 165 nA (ff): missed | core extracted |
+| Amplifier input noise (stretch, estimate) | <= 1 mV | 0.90 mV (fs) | core extracted, .noise estimate |
+| WE to CLK gap at the core (D2) | >= 0.3 ns | 1.097 ns (ss) | core extracted |
 | Low bitline while the wordline writes (D3) | <= 10 mV | 13.5 mV (ff): missed, pending; 9.7 mV tt | core extracted |
 | DOUT kept through every write (R5) | 0 errors | 0 at all five corners | core extracted |
-| Highest bitline in a write (R8) | <= 1.6 V | 1.58 V (ff) | core extracted |
-| Isolation off before the tail conducts (D10) | >= 0 ps | 48 ps (ff) | core extracted |
+| Highest bitline in a write (R8) | <= 1.6 V | 1.57 V (ff) | core extracted |
+| Isolation off before the tail conducts (D10) | >= 0 ps | 54 ps (ff) | core extracted |
 | WL against VWLM at mid-pulse, floor and VDD (D6) | <= 10 mV | 0.56 mV (ss) | core extracted |
 | WL over VWLM until WL is below 10% (R3), floor / steps / VDD | <= 10 mV | 5.3 / 3.8 / 4.7 mV (ss, ss, sf) | core extracted |
 | WL rise 10-90% (project row) | <= 150 ps | 120 ps (fs) | core extracted |

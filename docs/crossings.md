@@ -28,17 +28,17 @@ From the run of 2026-12-23 (schematic cells, sense core extracted).
 | Row | ff 1.08 V 85 C | ff 1.32 V -40 C | fs 1.32 V -40 C | sf 1.32 V 85 C | ss 1.08 V 85 C | ss 1.32 V -40 C |
 |---|---|---|---|---|---|---|
 | pattern | 0 | 0 | 0 | 0 | 0 | 0 |
-| bitline_split | 314.995 mV | 700.327 mV | 611.436 mV | 435.358 mV | 151.169 mV | 429.693 mV |
-| read_access | 0.7761 ns | 0.63066 ns | 0.68512 ns | 0.71188 ns | 1.03232 ns | 0.74919 ns |
-| energy | 0.19911 pJ | 0.300624 pJ **missed** | 0.29351 pJ **missed** | 0.292414 pJ **missed** | 0.187194 pJ | 0.284117 pJ **missed** |
-| write_bl | 10.2573 mV **missed** | 12.7211 mV **missed** | 11.0962 mV **missed** | 11.4936 mV **missed** | 7.62204 mV | 9.48903 mV |
-| bl_peak | 1.29665 V | 1.59262 V | 1.58193 V | 1.58541 V | 1.29664 V | 1.58471 V |
-| wl_underdrive | 0.015 mV | 0 mV | 0 mV | 0.003 mV | 0.0061 mV | 0 mV |
-| wl_peak_over | 2.7853 mV | 2.7789 mV | 3.4433 mV | 3.2306 mV | 4.0324 mV | 4.1389 mV |
-| wl_rise | 92.101 ps | 60.2 ps | 72.951 ps | 76.615 ps | 130.803 ps | 76.729 ps |
+| bitline_split | 316.864 mV | 706.502 mV | 613.878 mV | 438.714 mV | 151.509 mV | 432.113 mV |
+| read_access | 0.84743 ns | 0.67472 ns | 0.74346 ns | 0.76988 ns | 1.16816 ns | 0.82087 ns |
+| energy | 0.172882 pJ | 0.262534 pJ **missed** | 0.255973 pJ **missed** | 0.254765 pJ **missed** | 0.161968 pJ | 0.24809 pJ |
+| write_bl | 10.2599 mV **missed** | 12.7009 mV **missed** | 11.0704 mV **missed** | 11.4881 mV **missed** | 7.60245 mV | 9.47566 mV |
+| bl_peak | 1.29455 V | 1.58922 V | 1.58093 V | 1.58087 V | 1.29244 V | 1.58393 V |
+| wl_underdrive | 0.015 mV | 0 mV | 0 mV | 0.003 mV | 0.0066 mV | 0 mV |
+| wl_peak_over | 2.7853 mV | 2.7789 mV | 3.4433 mV | 3.2306 mV | 4.0323 mV | 4.1389 mV |
+| wl_rise | 92.1 ps | 60.2 ps | 72.944 ps | 76.609 ps | 130.8 ps | 76.724 ps |
 | write_trip_flip_gap | 11.17 mV | 10.84 mV | 10.97 mV | 9.62 mV | 13.8 mV | 11.94 mV |
 | write_trip_hold_gap | 8.83 mV | 9.16 mV | 9.03 mV | 10.38 mV | 6.2 mV | 8.06 mV |
-| iso_before_tail | 87.2 | 47.5 | 57.98 | 62.45 | 150.13 | 74.26 |
+| iso_before_tail | 93.89 | 52 | 63.34 | 69.36 | 162.31 | 81.48 |
 | cell_margin.wnm_vdd_mv (nominal cell) | 411.59 mV | 519.06 mV | 515.96 mV | 520.14 mV | 449.69 mV | 553.15 mV |
 | cell_margin.awnm_mv (nominal cell) | 971.36 mV | 1183 mV | 1129.6 mV | 1132.6 mV | 774.26 mV | 933.64 mV |
 | cell_margin.alpha (nominal cell) | 2.0391 | 2.4259 | 2.0213 | 2.2036 | 2.1291 | 2.2252 |
@@ -46,19 +46,20 @@ From the run of 2026-12-23 (schematic cells, sense core extracted).
 
 ## Every row, by case
 
-- ff, 1.08 V, 85 C (`--corner ff --at vdd=1.08 --at temp=85`): 21 rows, missed: write_bl.
+- ff, 1.08 V, 85 C (`--corner ff --at vdd=1.08 --at temp=85`): 22 rows, missed: write_bl.
 - ff, 1.32 V, -40 C (`--corner ff --at vdd=1.32 --at temp=-40`): 22 rows, missed: energy, write_bl, energy_margin.
 - fs, 1.32 V, -40 C (`--corner fs --at vdd=1.32 --at temp=-40`): 22 rows, missed: energy, write_bl, energy_margin.
 - sf, 1.32 V, 85 C (`--corner sf --at vdd=1.32 --at temp=85`): 22 rows, missed: energy, write_bl, energy_margin.
-- ss, 1.08 V, 85 C (`--corner ss --at vdd=1.08 --at temp=85`): 21 rows, all met.
-- ss, 1.32 V, -40 C (`--corner ss --at vdd=1.32 --at temp=-40`): 21 rows, missed: energy.
+- ss, 1.08 V, 85 C (`--corner ss --at vdd=1.08 --at temp=85`): 22 rows, all met.
+- ss, 1.32 V, -40 C (`--corner ss --at vdd=1.32 --at temp=-40`): 22 rows, missed: energy_margin.
 
 ## What the crossings found
 
-- energy: above 0.25 pJ at 1.32 V. The specification sets energy at typical,
-  1.2 V, 27 C only, so these figures are for information; the energy of a
-  CV^2 column grows with the square of the supply (0.238 pJ at tt, 1.2 V,
-  scales to about 0.29 pJ at 1.32 V). energy_margin likewise.
+- energy: above 0.25 pJ at 1.32 V but at ss, -40 C (0.248 pJ). The
+  specification sets energy at typical, 1.2 V, 27 C only, so these figures
+  are for information; the energy of a CV^2 column grows with the square of
+  the supply (0.207 pJ at tt, 1.2 V, scales to about 0.25 pJ at 1.32 V).
+  energy_margin likewise.
 - write_bl: missed at every crossing with a fast device and at ff 1.08 V,
   85 C, as at the ff corner; the row is on the pending list with its three
   attempts (the flipping cell's peak current through select and driver).
@@ -69,6 +70,4 @@ From the run of 2026-12-23 (schematic cells, sense core extracted).
 - No block stopped working at any crossing: the pattern read back without
   error everywhere, and the test mode's trip search resolved the nominal
   cell's trip within 14 mV at every case.
-- A case that lacks energy_margin ran before that row was added to
-  signoff/yansa.toml; its energy figure is printed beside the others.
 

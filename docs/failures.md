@@ -309,3 +309,28 @@ and the bench reports its macro write yield as failed (planted fault
 pullup_width_typo). A first fix that carried WNM(WLm) on the cell's own slope
 read 21 mV at sf, but at tt the slipped cell's sensitivities were refused as
 nonlinear (xmd1.delvto, 13% apart), and a bench that stops is no catch.
+
+## Energy 12% under the limit, not 15%, with the drawn core
+Cause: with the extracted core the column drew 0.238 pJ an access at tt. Split
+by the supply current of each PMOS that drives a net (column bench at tt, a
+copy of its deck with a zero-volt source per net): the bitlines 55 fJ (about
+half of it the latch node restored through the bitline after each read), the
+column select gate 25, the isolation gate and its NOR 35, the write flag 14,
+the tail enable 19, the write driver 36, the DOUT latch 12, the wordline 12.
+Fix: the write flag is gone: the isolation NOR's pull-up takes CLK in place of
+the flag, so isob, once pulled low by SAE or WE, stays low (a 0.15/0.3 keeper)
+until precharge; the keeper's pull-down is cut while CLK is low. A first
+keeper without that cut fought the reset for half a nanosecond and raised the
+energy to 0.247 pJ. The tail went from 3.0 to 2.0 um (driver 1.4 um), the
+output inverters to 0.3/1.0, the DOUT
+latch's stacks to 1.0 um with 0.3 um keeper PMOS, the select inverter's NMOS to
+0.5 um and its NAND to 1.0 um. The control row moved between the select and
+isolation rows, so csel, iso and ten are short (7.0, 6.2 and 5.2 fF of wiring,
+from 8.6, 7.0 and 8.0). Together: 0.207 pJ at tt.
+An isolation pair of 0.6 um saved about 1 fJ more, but sal followed BL more
+slowly: at ss, 85 C the latch kept about 10 mV less of the split when the
+isolation turned off (read by eye from `make read-plot` made with each), so
+the pair stays 1.0 um.
+A latch pair of 3.0/0.3 in 0.75 um instances would have saved another 2 fJ,
+but the drawn core's offset sigma at tt went from 5.4 to 7.3 mV (40 samples),
+over the 7 mV budget; the pair stays 4.0/0.3 (5.8 mV at tt over 200 samples).
