@@ -30,7 +30,7 @@ xiso1 BL iso sal VDD sg13_lv_pmos w=1.0u l=0.13u
 xiso2 BLB iso salb VDD sg13_lv_pmos w=1.0u l=0.13u
 
 * latch
-* NMOS 4.0/0.3 = 1.2 um2: offset sigma 5.0-5.6 mV on the drawn core, inside
+* NMOS 4.0/0.3 = 1.2 um2: offset sigma 5.8 mV on the drawn core at tt, inside
 * the 7 mV budget (3.0/0.3 in 0.75 um instances gave 7.3 mV at tt); the gate
 * area also puts sal/salb above 10 fF for kT/C noise. The PMOS only conduct
 * after a node has fallen by |Vtp|, after the decision, so 1.0/0.3 (the

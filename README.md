@@ -47,26 +47,26 @@ the Netlist column here says which cell is extracted.
 | AWNM mean/sigma, 100 samples | >= 6.0 | 16.6 (sf); tt 25.2 (sigma 39.4 mV) | cell, schematic |
 | Read SNM mean/sigma, 100 samples (smaller lobe) | >= 5.0 | 17.1 (fs) | cell, schematic |
 | Read SNM each lobe, mean/sigma (project rows) | >= 5.0 | 12.6 (fs, Q = 0 lobe) | cell, schematic |
-| Sense-amplifier offset sigma, 40 samples | <= 10 mV | 6.64 mV (ff); 6.21-6.64 mV over the corners; 5.80 mV at tt over 200 samples (`signoff sim signoff/yansa_sense.toml sa_offset --corner tt --samples 200`) | core extracted |
-| Offset mean, 40 samples (project row) | +-2 mV | -0.41 to -0.67 mV | core extracted |
+| Sense-amplifier offset sigma, 40 samples | <= 10 mV | 6.69 mV (ff); 6.15-6.69 mV over the corners; 5.78 mV at tt over 200 samples (`signoff sim signoff/yansa_sense.toml sa_offset --corner tt --samples 200`) | core extracted |
+| Offset mean, 40 samples (project row) | +-2 mV | -0.13 to -0.50 mV | core extracted |
 | Latch nodes' extracted wiring, sal against salb (project row) | <= 2% | 0.19% (`signoff run signoff/yansa_sense.toml`) | core extracted |
-| Bitline split at SAE | >= 60 mV | 169 mV (ss, 85 C); 175 mV at -40 C | core extracted |
-| Split budget, abs(mean) + 6 sigma and 120 mV (project row) | >= 120 mV | 169 mV (ss, 85 C) | core extracted |
-| Read access, WL 50% to DOUT 50% | <= 3 ns | 1.180 ns (ss, -40 C); 1.170 ns at 85 C | core extracted |
+| Bitline split at SAE | >= 60 mV | 152 mV (ss, 85 C); 157 mV at -40 C | core extracted |
+| Split budget, abs(mean) + 6 sigma and 120 mV (project row) | >= 120 mV | 152 mV (ss, 85 C) | core extracted |
+| Read access, WL 50% to DOUT 50% | <= 3 ns | 1.178 ns (ss, -40 C); 1.168 ns at 85 C | core extracted |
 | Pattern 0101/1010, 16 rows, wrong bits | 0 | 0 at all five corners | core extracted |
-| Energy per access (VDD and VWLM) | <= 0.25 pJ | 0.206 pJ (tt) | core extracted |
-| Energy 15% under the limit (project row, R7) | <= 0.2125 pJ | 0.206 pJ (tt) | core extracted |
+| Energy per access (VDD and VWLM) | <= 0.25 pJ | 0.207 pJ (tt) | core extracted |
+| Energy 15% under the limit (project row, R7) | <= 0.2125 pJ | 0.207 pJ (tt) | core extracted |
 | Model AWNM sigma against Monte Carlo | within 15% | 42.3 mV at tt against 39.4 mV (+7.4%, CI run); +2.7% against 1000 samples (docs/mc1000.md) | model, schematic cell |
 | Model 16 kbit macro write failure (project row) | <= 32.3 ppm | 3e-44 ppm at most (sf), CI run | model, schematic cell |
 | Standby leakage (stretch) | <= 30 nA | 165 nA (ff): missed | core extracted |
-| Amplifier input noise (stretch, estimate) | <= 1 mV | 0.90 mV (fs) | core extracted, .noise estimate |
+| Amplifier input noise (stretch, estimate) | <= 1 mV | 0.70 mV (ss) | core extracted, .noise estimate |
 | WE to CLK gap at the core (D2) | >= 0.3 ns | 1.097 ns (ss) | core extracted |
 | Low bitline while the wordline writes (D3) | <= 10 mV | 13.5 mV (ff): missed, pending; 9.7 mV tt | core extracted |
 | DOUT kept through every write (R5) | 0 errors | 0 at all five corners | core extracted |
-| Highest bitline in a write (R8) | <= 1.6 V | 1.57 V (ff) | core extracted |
+| Highest bitline in a write (R8) | <= 1.6 V | 1.58 V (ff) | core extracted |
 | Isolation off before the tail conducts (D10) | >= 0 ps | 54 ps (ff) | core extracted |
 | WL against VWLM at mid-pulse, floor and VDD (D6) | <= 10 mV | 0.56 mV (ss) | core extracted |
-| WL over VWLM until WL is below 10% (R3), floor / steps / VDD | <= 10 mV | 5.3 / 3.8 / 4.7 mV (ss, ss, sf) | core extracted |
+| WL over VWLM until WL is below 10% (R3), floor / steps / VDD | <= 10 mV | 5.3 / 3.8 / 4.6 mV (ss, ss, sf) | core extracted |
 | WL rise 10-90% (project row) | <= 150 ps | 120 ps (fs) | core extracted |
 | Test-mode trip search: flips above, holds below (R1) | 1 and 1 | 1 and 1 at all five corners | core extracted |
 | Transient trip against the DC trip (R1) | <= 30 mV | 13.5 mV above (fs), 10.6 mV below (ff) | core extracted |
@@ -143,7 +143,7 @@ failed is on the pending list (signoff/pending), which CI prints. `.ci/run` is
 CI: it installs what it uses, runs `make test`, checks the generated netlists
 against their generator, runs `signoff run` on each configuration in
 signoff/ and prints the pending list. On 8 cores, a clean clone with an empty
-HOME took 1285 s (about 21 minutes; 2026-12-23, with the error model's
+HOME took 1247 s (about 21 minutes; 2026-12-23, with the error model's
 bench and its fault), within the 30-minute aim; its verdicts were SIGNOFF
 OPEN for yansa (every failure on the pending list) and SIGNOFF PASS for
 yansa_sense (the drawn core: DRC, LVS, extraction, its offset at tt and the

@@ -49,7 +49,7 @@ its extraction.
 
 The inputs are gates of the slice's own devices. Over the pattern the bench
 buffers deliver 0.045 pJ an access into them at tt (input_energy_pj, CI run),
-apart from the slice's own 0.206 pJ.
+apart from the slice's own 0.207 pJ.
 
 ## Cycle
 
@@ -93,23 +93,23 @@ schematics.
 | AWNM mean (mV) | - | 991 | 633 | 1340 | 651 | 971 | cell, schematic |
 | AWNM mean/sigma | >= 6.0 | 25.2 | 17.0 | 32.7 | 16.6 | 25.3 | cell, schematic |
 | Read SNM mean/sigma, smaller lobe | >= 5.0 | 22.4 | 24.2 | 17.2 | 24.1 | 17.1 | cell, schematic |
-| Offset sigma (mV) | <= 10 | 6.39 | 6.24 | 6.64 | 6.21 | 6.46 | core extracted |
-| Offset mean (mV) | +-2 | -0.53 | -0.65 | -0.41 | -0.67 | -0.52 | core extracted |
+| Offset sigma (mV) | <= 10 | 6.42 | 6.15 | 6.69 | 6.22 | 6.35 | core extracted |
+| Offset mean (mV) | +-2 | -0.30 | -0.50 | -0.13 | -0.45 | -0.39 | core extracted |
 | Wrong bits over the pattern | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
-| Low bitline while writing (mV) | <= 10 | 9.7 | 7.1 | **13.5** | 8.2 | 8.7 | core extracted |
-| Highest bitline in a write (V) | <= 1.6 | 1.43 | 1.29 | 1.57 | 1.30 | 1.28 | core extracted |
+| Low bitline while writing (mV) | <= 10 | 9.7 | 7.1 | **13.5** | 8.2 | 8.6 | core extracted |
+| Highest bitline in a write (V) | <= 1.6 | 1.44 | 1.30 | 1.58 | 1.31 | 1.29 | core extracted |
 | WL rise 10-90% (ps) | <= 150 | 88 | 113 | 70 | 90 | 120 | core extracted |
 
 | Figure | Limit | ss, -40 C | ss, 85 C |
 |---|---|---|---|
-| Bitline split at SAE | >= 60 mV (budget 120 mV) | 175 mV | 169 mV |
+| Bitline split at SAE | >= 60 mV (budget 120 mV) | 157 mV | 152 mV |
 | Read access, WL 50% to DOUT 50% | <= 3 ns | 1.18 ns | 1.17 ns |
 
-Energy per access at tt, averaged over the pattern, is 0.206 pJ against
-0.25 pJ (core extracted), 17.6% under the limit (the design aims at 15%).
-The 40 offset samples of CI give 6.2-6.6 mV; 200 samples at tt give 5.80 mV
+Energy per access at tt, averaged over the pattern, is 0.207 pJ against
+0.25 pJ (core extracted), 17.2% under the limit (the design aims at 15%).
+The 40 offset samples of CI give 6.2-6.7 mV; 200 samples at tt give 5.78 mV
 (`signoff sim signoff/yansa_sense.toml sa_offset --corner tt --samples 200`),
-and the error model 5.5-5.6 mV: the 40-sample draw lies high.
+and the error model 5.4-5.6 mV: the 40-sample draw lies high.
 The AWNM sigma at tt is 39.4 mV (100 samples). Conventional WNM at WL = VDD
 has a mean of 406 to 483 mV and a sigma of 9 to 11 mV over the corners: its
 small sigma comes from the linear access region that AWNM avoids.
@@ -137,7 +137,7 @@ below are from `signoff sim signoff/yansa.toml model` at each corner
 | AWNM mean (mV) | 989 | 630 | 1337 | 647 | 969 |
 | AWNM sigma (mV) | 42.3 | 39.6 | 43.7 | 41.7 | 41.2 |
 | AWNM mean/sigma | 23.4 | 15.9 | 30.6 | 15.5 | 23.5 |
-| Offset sigma (mV) | 5.56 | 5.51 | 5.64 | 5.47 | 5.62 |
+| Offset sigma (mV) | 5.51 | 5.41 | 5.64 | 5.41 | 5.51 |
 | 16 kbit macro write failure (ppm), row at most 32.3 | 7e-111 | 9e-47 | 7e-195 | 3e-44 | 4e-112 |
 | 16 kbit macro yield | 1 | 1 | 1 | 1 | 1 |
 
@@ -151,7 +151,7 @@ high at sf, inside the sampling error of 2.2%; against CI's 100 samples it
 is 7.3% high at tt (the agreement goal allows 15%). The model's split at SAE
 is optimistic, because it holds the read current constant over a fixed
 0.2 ns; its sense failure is shown for completeness, and the measured split
-(169 mV at ss) is the figure to use.
+(152 mV at ss) is the figure to use.
 
 Conventional WNM at WL = VDD is the wrong measure of write yield here: its
 sigma of about 10.5 mV comes from the access device in its linear region and
@@ -211,7 +211,7 @@ back down.
 | Figure | Aim | Result | Source |
 |---|---|---|---|
 | Standby column leakage, ff 1.32 V 85 C | <= 30 nA | 165 nA | CI run, core extracted |
-| Amplifier input noise (.noise estimate) | <= 1 mV | 0.90 mV (fs) | CI run, core extracted |
+| Amplifier input noise (.noise estimate) | <= 1 mV | 0.70 mV (ss) | CI run, core extracted |
 
 The leakage is dominated by the write driver's 10 um pull-downs and the
 column select, both sized for the low bitline while writing.

@@ -322,9 +322,8 @@ the flag, so isob, once pulled low by SAE or WE, stays low (a 0.15/0.3 keeper)
 until precharge; the keeper's pull-down is cut while CLK is low. A first
 keeper without that cut fought the reset for half a nanosecond and raised the
 energy to 0.247 pJ. The tail went from 3.0 to 2.0 um (driver 1.4 um), the
-output inverters to 0.3/1.0, the DOUT
-latch's stacks to 1.0 um with 0.3 um keeper PMOS, the select inverter's NMOS to
-0.5 um and its NAND to 1.0 um. The control row moved between the select and
+output inverters to 0.3/1.0, the DOUT latch's stacks to 1.0 um with 0.3 um
+keeper PMOS, the select inverter's NMOS to 0.5 um and its NAND to 1.0 um. The control row moved between the select and
 isolation rows, so csel, iso and ten are short (7.0, 6.2 and 5.2 fF of wiring,
 from 8.6, 7.0 and 8.0). Together: 0.207 pJ at tt.
 An isolation pair of 0.6 um saved about 1 fJ more, but sal followed BL more
@@ -333,4 +332,6 @@ isolation turned off (read by eye from `make read-plot` made with each), so
 the pair stays 1.0 um.
 A latch pair of 3.0/0.3 in 0.75 um instances would have saved another 2 fJ,
 but the drawn core's offset sigma at tt went from 5.4 to 7.3 mV (40 samples),
-over the 7 mV budget; the pair stays 4.0/0.3 (5.8 mV at tt over 200 samples).
+over the 7 mV budget; the pair stays 4.0/0.3 (5.78 mV at tt over 200
+samples, `signoff sim signoff/yansa_sense.toml sa_offset --corner tt
+--samples 200`).

@@ -19,11 +19,11 @@ lands in build/signoff/yansa/ (spec/table.md).
 | D8 | Near-minimum cell misses AWNM at sf cold | Access 0.28/0.13, pull-down 0.50/0.13, pull-up 0.15/0.20 | awnm_mu_sigma at every corner, 100 samples | shown in the CI run |
 | D9 | The agreement budget sits in sampling noise | `make mc-1000` runs 1000 fixed-seed samples of the cell at tt and sf (tools/mc_1000.py, record in docs/mc1000.md and docs/mc1000.csv) | the model bench against them: AWNM sigma +2.7% at tt and +2.2% at sf (Monte Carlo standard error 2.2%); against CI's 100 samples +7.3% (goal 15%) | measured, 2026-12-23 |
 | D11 (cont.) | CI budget with the extracted core | sa_offset resolves 0.3 mV (8 steps over +-40 mV) in place of 0.02 mV, with a 20 ps step limit over its longer 5.6 ns window | CI on a clean clone, 8 cores: 1008 s, then 1285 s with the error model's bench and its fault (2026-12-23), in the README | measured |
-| D10 | Offset budget and isolation mismatch | Latch NMOS 4.0/0.3 (1.2 um2), PMOS 1.0/0.3, drawn dummy-ABBABAAB-dummy with the PMOS and isolation pairs as mirror images; tail enabled by AND(SAE, iso) | read_timing prints iso_tail_gap_ps (row iso_before_tail, every corner; 54-167 ps with the extracted core, CI run); sa_offset, 40 samples at every corner on the extracted core, with the mean held to +-2 mV (row sa_offset_mean); latch_caps holds the extracted sal/salb wiring within 2% (0.19%, signoff run signoff/yansa_sense.toml); offset sigma 6.2-6.6 mV over 40 samples a corner, 5.80 mV over 200 at tt | extracted in the CI run; sa_offset reads DOUT at the end of SAE's high time (an earlier read kept the previous bit and leant +5.7 mV at ss) |
+| D10 | Offset budget and isolation mismatch | Latch NMOS 4.0/0.3 (1.2 um2), PMOS 1.0/0.3, drawn dummy-ABBABAAB-dummy with the PMOS and isolation pairs as mirror images; tail enabled by AND(SAE, iso) | read_timing prints iso_tail_gap_ps (row iso_before_tail, every corner; 54-169 ps with the extracted core, CI run); sa_offset, 40 samples at every corner on the extracted core, with the mean held to +-2 mV (row sa_offset_mean); latch_caps holds the extracted sal/salb wiring within 2% (0.19%, signoff run signoff/yansa_sense.toml); offset sigma 6.2-6.7 mV over 40 samples a corner, 5.78 mV over 200 at tt | extracted in the CI run; sa_offset reads DOUT at the end of SAE's high time (an earlier read kept the previous bit and leant +5.7 mV at ss) |
 | D11 | CI budget | One ngspice run per sample (sa_offset's trim search by alterparam in one run); the circuit fault aims at read_timing, the layout fault at LVS | CI on a clean clone: 1285 s, both configurations (faults caught: swapped DOUT inputs by read_access, the pull-up width typo by macro_write_yield, the latch pattern typo by LVS) | shown by the CI run of 2026-12-23 |
 | D12 | Leakage split | Driver PMOS 0.5/0.30, logic PMOS at L 0.30; NMOS at L 0.13 (in this kit a longer NMOS leaks more) | leakage bench at ff (stretch row): 185 nA in the CI run of 2026-12-23, core extracted | measured; the stretch row misses, open below |
 | D13 | .noise of a clocked latch misses the sampled noise | noise_mv = tracking-phase .noise on sal/salb (kT/C) with the input pair's noise, loop broken, as an estimate; the drawn core puts about 12 fF of wiring on each of sal and salb | sa_noise (stretch row, an estimate): 0.69 mV worst (sf) in the CI run of 2026-12-23, core extracted | met as an estimate |
-| D14 | Energy budget counted wrongly | energy_pj from VDD and VWLM only; input charge apart (input_energy_pj) | column at tt, rows energy and energy_margin | shown in the CI run (0.206 pJ); above the plan's 0.10 pJ budget, open below |
+| D14 | Energy budget counted wrongly | energy_pj from VDD and VWLM only; input charge apart (input_energy_pj) | column at tt, rows energy and energy_margin | shown in the CI run (0.207 pJ); above the plan's 0.10 pJ budget, open below |
 
 ## Open
 
@@ -34,7 +34,7 @@ lands in build/signoff/yansa/ (spec/table.md).
   10 um pull-downs and the column select); the standby row is a stretch row.
 - D14: energy per access is above the plan's 0.10 pJ budget (within the
   specification's 0.25 pJ); the column-select gate and the full write swing
-  dominate. It is 0.206 pJ at tt, inside the 15% margin of R7 (row
+  dominate. It is 0.207 pJ at tt, inside the 15% margin of R7 (row
   energy_margin, 0.2125 pJ); docs/failures.md has the breakdown by net.
 
 ## Review of the first landed column
@@ -47,7 +47,7 @@ lands in build/signoff/yansa/ (spec/table.md).
 | R4 | The write sweep forces QB from -0.35 VDD, so the write neck stays on both curves, and a neck on a curve's end is kept out of the linear range; the table comes from seeds 10001-10100 (signoff sim --seed 1), its window 25 mV inside the common range | pytest (tests/test_margins.py, test_awnm.py, test_make_wlm_table.py); rows awnm_fit_window, awnm_range_end, awnm_neck_clear, awnm_alpha_track on the CI draw (seeds 1-100); common range 65-205 mV over the corners, up from 25-60 mV | shown by the CI run; ff's common range is the narrowest |
 | R5 | The isolation gate is a set-reset stage: SAE or WE pulls isob low, and its pull-up needs CLK, SAE and WE all low, so isolation stays off from WE until precharge (a keeper holds isob between; the write flag that did this before cost 14 fJ an access) | row write_dout_hold: DOUT checked at the end of every write | shown by the CI run |
 | R6 | The 50% divider is on the bench supply; standby runs with VWLM at VDD, the floor case printed apart (standby_floor_na) | rows energy and standby_leakage | shown by the CI run |
-| R7 | The wordline falls as SAE rises, 0.40 ns after WLB (0.25 ns left 48 mV at ss with the drawn core and the three-stage driver). For energy, the write flag became part of the isolation gate (set by SAE or WE, reset only while CLK is low), the tail, isolation, output and DOUT-latch devices were made smaller, and the control row sits between the select and isolation rows it drives | row split_budget (at least 120 mV at ss, both ends: 169 and 175 mV, CI run, extracted core); row energy_margin (at most 0.2125 pJ, 15% under the limit) on the extracted core: 0.206 pJ, CI run | met |
+| R7 | The wordline falls as SAE rises, 0.40 ns after WLB (0.25 ns left 48 mV at ss with the drawn core and the three-stage driver). For energy, the write flag became part of the isolation gate (set by SAE or WE, reset only while CLK is low), the tail, isolation, output and DOUT-latch devices were made smaller, and the control row sits between the select and isolation rows it drives | row split_budget (at least 120 mV at ss, both ends: 152 and 157 mV, CI run, extracted core); row energy_margin (at most 0.2125 pJ, 15% under the limit) on the extracted core: 0.207 pJ, CI run | met |
 | R8 | The column prints bl_over_vdd_mv and bl_peak_v over every write; the kick stays below the kit's 1.6 V limit for sg13_lv (VDS_MAX, VGS_MAX in the model parameters), 1.53 V at ff on the schematic, so no driven high side was added (a 2 um PMOS select halved the kick for 5 fJ an access) | row bl_peak at every corner | shown by the CI run |
 | R9 | as_printed = ["wl_underdrive_mv"] on the column bench | row wl_underdrive measured at every corner | shown by the CI run |
 | R10 | make test installs requirements.txt (pinned) before pytest; .ci/run uses the same file | make test in a fresh virtual environment (66 tests passed) | shown |
