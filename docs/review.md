@@ -18,9 +18,9 @@ lands in build/signoff/yansa/ (spec/table.md).
 | D7 | Linear sensitivities break on two-sided figures | cell_margin prints each read SNM lobe; project rows hold each lobe's mean/sigma to 5.0 on its own; the model takes each lobe as its own Gaussian and refuses a slope whose one-sided values differ by more than 10% | rows rsnm_q1_mu_sigma and rsnm_q0_mu_sigma; pytest tests/test_model.py (unequal slopes refused in both orders, lobes apart) | shown in the CI run and by pytest |
 | D8 | Near-minimum cell misses AWNM at sf cold | Access 0.28/0.13, pull-down 0.50/0.13, pull-up 0.15/0.20 | awnm_mu_sigma at every corner, 100 samples | shown in the CI run |
 | D9 | The agreement budget sits in sampling noise | `make mc-1000` runs 1000 fixed-seed samples of the cell at tt and sf (tools/mc_1000.py, record in docs/mc1000.md and docs/mc1000.csv) | the model bench against them: AWNM sigma +2.7% at tt and +2.2% at sf (Monte Carlo standard error 2.2%); against CI's 100 samples +7.3% (goal 15%) | measured, 2026-12-23 |
-| D11 (cont.) | CI budget with the extracted core | sa_offset resolves 0.3 mV (8 steps over +-40 mV) in place of 0.02 mV, with a 20 ps step limit over its longer 5.6 ns window | CI on a clean clone, 8 cores: 1008 s, then 1285 s with the error model's bench and its fault (2026-12-23), in the README | measured |
+| D11 (cont.) | CI budget with the extracted core | sa_offset resolves 0.3 mV (8 steps over +-40 mV) in place of 0.02 mV, with a 20 ps step limit over its longer 5.6 ns window | CI on a clean clone, 8 cores: 1008 s, then 1285 s with the error model's bench and its fault, 1247 s with the lower-energy core (2026-12-23), in the README | measured |
 | D10 | Offset budget and isolation mismatch | Latch NMOS 4.0/0.3 (1.2 um2), PMOS 1.0/0.3, drawn dummy-ABBABAAB-dummy with the PMOS and isolation pairs as mirror images; tail enabled by AND(SAE, iso) | read_timing prints iso_tail_gap_ps (row iso_before_tail, every corner; 54-169 ps with the extracted core, CI run); sa_offset, 40 samples at every corner on the extracted core, with the mean held to +-2 mV (row sa_offset_mean); latch_caps holds the extracted sal/salb wiring within 2% (0.19%, signoff run signoff/yansa_sense.toml); offset sigma 6.2-6.7 mV over 40 samples a corner, 5.78 mV over 200 at tt | extracted in the CI run; sa_offset reads DOUT at the end of SAE's high time (an earlier read kept the previous bit and leant +5.7 mV at ss) |
-| D11 | CI budget | One ngspice run per sample (sa_offset's trim search by alterparam in one run); the circuit fault aims at read_timing, the layout fault at LVS | CI on a clean clone: 1285 s, both configurations (faults caught: swapped DOUT inputs by read_access, the pull-up width typo by macro_write_yield, the latch pattern typo by LVS) | shown by the CI run of 2026-12-23 |
+| D11 | CI budget | One ngspice run per sample (sa_offset's trim search by alterparam in one run); the circuit fault aims at read_timing, the layout fault at LVS | CI on a clean clone: 1247 s, both configurations (faults caught: swapped DOUT inputs by read_access, the pull-up width typo by macro_write_yield, the latch pattern typo by LVS) | shown by the CI run of 2026-12-23 |
 | D12 | Leakage split | Driver PMOS 0.5/0.30, logic PMOS at L 0.30; NMOS at L 0.13 (in this kit a longer NMOS leaks more) | leakage bench at ff (stretch row): 185 nA in the CI run of 2026-12-23, core extracted | measured; the stretch row misses, open below |
 | D13 | .noise of a clocked latch misses the sampled noise | noise_mv = tracking-phase .noise on sal/salb (kT/C) with the input pair's noise, loop broken, as an estimate; the drawn core puts about 12 fF of wiring on each of sal and salb | sa_noise (stretch row, an estimate): 0.69 mV worst (sf) in the CI run of 2026-12-23, core extracted | met as an estimate |
 | D14 | Energy budget counted wrongly | energy_pj from VDD and VWLM only; input charge apart (input_energy_pj) | column at tt, rows energy and energy_margin | shown in the CI run (0.207 pJ); above the plan's 0.10 pJ budget, open below |
