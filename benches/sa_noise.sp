@@ -12,7 +12,7 @@
 *    (about sqrt(2 kT / C) for a node capacitance C). The node capacitance
 *    is backed out as csal_ff = 2 kT / noise_track^2.
 * 2. Input pair with the loop broken (noise_pair_mv). A copy of the latch
-*    NMOS pair (3.0/0.3 each, as in yansa_sense) on a copy of its tail
+*    NMOS pair (4.0/0.3 each, as in yansa_sense) on a copy of its tail
 *    (2.0/0.13, gate at VDD), gates at the switching point (0.75 VDD, where
 *    the transient regenerates), drains to VDD through noiseless 1 kohm
 *    readout resistors (the bench's, not the latch's). An .ac run gives the
@@ -54,8 +54,8 @@ cdout dout 0 7f
 * ---- 2. the latch NMOS pair with the loop broken ----
 vg1 g1 0 dc {0.75*vdd} ac 1
 vg2 g2 0 dc {0.75*vdd}
-xp1 d1 g1 tl 0 sg13_lv_nmos w=3.0u l=0.3u
-xp2 d2 g2 tl 0 sg13_lv_nmos w=3.0u l=0.3u
+xp1 d1 g1 tl 0 sg13_lv_nmos w=4.0u l=0.3u
+xp2 d2 g2 tl 0 sg13_lv_nmos w=4.0u l=0.3u
 xpt tl vdd 0 0 sg13_lv_nmos w=2.0u l=0.13u
 rl1 vdd d1 1k noisy=0
 rl2 vdd d2 1k noisy=0

@@ -59,7 +59,7 @@ the Netlist column here says which cell is extracted.
 | Model AWNM sigma against Monte Carlo | within 15% | 42.3 mV at tt against 39.4 mV (+7.4%, CI run); +2.7% against 1000 samples (docs/mc1000.md) | model, schematic cell |
 | Model 16 kbit macro write failure (project row) | <= 32.3 ppm | 3e-44 ppm at most (sf), CI run | model, schematic cell |
 | Standby leakage (stretch) | <= 30 nA | 165 nA (ff): missed | core extracted |
-| Amplifier input noise (stretch, estimate) | <= 1 mV | 0.70 mV (ss) | core extracted, .noise estimate |
+| Amplifier input noise (stretch, estimate) | <= 1 mV | 0.71 mV (ss) | core extracted, .noise estimate (signoff sim sa_noise, every corner) |
 | WE to CLK gap at the core (D2) | >= 0.3 ns | 1.097 ns (ss) | core extracted |
 | Low bitline while the wordline writes (D3) | <= 10 mV | 13.5 mV (ff): missed, pending; 9.7 mV tt | core extracted |
 | DOUT kept through every write (R5) | 0 errors | 0 at all five corners | core extracted |

@@ -211,7 +211,7 @@ back down.
 | Figure | Aim | Result | Source |
 |---|---|---|---|
 | Standby column leakage, ff 1.32 V 85 C | <= 30 nA | 165 nA | CI run, core extracted |
-| Amplifier input noise (.noise estimate) | <= 1 mV | 0.70 mV (ss) | CI run, core extracted |
+| Amplifier input noise (.noise estimate) | <= 1 mV | 0.71 mV (ss) | signoff sim sa_noise, every corner, core extracted |
 
 The leakage is dominated by the write driver's 10 um pull-downs and the
 column select, both sized for the low bitline while writing.
