@@ -431,7 +431,6 @@ for k, row in enumerate(rows):
 # and salb jumps once (Metal3 and Metal4, which leaves the axis free for the
 # iso column) and jogs once on Metal2. Crossing inside the latch row put the
 # jogs beside the tail and ten tracks, whose kicks set up to 5 mV of offset.
-names = [row.name for row in rows]
 rows[names.index("output n")].crossover("gate", "salb", "sal")
 rows[names.index("output p")].crossover("gate", "sal", "salb")
 for net, x, edge in COLUMNS:
