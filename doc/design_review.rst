@@ -100,7 +100,7 @@ Cases from the review of the first landed column
      - the wordline falls as SAE rises; SAE 0.40 ns after WLB (0.25 ns left
        48 mV at ss once the core was drawn and the driver had three stages).
        Energy: the write flag merged into the isolation gate, smaller tail,
-       isolation, output and DOUT latch devices, and the control row placed
+       output and DOUT latch devices, and the control row placed
        beside the select and isolation rows it drives.
      - rows ``split_budget`` (120 mV at ss, both ends) and ``energy_margin``
        (0.2125 pJ, 15% under the limit) on the extracted core

@@ -47,7 +47,7 @@ lands in build/signoff/yansa/ (spec/table.md).
 | R4 | The write sweep forces QB from -0.35 VDD, so the write neck stays on both curves, and a neck on a curve's end is kept out of the linear range; the table comes from seeds 10001-10100 (signoff sim --seed 1), its window 25 mV inside the common range | pytest (tests/test_margins.py, test_awnm.py, test_make_wlm_table.py); rows awnm_fit_window, awnm_range_end, awnm_neck_clear, awnm_alpha_track on the CI draw (seeds 1-100); common range 65-205 mV over the corners, up from 25-60 mV | shown by the CI run; ff's common range is the narrowest |
 | R5 | The isolation gate is a set-reset stage: SAE or WE pulls isob low, and its pull-up needs CLK, SAE and WE all low, so isolation stays off from WE until precharge (a keeper holds isob between; the write flag that did this before cost 14 fJ an access) | row write_dout_hold: DOUT checked at the end of every write | shown by the CI run |
 | R6 | The 50% divider is on the bench supply; standby runs with VWLM at VDD, the floor case printed apart (standby_floor_na) | rows energy and standby_leakage | shown by the CI run |
-| R7 | The wordline falls as SAE rises, 0.40 ns after WLB (0.25 ns left 48 mV at ss with the drawn core and the three-stage driver). For energy, the write flag became part of the isolation gate (set by SAE or WE, reset only while CLK is low), the tail, isolation, output and DOUT-latch devices were made smaller, and the control row sits between the select and isolation rows it drives | row split_budget (at least 120 mV at ss, both ends: 152 and 157 mV, CI run, extracted core); row energy_margin (at most 0.2125 pJ, 15% under the limit) on the extracted core: 0.207 pJ, CI run | met |
+| R7 | The wordline falls as SAE rises, 0.40 ns after WLB (0.25 ns left 48 mV at ss with the drawn core and the three-stage driver). For energy, the write flag became part of the isolation gate (set by SAE or WE, reset only while CLK is low), the tail, output and DOUT-latch devices were made smaller, and the control row sits between the select and isolation rows it drives | row split_budget (at least 120 mV at ss, both ends: 152 and 157 mV, CI run, extracted core); row energy_margin (at most 0.2125 pJ, 15% under the limit) on the extracted core: 0.207 pJ, CI run | met |
 | R8 | The column prints bl_over_vdd_mv and bl_peak_v over every write; the kick stays below the kit's 1.6 V limit for sg13_lv (VDS_MAX, VGS_MAX in the model parameters), 1.53 V at ff on the schematic, so no driven high side was added (a 2 um PMOS select halved the kick for 5 fJ an access) | row bl_peak at every corner | shown by the CI run |
 | R9 | as_printed = ["wl_underdrive_mv"] on the column bench | row wl_underdrive measured at every corner | shown by the CI run |
 | R10 | make test installs requirements.txt (pinned) before pytest; .ci/run uses the same file | make test in a fresh virtual environment (66 tests passed) | shown |
