@@ -4,7 +4,8 @@
 Two ngspice runs. The cell run measures, at nominal and with each of the six
 cell devices' delvto, factuo, w and l moved by +-K sigma (ngspice alter on the
 kit device inside the subcircuit): WNM at the corner's WLm, both read SNM
-lobes and the read current. The amplifier run repeats the sa_offset trim
+lobes and the read current, and the nominal cell's WNM once more with its
+low bitline at BL_BUDGET. The amplifier run repeats the sa_offset trim
 search for the nominal core and with the latch pairs' and isolation pair's
 delvto (and the latch NMOS's factuo) moved by +-K sigma. yansa.model turns
 the slopes into sigmas, failure probabilities and yields.
@@ -32,6 +33,18 @@ from benches import sa_offset  # noqa: E402
 K = 1.0
 TABLE = os.path.join(ROOT, "benches", "cell_margin_wlm.csv")
 ALPHA_TOL = 0.10
+
+# Systematic losses of the real write, taken off the AWNM mean. Benches share
+# no results, so both are budgets. The low bitline's budget covers the 13.5 mV
+# that the column reaches at ff (row write_bl holds 10 mV and is not yet met
+# there). Its cost is measured here at WLm, about 2.3 mV of WNM a mV against
+# 1.0 at WL = VDD, because the raised source takes gate drive from a
+# saturated access device. The transient trip's budget is the 30 mV of row
+# write_trip_flip_gap (9.5 to 13.5 mV measured), times alpha. That bench
+# writes through the real path, so part of the low bitline is counted twice,
+# which errs safe.
+BL_BUDGET = 0.015
+TRIP_GAP_BUDGET = 0.030
 
 # Kit mismatch, $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib,
 # section "ngspice mismatch parameters"; applied as in sg13g2_moslv_mod_mismatch.lib
@@ -141,10 +154,10 @@ def alter_lines(changes, restore=False):
             for inst, param, value, nominal in changes]
 
 
-def write_sweeps(tag, wl):
+def write_sweeps(tag, wl, bl=0.0):
     """Both write curves at one wordline; Q's forcing is left on."""
     return [
-        "alter vbl dc=0",
+        f"alter vbl dc={bl:.6g}",
         f"alter vwl dc={wl:.6g}",
         "alter rfa 1e-3",
         f"dc vnfa {QB_FROM} 1.0001 {STEP:.9f}",
@@ -207,6 +220,9 @@ def cell_deck(header, netlist, vdd, wlm, cases, devices, slope_wl=()):
     # the nominal cell's own slope over the fit window
     for index, wl in enumerate(slope_wl):
         lines += write_sweeps(f"w{index}", wl) + ["alter rfb 1e15", "destroy all"]
+
+    # the nominal cell with the low bitline at its budget
+    lines += write_sweeps("bl", wlm, BL_BUDGET) + ["alter rfb 1e15", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -341,6 +357,7 @@ def measure():
         figures = cell_figures(run, tag, vdd)
         figures["iread_a"] = iread
         lines += [f"{fig}/{case} = {value:.9g}" for fig, value in figures.items()]
+    lines.append(f"wnm_low_bl_v/nominal = {write_margin(run, 'bl'):.9g}")
 
     # amplifier
     groups = amp_groups(subckt_devices(netlist_text, "yansa_sense"))
@@ -390,11 +407,23 @@ def judge(text, vdd, wlm, alpha, cell_params, amp_params):
         f0, plus, minus = model.block(values, figure, params)
         nominal[figure] = f0
         slopes[figure] = model.sensitivities(figure, f0, plus, minus, K, resolution)
-    return model.evaluate(
+
+    # systematic write losses
+    if "wnm_low_bl_v/nominal" not in values:
+        raise model.SensitivityError("no result for wnm_low_bl_v/nominal")
+    bl_loss = nominal["wnm_v"] - values["wnm_low_bl_v/nominal"]
+    if bl_loss < 0:
+        raise model.SensitivityError(f"a low bitline of {BL_BUDGET * 1e3:g} mV raised WNM by {-bl_loss * 1e3:.2f} mV")
+    trip_loss = alpha * TRIP_GAP_BUDGET
+
+    out = model.evaluate(
         awnm(nominal["wnm_v"], alpha, vdd, wlm), slopes["wnm_v"],
         {"rsnm_q1": (nominal["rsnm_q1_v"], slopes["rsnm_q1_v"]),
          "rsnm_q0": (nominal["rsnm_q0_v"], slopes["rsnm_q0_v"])},
-        nominal["iread_a"], slopes["iread_a"], nominal["offset_v"], slopes["offset_v"])
+        nominal["iread_a"], slopes["iread_a"], nominal["offset_v"], slopes["offset_v"],
+        write_loss=bl_loss + trip_loss)
+    out["bl_loss"], out["trip_loss"] = bl_loss, trip_loss
+    return out
 
 
 def main():
@@ -432,6 +461,12 @@ def main():
     print(f"awnm_mean_mv = {out['awnm_mean'] * mv:.3f}")
     print(f"awnm_sigma_mv = {out['awnm_sigma'] * mv:.3f}")
     print(f"awnm_mu_sigma = {out['awnm_mu_sigma']:.3f}")
+    print(f"write_bl_loss_mv = {out['bl_loss'] * mv:.3f}")
+    print(f"write_trip_loss_mv = {out['trip_loss'] * mv:.3f}")
+    print(f"write_mean_mv = {out['write_mean'] * mv:.3f}")
+    print(f"macro_mu_sigma = {out['macro_mu_sigma']:.3f}")
+    print(f"z_checked = {model.Z_CHECKED:g}")
+    print(f"z_trusted = {model.Z_TRUSTED:g}")
     print(f"p_wf = {out['p_wf']:.4g}")
     for lobe in ("rsnm_q1", "rsnm_q0"):
         print(f"{lobe}_mean_mv = {out[lobe + '_mean'] * mv:.3f}")

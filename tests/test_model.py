@@ -149,3 +149,88 @@ def test_evaluate_end_to_end():
     assert out["p_read_fail"] == pytest.approx(2 * 2.867e-7, rel=0.01)
     assert out["split"] == pytest.approx(0.150, rel=0.01)
     assert out["macro_write_fail_ppm"] == pytest.approx(32.3, rel=0.01)
+
+
+# tails beyond the trusted z give a bound, never a smaller figure
+PHI_TRUSTED = 9.805e-10   # Phi(-6.001)
+
+
+def test_trusted_z_lands_under_the_macro_row():
+    assert model.Z_CHECKED < model.Z_TRUSTED
+    assert model.write_fail(model.Z_TRUSTED, 1.0) == pytest.approx(PHI_TRUSTED, rel=1e-3)
+    assert model.yields(model.write_fail(model.Z_TRUSTED, 1.0), 0.0, 0.0)["macro_write_fail_ppm"] <= 32.3
+    # exactly 6.0 misses the row's rounding
+    assert model.yields(model.write_fail(6.0, 1.0), 0.0, 0.0)["macro_write_fail_ppm"] > 32.3
+
+
+def test_write_tail_beyond_trusted_z_is_capped():
+    wnm = {"a": 0.030, "b": -0.040}
+    lobe = {"a": 0.015, "b": 0.020}
+    out = model.evaluate(1.000, wnm, {"q1": (0.125, lobe), "q0": (0.125, lobe)},
+                         30e-6, {"a": 2e-6}, 0.0, {"c": 0.005}, t_dev=0.2e-9, c_bl=40e-15)
+    assert out["macro_mu_sigma"] == pytest.approx(20.0, rel=1e-9)
+    assert model.write_fail(1.000, 0.050) < 1e-80
+    assert out["p_wf"] == pytest.approx(PHI_TRUSTED, rel=1e-3)
+    assert out["macro_write_fail_ppm"] == pytest.approx(32.13, rel=1e-3)
+
+
+def test_write_loss_comes_off_the_mean():
+    wnm = {"a": 0.030, "b": -0.040}
+    lobe = {"a": 0.015, "b": 0.020}
+    out = model.evaluate(0.400, wnm, {"q1": (0.125, lobe), "q0": (0.125, lobe)},
+                         30e-6, {"a": 2e-6}, 0.0, {"c": 0.005}, t_dev=0.2e-9, c_bl=40e-15, write_loss=0.150)
+    assert out["awnm_mu_sigma"] == pytest.approx(8.0, rel=1e-9)
+    assert out["macro_mu_sigma"] == pytest.approx(5.0, rel=1e-9)
+    assert out["p_wf"] == pytest.approx(2.867e-7, rel=1e-3)
+    assert out["macro_write_fail_ppm"] > 1e3
+
+
+# one lobe beyond the trusted z, the other inside it, in both orders
+@pytest.mark.parametrize("lobes", [[(0.500, 0.025), (0.100, 0.025)], [(0.100, 0.025), (0.500, 0.025)]])
+def test_read_lobe_beyond_trusted_z_is_capped(lobes):
+    assert model.read_fail(lobes) == pytest.approx(3.167e-5, rel=1e-3)
+    assert model.read_fail(lobes, model.Z_TRUSTED) == pytest.approx(3.167e-5 + PHI_TRUSTED, rel=1e-3)
+    assert model.read_fail(lobes, model.Z_TRUSTED) - model.read_fail(lobes) == pytest.approx(PHI_TRUSTED, rel=1e-3)
+
+
+@pytest.mark.parametrize("offset", [0.015, -0.015])
+def test_sense_tail_beyond_trusted_z_is_capped(offset):
+    assert model.sense_fail(0.150, 0.009, offset, 0.012) < 1e-15
+    assert model.sense_fail(0.150, 0.009, offset, 0.012, model.Z_TRUSTED) == pytest.approx(PHI_TRUSTED, rel=1e-3)
+
+
+# the bench's systematic write losses
+WRITE_LOSS = os.path.join(os.path.dirname(__file__), "cases", "model_write_loss.txt")
+
+
+def bench_judge(text):
+    from benches import model as bench
+    # vdd 1.2, WLm 1.1 and alpha 2.0: AWNM = WNM + 0.2 V
+    return bench, bench.judge(text, 1.2, 1.1, 2.0, ["xma1.delvto", "xmu1.delvto"], ["mn_sal.delvto"])
+
+
+def test_bench_takes_both_losses_off_the_mean():
+    with open(WRITE_LOSS) as f:
+        bench, out = bench_judge(f.read())
+    assert out["awnm_mean"] == pytest.approx(0.180, rel=1e-9)
+    assert out["awnm_sigma"] == pytest.approx(0.025, rel=1e-9)
+    assert out["bl_loss"] == pytest.approx(0.030, rel=1e-9)
+    assert out["trip_loss"] == pytest.approx(2.0 * bench.TRIP_GAP_BUDGET, rel=1e-9)
+    assert out["write_mean"] == pytest.approx(0.180 - 0.030 - 0.060, rel=1e-9)
+    assert out["macro_mu_sigma"] == pytest.approx(3.6, rel=1e-9)
+    assert out["p_wf"] == pytest.approx(1.591e-4, rel=1e-3)
+    assert out["macro_write_fail_ppm"] > 32.3
+
+
+def test_bench_refuses_missing_low_bitline_case():
+    with open(WRITE_LOSS) as f:
+        text = f.read().replace("wnm_low_bl_v/nominal = -0.050\n", "")
+    with pytest.raises(model.SensitivityError, match="wnm_low_bl_v/nominal"):
+        bench_judge(text)
+
+
+def test_bench_refuses_low_bitline_that_helps():
+    with open(WRITE_LOSS) as f:
+        text = f.read().replace("wnm_low_bl_v/nominal = -0.050", "wnm_low_bl_v/nominal = -0.010")
+    with pytest.raises(model.SensitivityError, match="raised WNM"):
+        bench_judge(text)

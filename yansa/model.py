@@ -4,7 +4,9 @@ Each figure F (AWNM at WLm, each read SNM lobe, the read current, the
 amplifier's offset) is taken as linear in every device mismatch parameter p_i
 of sigma s_i. The bench measures F at nominal and at p_i = +k s_i and -k s_i;
 the slopes per sigma give sigma_F = sqrt(sum S_i^2), and each figure is a
-Gaussian from which the failure probabilities and yields follow.
+Gaussian from which the failure probabilities and yields follow. No tail is
+read further out than Z_TRUSTED, so a figure whose margin lies beyond it
+gives a bound on its failures, not an estimate.
 """
 import math
 
@@ -40,6 +42,16 @@ T_DEV = 0.20e-9
 
 ROWS = 16
 COLUMNS = 1024
+
+# Gaussian tails
+# The lowest of the 1000 AWNM samples lies 3.17 sigma below their mean at tt
+# (3.16 at sf), in the sample list of "Write margin of the bit cell, 1000
+# samples a corner". The specification's AWNM row carries the Gaussian on to
+# a mean/sigma of 6.0, and the model goes no further. The cap is 6.001, not
+# 6.0, because 6.0 itself gives 32.33 ppm over the macro and the macro row's
+# 32.3 ppm lies at 6.00014.
+Z_CHECKED = 3.17
+Z_TRUSTED = 6.001
 
 
 class SensitivityError(ValueError):
@@ -126,21 +138,21 @@ def sigma(slopes):
     return float(math.sqrt(sum(s * s for s in slopes.values())))
 
 
-def gaussian_fail(mean, spread):
-    """P(F < 0) = Phi(-mean / sigma) for F Gaussian."""
+def gaussian_fail(mean, spread, z_limit=math.inf):
+    """P(F < 0) = Phi(-mean / sigma) for F Gaussian, taken at z_limit when mean / sigma is beyond it."""
     if not spread > 0:
         raise SensitivityError(f"sigma {spread} is not positive")
-    return upper_tail(mean / spread)
+    return upper_tail(min(mean / spread, z_limit))
 
 
-def write_fail(awnm_mean, awnm_sigma):
+def write_fail(awnm_mean, awnm_sigma, z_limit=math.inf):
     """P_WF of one write; alpha and WLm are fixed per corner, so sigma(AWNM) = sigma(WNM(WLm))."""
-    return gaussian_fail(awnm_mean, awnm_sigma)
+    return gaussian_fail(awnm_mean, awnm_sigma, z_limit)
 
 
-def read_fail(lobes):
+def read_fail(lobes, z_limit=math.inf):
     """P_RF = sum of P(lobe < 0), each lobe its own Gaussian; lobes: [(mean, sigma)]."""
-    return float(sum(gaussian_fail(m, s) for m, s in lobes))
+    return float(sum(gaussian_fail(m, s, z_limit) for m, s in lobes))
 
 
 def split(iread_mean, iread_sigma, t_dev=T_DEV, c_bl=C_BL):
@@ -148,10 +160,10 @@ def split(iread_mean, iread_sigma, t_dev=T_DEV, c_bl=C_BL):
     return iread_mean * t_dev / c_bl, iread_sigma * t_dev / c_bl
 
 
-def sense_fail(split_mean, split_sigma, offset_mean, offset_sigma):
+def sense_fail(split_mean, split_sigma, offset_mean, offset_sigma, z_limit=math.inf):
     """P(offset > split) for both Gaussian, at the offset's worse sign."""
     margin = split_mean - abs(offset_mean)
-    return gaussian_fail(margin, math.hypot(split_sigma, offset_sigma))
+    return gaussian_fail(margin, math.hypot(split_sigma, offset_sigma), z_limit)
 
 
 def fail_of_many(p, n):
@@ -183,28 +195,32 @@ def yields(p_write, p_read, p_sense, rows=ROWS, columns=COLUMNS):
 
 
 def evaluate(awnm_mean, wnm_slopes, lobes, iread_mean, iread_slopes, offset_mean, offset_slopes,
-             t_dev=T_DEV, c_bl=C_BL):
+             t_dev=T_DEV, c_bl=C_BL, write_loss=0.0, z_limit=Z_TRUSTED):
     """Every figure of the model from the nominal values and the slopes per sigma.
 
-    lobes: {name: (nominal, slopes)}. SI units in, SI units out.
+    lobes: {name: (nominal, slopes)}. write_loss: the real write's systematic
+    loss of AWNM, taken off the mean. Every failure probability is read at
+    most z_limit sigma out. SI units in, SI units out.
     """
     out = {"awnm_mean": awnm_mean, "awnm_sigma": sigma(wnm_slopes)}
     out["awnm_mu_sigma"] = awnm_mean / out["awnm_sigma"]
-    out["p_wf"] = write_fail(awnm_mean, out["awnm_sigma"])
+    out["write_mean"] = awnm_mean - write_loss
+    out["macro_mu_sigma"] = out["write_mean"] / out["awnm_sigma"]
+    out["p_wf"] = write_fail(out["write_mean"], out["awnm_sigma"], z_limit)
 
     lobe_stats = []
     for name, (mean, slopes) in lobes.items():
         out[f"{name}_mean"] = mean
         out[f"{name}_sigma"] = sigma(slopes)
         lobe_stats.append((mean, out[f"{name}_sigma"]))
-    out["p_read_fail"] = read_fail(lobe_stats)
+    out["p_read_fail"] = read_fail(lobe_stats, z_limit)
 
     out["iread"] = iread_mean
     out["iread_sigma"] = sigma(iread_slopes)
     out["split"], out["split_sigma"] = split(iread_mean, out["iread_sigma"], t_dev, c_bl)
     out["offset"] = offset_mean
     out["offset_sigma"] = sigma(offset_slopes)
-    out["p_sense_fail"] = sense_fail(out["split"], out["split_sigma"], offset_mean, out["offset_sigma"])
+    out["p_sense_fail"] = sense_fail(out["split"], out["split_sigma"], offset_mean, out["offset_sigma"], z_limit)
 
     out.update(yields(out["p_wf"], out["p_read_fail"], out["p_sense_fail"]))
     return out
