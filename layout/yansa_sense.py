@@ -68,32 +68,33 @@ DEVICES = {
 # and ">" name a net's piece left or right of the axis. The latch pair is
 # dummy, ABBABAAB, dummy: common-centroid, and the mirror image of each
 # other, so that sal and salb see the same wiring.
-MIRRORED = ("isolation", "latch", "output n", "output p")
+MIRRORED = ("precharge", "select", "isolation", "latch", "output n", "output p")
 CONTROL_AFTER = "select"
 LATCH = "ABBABAAB"
 LATCH_AXIS = 0.36    # extra room on the axis for the crossovers
+SHIELD = "shield"    # a grounded Metal2 track across the block
 ROWS = [
     ("precharge", "pmos", ["kp1", "pc1", "eq", "~pc2", "~kp2"],
      [["BL", "BLB"]],
-     [["CLK"], ["BLB"], ["BL"]]),
+     [["CLK"], [SHIELD], ["BL<", "BLB>"], ["BLB<", "BL>"]]),
     ("select", "nmos", ["cs1", "~cs2"],
      [["BL", "BLB"], ["WBL", "WBLB"]],
      [["csel"]]),
-    ("isolation", "pmos", ["iso1", "mp1", "~mp2", "~iso2"],
+    ("isolation", "pmos", ["~mp1", "~iso1", "iso2", "mp2"],
      [["sal<", "salb>"], ["BL", "BLB"]],
      [["iso"], ["salb<", "sal>"]]),
     ("latch", "nmos",
      ["mt.0", "mdum.0"] + ["mn%d.%d" % (1 + (c == "B"), LATCH[:i].count(c)) for i, c in enumerate(LATCH[:4])]
      + [LATCH_AXIS] + ["~mn%d.%d" % (1 + (c == "B"), 2 + LATCH[4:i].count(c)) for i, c in enumerate(LATCH[4:], 4)]
      + ["mdum.1", "mt.1"],
-     [["tail"], ["sal<", "salb>"], ["salb<", "sal>"]],
-     [["sal<", "salb>"], ["salb<", "sal>"], ["ten"]]),
+     [["tail"], ["sal<", "salb>"], [SHIELD], ["salb<", "sal>"]],
+     [["sal<", "salb>"], [SHIELD], ["salb<", "sal>"], ["ten"]]),
     ("output n", "nmos", ["dcn", "~dtn"],
      [["DC", "DT"]],
-     [["sal<", "salb>"], ["salb<", "sal>"]]),
+     [["sal<", "salb>"]]),
     ("output p", "pmos", ["dcp", "~dtp"],
      [["DC", "DT"]],
-     [["sal<", "salb>"], ["salb<", "sal>"]]),
+     [["sal<", "salb>"]]),
 ]
 
 # Control gates, left to right: isolation set-reset gate, its keeper and
@@ -122,6 +123,18 @@ COLUMNS = [
     ("SAE", -4.8, "bottom"), ("WE", -5.4, "bottom"),
     ("isob", -1.6, None), ("tenb", 4.4, None), ("cselb", 9.0, None),
 ]
+
+# Grounded Metal3 columns: x (um) and the rows they run between, tied to each
+# VSS rail and shield track on the way. Two flank BL and BLB where they pass
+# the control row, whose inputs and gates are not symmetric about the axis;
+# one runs between each pair of sal and salb columns.
+SHIELDS = [(x, "precharge", "control") for x in (-3.75, -2.65, 2.65, 3.75)]
+SHIELDS += [(x, "isolation", "latch") for x in (-1.95, 1.95)]
+SHIELDS += [(0.0, "isolation", "output p")]
+
+# sal and salb each join their halves in Metal4 over a supply rail, where
+# each crosses the other's inner column once
+LINKS = {"sal": "isolation", "salb": "latch"}
 
 PORTS = ("BL", "BLB", "CLK", "SAE", "WE", "WBL", "WBLB", "DT", "DC", "VDD", "VSS")
 GAP = 0.34          # Activ to Activ between instances
@@ -293,9 +306,19 @@ class Row:
         box("Metal4", -e, yr - 0.1, e, yr + 0.1)
         _, jog_right, _ = self.spans[zone, jog + ">"]
         _, _, jog_left = self.spans[zone, jog + "<"]
-        box("Metal2", -0.1, yl - 0.1, jog_right, yl + 0.1)
-        box("Metal2", -0.1, min(yl, yr) - 0.1, 0.1, max(yl, yr) + 0.1)
-        box("Metal2", jog_left, yr - 0.1, 0.1, yr + 0.1)
+        box("Metal2", -0.145, yl - 0.1, jog_right, yl + 0.1)
+        box("Metal2", jog_left, yr - 0.1, 0.145, yr + 0.1)
+        box("Metal3", -0.1, min(yl, yr) - 0.145, 0.1, max(yl, yr) + 0.145)
+        for y in (yl, yr):
+            box("Metal2", -0.145, y - 0.145, 0.145, y + 0.145)
+            via("Via2", 0, y)
+
+    def shields(self, x1, x2):
+        # from the VSS strap on the left to short of the VDD strap
+        for levels, ys in self.zones.values():
+            for level, y in zip(levels, ys):
+                if SHIELD in level:
+                    box("Metal2", x1, y - 0.1, x2 - STRAP - 0.3, y + 0.1)
 
     def rails(self, x1, x2):
         power = "VDD" if self.kind == "pmos" else "VSS"
@@ -425,14 +448,26 @@ names = [row.name for row in rows]
 for k, row in enumerate(rows):
     hits += row.wire([c for c in COLUMNS if c[2] not in names or names.index(c[2]) >= k])
     row.rails(x1, x2)
+    row.shields(x1, x2)
+    if row.name == "latch":
+        # grounded Metal1 on the axis between the facing drains of the pair
+        box("Metal1", -0.08, row.bar + 0.25, 0.08, row.rail)
 
 # The two halves of sal and salb meet in two crossovers on the axis, below
 # the output inverters, where only static tracks run beside them. Each of sal
 # and salb jumps once (Metal3 and Metal4, which leaves the axis free for the
 # iso column) and jogs once on Metal2. Crossing inside the latch row put the
 # jogs beside the tail and ten tracks, whose kicks set up to 5 mV of offset.
-rows[names.index("output n")].crossover("gate", "salb", "sal")
-rows[names.index("output p")].crossover("gate", "sal", "salb")
+rows[names.index("precharge")].crossover("gate", "BL", "BLB")
+for net, row_name in LINKS.items():
+    y = rows[names.index(row_name)].rail
+    xs = sorted(x for n, x, _ in COLUMNS if n == net)
+    for x in xs:
+        via("Via3", x, y)
+        box("Metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        box("Metal4", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    box("Metal4", xs[0], y - 0.1, xs[1], y + 0.1)
+    hits += [(n, x, y) for n, x, _ in COLUMNS if n in LINKS]
 for net, x, edge in COLUMNS:
     ys = [y for n, cx, y in hits if n == net and cx == x]
     assert ys, "column %s at %g meets nothing" % (net, x)
@@ -448,6 +483,22 @@ for net, x, edge in COLUMNS:
         yl = {"bottom": 0.3, "top": height - 0.3}.get(edge, hi - 0.3)
         box("Metal3.pin", x - 0.1, yl - 0.2, x + 0.1, yl + 0.2)
         top.shapes(layer["Metal3.text"]).insert(pya.DText(net, x, yl))
+for x, first, last in SHIELDS:
+    bottom = rows[names.index(first)].bottom
+    if x == 0.0:
+        # above the iso column's end
+        bottom = rows[names.index(first)].base + 0.1
+    box("Metal3", x - 0.1, bottom, x + 0.1, rows[names.index(last)].top)
+    for row in rows[names.index(first):names.index(last) + 1]:
+        rail = getattr(row, "rail_n", row.rail if getattr(row, "kind", None) == "nmos" else None)
+        if rail is not None:
+            via("Via1", x, rail)
+            box("Metal2", x - 0.145, rail - 0.28, x + 0.145, rail + 0.28)
+            via("Via2", x, rail)
+        for levels, ys in row.zones.values():
+            for level, y in zip(levels, ys):
+                if SHIELD in level:
+                    via("Via2", x, y)
 for name, (a, b) in (("VSS", (x1, x1 + STRAP)), ("VDD", (x2 - STRAP, x2))):
     box("Metal2", a, 0.0, b, height)
     box("Metal2.pin", a, height - 0.8, b, height - 0.2)

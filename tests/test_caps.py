@@ -3,7 +3,7 @@ import os
 
 import pytest
 
-from yansa.caps import CapsError, difference_pct, node_caps, spice_value
+from yansa.caps import CapsError, between, difference_pct, node_caps, spice_value
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "latch_caps.spice")
 
@@ -12,6 +12,21 @@ def test_totals_count_coupling_on_both_nets():
     caps = node_caps(CASE, ["sal", "salb"])
     assert caps["sal"] == pytest.approx(6.0e-15)      # 2 + 3.5 + 0.5 fF
     assert caps["salb"] == pytest.approx(1003.5e-15)  # 2 + 1.5 fF + 1 pF
+
+
+def test_between_takes_one_pair_in_either_order():
+    caps = between(CASE, [("sal", "salb"), ("salb", "sal"), ("tail", "sal"), ("VDD", "sal")])
+    assert caps["sal", "salb"] == pytest.approx(2e-15)
+    assert caps["salb", "sal"] == pytest.approx(2e-15)
+    assert caps["tail", "sal"] == pytest.approx(0.5e-15)   # written SAL, case-blind
+    assert caps["VDD", "sal"] == 0.0                       # no capacitor between them
+
+
+def test_between_fails_on_a_garbled_netlist(tmp_path):
+    with pytest.raises(CapsError):
+        between(write(tmp_path, "C0 sal salb 2x\n"), [("sal", "salb")])
+    with pytest.raises(CapsError):
+        between(tmp_path / "none.spice", [("sal", "salb")])
 
 
 def test_suffixes():

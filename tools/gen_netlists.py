@@ -328,11 +328,12 @@ def read_timing_deck():
         HEADER.rstrip(),
         "* Two columns on the same bench sources (each through its own kit buffers):",
         "* in xa row 0 holds 0 and rows 1-15 hold 1, in xb the reverse. Cycle 0 reads",
-        "* row 1, so DOUT starts at the opposite rail; cycle 1 reads row 0. Before the",
-        "* wordline rises DOUT must lie within 10% of the opposite rail (D1), else",
+        "* row 1, so DOUT starts at the opposite rail; cycle 1 reads row 0. Each DOUT",
+        "* latch starts at the bit of the timed read, so only the first read can put it",
+        "* at the opposite rail, where it must lie before the wordline rises (D1), else",
         f"* access_ns is not printed. SAE rises {T_SAE} ns after WLB falls, at every corner.",
-        "* Prints split_mv (bitline split when SAE crosses 50% at the core's pin, least",
-        "* of both), access_ns (wordline 50% to DOUT 50%, worst of both), dout_pre_ok.",
+        "* split_mv is the least bitline split when SAE crosses 50% at the core's pin,",
+        "* read_lean_mv half the read-0 split less the read-1 split.",
         COMMON_TOP,
         "* VWLM is tied to VDD here (TM low, no test mode)",
         "* levels for the isolation and tail gates: VDD - 0.45 V and 0.45 V",
@@ -351,8 +352,8 @@ def read_timing_deck():
         L += ic_cells(f"x{p}", [1 - d for d in data])
         L.append(f".ic v(x{p}.bl)={{vdd}} v(x{p}.blb)={{vdd}} v(x{p}.vwl)={{vdd}}")
         L.append(f".ic v(x{p}.xsa.sal)={{vdd}} v(x{p}.xsa.salb)={{vdd}}")
-        L.append(f".ic v(x{p}.xdl.q)={0 if first == 1 else '{vdd}'} "
-                 f"v(x{p}.xdl.qb)={'{vdd}' if first == 1 else 0}")
+        L.append(f".ic v(x{p}.xdl.q)={'{vdd}' if first == 1 else 0} "
+                 f"v(x{p}.xdl.qb)={0 if first == 1 else '{vdd}'}")
     L += ["", ".control", "set num_threads=1",
           "save v(vdd) v(vhalf) v(adout) v(bdout) v(asae) v(bsae) v(xa.bl) v(xa.blb)"
           " v(xb.bl) v(xb.blb) v(xa.wl0) v(xb.wl0) v(xa.xsa.iso) v(xa.xsa.ten) v(isoth) v(tenth)",
@@ -377,11 +378,17 @@ def read_timing_deck():
           "let sp_a = abs(bl_a - blb_a)",
           "let sp_b = abs(bl_b - blb_b)",
           "let split_mv = (sp_a*(sp_a lt sp_b) + sp_b*(sp_b le sp_a))*1e3",
+          "let split_0_mv = sp_a*1e3",
+          "let split_1_mv = sp_b*1e3",
+          "let read_lean_mv = (sp_a - sp_b)/2*1e3",
           "let ac_a = td_a - tw_a",
           "let ac_b = td_b - tw_b",
           "let access_ns = (ac_a*(ac_a gt ac_b) + ac_b*(ac_b ge ac_a))*1e9",
           "echo \"dout_pre_ok = $&dout_pre_ok\"",
           "echo \"split_mv = $&split_mv\"",
+          "echo \"split_0_mv = $&split_0_mv\"",
+          "echo \"split_1_mv = $&split_1_mv\"",
+          "echo \"read_lean_mv = $&read_lean_mv\"",
           "echo \"iso_tail_gap_ps = $&iso_tail_gap_ps\"",
           "if dout_pre_ok gt 0.5",
           "  echo \"access_ns = $&access_ns\"",

@@ -2,8 +2,9 @@
 
 node_caps(path, nets) gives each named net's total capacitance in farads: to
 ground and to every other net, so a capacitor between two of the nets counts
-for both. Net names compare case-blind. A missing file, a capacitor line that
-does not parse, or a named net with no capacitor raises CapsError.
+for both. between(path, pairs) gives the capacitance between two nets. Net
+names compare case-blind. A missing file, a capacitor line that does not
+parse, or a named net with no capacitor raises CapsError.
 """
 import os
 import re
@@ -41,8 +42,8 @@ def logical_lines(text):
     return lines
 
 
-def node_caps(path, nets):
-    """Return {net: total capacitance in F} for each of nets in the netlist at path."""
+def capacitors(path):
+    """(net, net, farads) for each capacitor of the netlist at path, net names in lower case."""
     path = os.fspath(path)
     if not os.path.isfile(path):
         raise CapsError(f"{path}: no such netlist")
@@ -50,9 +51,7 @@ def node_caps(path, nets):
         text = open(path, encoding="ascii").read()
     except (UnicodeDecodeError, OSError) as err:
         raise CapsError(f"{path}: {err}") from err
-    wanted = {net.lower(): net for net in nets}
-    totals = {net: 0.0 for net in nets}
-    count = {net: 0 for net in nets}
+    found = []
     for line in logical_lines(text):
         fields = line.split()
         if not fields[0].lower().startswith("c"):
@@ -66,13 +65,34 @@ def node_caps(path, nets):
             raise CapsError(f"{path}: {line!r}: {err}") from err
         if farads < 0:
             raise CapsError(f"{path}: negative capacitor: {line!r}")
-        for node in {fields[1].lower(), fields[2].lower()}:
+        found.append((fields[1].lower(), fields[2].lower(), farads))
+    return found
+
+
+def node_caps(path, nets):
+    """Return {net: total capacitance in F} for each of nets in the netlist at path."""
+    wanted = {net.lower(): net for net in nets}
+    totals = {net: 0.0 for net in nets}
+    count = {net: 0 for net in nets}
+    for a, b, farads in capacitors(path):
+        for node in {a, b}:
             if node in wanted:
                 totals[wanted[node]] += farads
                 count[wanted[node]] += 1
     empty = [net for net in nets if count[net] == 0]
     if empty:
-        raise CapsError(f"{path}: no capacitor on {', '.join(empty)}")
+        raise CapsError(f"{os.fspath(path)}: no capacitor on {', '.join(empty)}")
+    return totals
+
+
+def between(path, pairs):
+    """Return {(a, b): capacitance in F between nets a and b} for each pair; 0 where none."""
+    totals = {pair: 0.0 for pair in pairs}
+    keys = {frozenset((a.lower(), b.lower())): (a, b) for a, b in pairs}
+    for a, b, farads in capacitors(path):
+        pair = keys.get(frozenset((a, b)))
+        if pair is not None and a != b:
+            totals[pair] += farads
     return totals
 
 
