@@ -71,12 +71,12 @@ DEVICES = {
 MIRRORED = ("precharge", "select", "isolation", "latch", "output n", "output p")
 CONTROL_AFTER = "select"
 LATCH = "ABBABAAB"
-LATCH_AXIS = 0.36    # extra room on the axis for the crossovers
+LATCH_AXIS = 0.36    # extra room on the axis, where a grounded Metal1 strip runs
 SHIELD = "shield"    # a grounded Metal2 track across the block
 ROWS = [
     ("precharge", "pmos", ["kp1", "pc1", "eq", "~pc2", "~kp2"],
      [["BL", "BLB"]],
-     [["CLK"], [SHIELD], ["BL<", "BLB>"], ["BLB<", "BL>"]]),
+     [["CLK"], [], ["BL<", "BLB>"], ["BLB<", "BL>"]]),
     ("select", "nmos", ["cs1", "~cs2"],
      [["BL", "BLB"], ["WBL", "WBLB"]],
      [["csel"]]),
@@ -128,7 +128,7 @@ COLUMNS = [
 # VSS rail and shield track on the way. Two flank BL and BLB where they pass
 # the control row, whose inputs and gates are not symmetric about the axis;
 # one runs between each pair of sal and salb columns.
-SHIELDS = [(x, "precharge", "control") for x in (-3.75, -2.65, 2.65, 3.75)]
+SHIELDS = [(x, "control", "control") for x in (-3.75, -2.65, 2.65, 3.75)]
 SHIELDS += [(x, "isolation", "latch") for x in (-1.95, 1.95)]
 SHIELDS += [(0.0, "isolation", "output p")]
 
@@ -310,7 +310,6 @@ class Row:
         box("Metal2", jog_left, yr - 0.1, 0.145, yr + 0.1)
         box("Metal3", -0.1, min(yl, yr) - 0.145, 0.1, max(yl, yr) + 0.145)
         for y in (yl, yr):
-            box("Metal2", -0.145, y - 0.145, 0.145, y + 0.145)
             via("Via2", 0, y)
 
     def shields(self, x1, x2):
@@ -342,7 +341,7 @@ class Logic(Row):
     where they share a gate, with the gate tracks between the two rows."""
 
     def __init__(self, name, slots, levels_n, levels_mid, levels_p, y0):
-        self.name, self.symmetric, self.terminals = name, False, []
+        self.name, self.symmetric, self.terminals, self.bottom = name, False, [], y0
         cells_n = [device_cell(n.lstrip("~"))[1] for _, n in slots]
         cells_p = [device_cell(p.lstrip("~"))[1] for p, _ in slots]
         height_n = max(c.height() for c in cells_n)
@@ -453,11 +452,8 @@ for k, row in enumerate(rows):
         # grounded Metal1 on the axis between the facing drains of the pair
         box("Metal1", -0.08, row.bar + 0.25, 0.08, row.rail)
 
-# The two halves of sal and salb meet in two crossovers on the axis, below
-# the output inverters, where only static tracks run beside them. Each of sal
-# and salb jumps once (Metal3 and Metal4, which leaves the axis free for the
-# iso column) and jogs once on Metal2. Crossing inside the latch row put the
-# jogs beside the tail and ten tracks, whose kicks set up to 5 mV of offset.
+# The keeper gates' tracks swap levels on the axis, so that BL and BLB each
+# run half their length beside CLK.
 rows[names.index("precharge")].crossover("gate", "BL", "BLB")
 for net, row_name in LINKS.items():
     y = rows[names.index(row_name)].rail
@@ -467,6 +463,7 @@ for net, row_name in LINKS.items():
         box("Metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         box("Metal4", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
     box("Metal4", xs[0], y - 0.1, xs[1], y + 0.1)
+    # both nets' columns reach both links, so that their lengths agree
     hits += [(n, x, y) for n, x, _ in COLUMNS if n in LINKS]
 for net, x, edge in COLUMNS:
     ys = [y for n, cx, y in hits if n == net and cx == x]

@@ -335,3 +335,43 @@ but the drawn core's offset sigma at tt went from 5.4 to 7.3 mV (40 samples),
 over the 7 mV budget; the pair stays 4.0/0.3 (5.78 mV at tt over 200
 samples, `signoff sim signoff/yansa_sense.toml sa_offset --corner tt
 --samples 200`).
+
+## Sense core layout: full-width shields loaded the latch more than the coupling they removed
+Extraction only, no simulation. The first shielded core put a grounded Metal2
+track between every pair of sal and salb levels, in the latch and both output
+rows, and a grounded Metal3 column between each pair of sal and salb columns.
+sal-salb fell from 4.64 to 1.98 fF, but each node's capacitance to everything
+else rose from 7.3 to 13.8 fF. The differential load a node sees is that plus
+twice the coupling: 17.8 fF, above the 16.6 fF of the unshielded core. Most of
+the 1.98 fF sat in the two sal/salb crossovers under the output inverters
+(about 0.4 fF each). We removed the crossovers and their shield levels, and
+each net now joins its halves once, in Metal4 over a supply rail: 1.32 fF,
+11.2 fF to the rest. A grounded Metal3 column on the axis above the iso
+column, the isolation row reordered so that no sal drain faces a salb drain
+or lies under the inner salb column, and a grounded Metal1 strip between the
+latch's facing drains brought the coupling to 0.91 fF with 11.8 fF to the
+rest (differential load 13.6 fF).
+
+## Sense core layout: moving the outer latch columns beyond the pair raised the coupling
+Extraction only. With the outer sal and salb columns at 5.3 um, outside the
+latch pair, no salb track passes under the sal column, but every sal track
+gets longer and runs past more of salb: 1.39 fF against 1.32 fF, and the ten
+column came within 0.7 um of the salb column (0.17 fF more on salb than on
+sal). Inner columns in Metal4 under Metal3 links did worse still (1.68 fF).
+Magic's sidewall coupling reaches several microns on one layer (0.013 fF/um
+between Metal3 lines 3 um apart, in a two-wire test layout), and only a
+conductor between two edges stops it, so distance alone helps less than a
+grounded line between.
+
+## Sense core layout: the precharge row's tracks leaned the read by 7 mV
+The precharge row ran its gate tracks CLK, BLB, BL, so BLB took 0.79 fF from
+CLK and BL 0.28 fF; the control row's inputs passed BL and BLB at different
+distances (SAE 0.17 against 0.03 fF, isob 0.19 against 0, tenb 0 against
+0.29). read_timing at ss read 0 with 171.6 mV of split and 1 with 157.2 mV,
+a lean of 7.2 mV (6.99 mV at 85 C). The keeper gates' tracks now swap levels
+on the axis with a free level between them and CLK, the precharge and select
+rows mirror their tracks' spans, and grounded Metal3 columns flank BL and BLB
+through the control row. The largest difference of a clocked net's coupling
+to BL and BLB is now 0.05 fF (ten), and the lean -0.30 mV at -40 C and
+-0.31 mV at 85 C (ss, `signoff sim signoff/yansa.toml read_timing --corner ss
+--at temp=-40,85`, core extracted).
