@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIG = signoff/yansa.toml
 
-.PHONY: all test column netlists wlm-table mc-1000 crossings layout layout-image read-plot signoff ci
+.PHONY: all test column netlists wlm-table mc-1000 crossings layout layout-image read-plot docs signoff ci
 
 all: test column
 
@@ -14,8 +14,9 @@ test:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
-# the main job: the column at typical (0101/1010 over all sixteen rows)
-column:
+# the main job: the column at typical (0101/1010 over all sixteen rows). Like
+# every target that simulates the column, it needs the drawn core's GDS first.
+column: layout
 	signoff sim $(CONFIG) column --corner tt
 
 # generated netlist and decks (committed; the generator says so in each)
@@ -50,12 +51,16 @@ mc-1000:
 CROSSINGS = ss:1.32:-40 ss:1.08:85 ff:1.08:85 ff:1.32:-40 sf:1.32:85 fs:1.32:-40
 CROSSING_BENCHES = cell_margin read_timing write_trip column
 CROSSING_JOBS ?= 3
-crossings:
+crossings: layout
 	mkdir -p build/crossings
 	echo $(CROSSINGS) | tr ' ' '\n' | xargs -P $(CROSSING_JOBS) -I{} sh -c 'set -- $$(echo {} | tr : " "); \
 	  signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0 \
 	    -j 2 --out build/crossings/$$1_$$2_$$3 > build/crossings/$$1_$$2_$$3.log 2>&1 || true'
 	$(PYTHON) tools/crossings_table.py
+
+# the result tables of README.md and docs/datasheet.md, from the run in docs/runs/
+docs:
+	$(PYTHON) tools/make_docs.py
 
 # the whole sign-off, as CI runs it
 signoff: layout
