@@ -29,7 +29,16 @@ sign-off do not apply to it.
 
 The sense core (yansa_sense) is drawn from the kit's device cells, 26.4 by
 31.6 um, DRC clean and LVS matched; every result below that involves it uses
-its extraction.
+its extraction. Its own configuration, signoff/yansa_sense.toml, also holds
+the wiring of its two latch nodes to a match:
+
+<!-- begin make docs: core -->
+From `signoff sim signoff/yansa_sense.toml latch_caps` of 2026-12-24 on a worktree of the design before the symmetric-core changes (commit 29f42f7), not a clean clone; yansa_sense extracted, the other cells as schematics. Values in docs/runs/yansa_sense.csv.
+
+| Figure | Limit | Result, worst case | Netlist |
+|---|---|---|---|
+| Extracted wiring of sal against salb | +-2 % | 0.19 % (every corner) | core extracted |
+<!-- end make docs: core -->
 
 ![Sense core layout](yansa_sense_layout.png)
 
@@ -48,8 +57,8 @@ its extraction.
 | DOUT | output | read data, held until the next read decides |
 
 The inputs are gates of the slice's own devices. Over the pattern the bench
-buffers deliver 0.045 pJ an access into them at tt (input_energy_pj, CI run),
-apart from the slice's own 0.207 pJ.
+buffers deliver 0.045 pJ per access into them at tt (input_energy_pj, CI run
+of 2026-12-23), which is not counted in the slice's own energy.
 
 ## Cycle
 
@@ -82,42 +91,84 @@ mode, TM and VWLM change only while every wordline is low, at least 2 ns
 
 ## Results by corner
 
-From the CI run of 2026-12-23 (`signoff run signoff/yansa.toml` on a clean
-clone, its spec/values.csv). Cell margins come from 100 mismatch samples of
-the schematic cell; offset from 40 samples of the extracted sense core; the
-column benches run the extracted sense core with the other cells as
-schematics.
+The bit cell's margins come from 100 mismatch samples of its schematic a
+corner. Where the run missed a row, the corner of its worst value is in
+bold, and a dash marks a corner at which the row is not set. `make docs`
+writes these tables from the runs in docs/runs/.
+
+<!-- begin make docs: cell -->
+From `signoff sim signoff/yansa.toml cell_margin -j 2 --out build/cell_run` of 2026-12-24 on a worktree of the design before the symmetric-core changes (commit 29f42f7), not a clean clone; every cell as a schematic. It stands in for the bit-cell rows of the signoff run of the same day, which has none, on the same seeds (1-100). Values in docs/runs/yansa_cell.csv.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
-| AWNM mean (mV) | - | 991 | 633 | 1340 | 651 | 971 | cell, schematic |
 | AWNM mean/sigma | >= 6.0 | 25.2 | 17.0 | 32.7 | 16.6 | 25.3 | cell, schematic |
+| AWNM sigma (mV) | - | 39.4 | - | - | - | - | cell, schematic |
 | Read SNM mean/sigma, smaller lobe | >= 5.0 | 22.4 | 24.2 | 17.2 | 24.1 | 17.1 | cell, schematic |
-| Offset sigma (mV) | <= 10 | 6.42 | 6.15 | 6.69 | 6.22 | 6.35 | core extracted |
-| Offset mean (mV) | +-2 | -0.30 | -0.50 | -0.13 | -0.45 | -0.39 | core extracted |
+| Read SNM mean/sigma, Q = 1 lobe | >= 5.0 | 17.8 | 20.3 | 13.5 | 19.9 | 13.7 | cell, schematic |
+| Read SNM mean/sigma, Q = 0 lobe | >= 5.0 | 16.2 | 18.2 | 12.6 | 17.8 | 12.6 | cell, schematic |
+| Fit window inside each sample's linear range, least | >= 0 mV | 40 | 75 | 10 | 50 | 20 | cell, schematic |
+| Linear range to the WL grid's ends, least | >= 100 mV | 245 | 155 | 115 | 160 | 270 | cell, schematic |
+| Linear range to a write neck on the sweep's end, least | >= 100 mV | 245 | 155 | 115 | 160 | 270 | cell, schematic |
+| Samples' alpha against the table, mean | +-1 % | 0.15 | 0.60 | -0.07 | 0.64 | 0.10 | cell, schematic |
+<!-- end make docs: cell -->
+
+The column benches run the extracted sense core with the other cells as
+schematics, and the offset rows take 40 mismatch samples of the extracted
+core:
+
+<!-- begin make docs: column -->
+From `signoff run signoff/yansa.toml` of 2026-12-24 on a clone of the design before the symmetric-core changes (commit 29f42f7), not a clean clone; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF FAIL: the bench cell_margin's post found no spicelib in 81 of its 500 runs (the package was installed while the run was under way), so the run has no bit-cell rows and no model goal. Values in docs/runs/yansa.csv.
+
+| Figure | Limit | tt | ss | ff | sf | fs | Netlist |
+|---|---|---|---|---|---|---|---|
+| Offset sigma, 40 samples | <= 10 mV | 6.42 | 6.15 | 6.69 | 6.22 | 6.35 | core extracted |
+| Offset mean, 40 samples | +-2 mV | -0.30 | -0.50 | -0.13 | -0.45 | -0.39 | core extracted |
 | Wrong bits over the pattern | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
-| Low bitline while writing (mV) | <= 10 | 9.7 | 7.1 | **13.5** | 8.2 | 8.6 | core extracted |
-| Highest bitline in a write (V) | <= 1.6 | 1.44 | 1.30 | 1.58 | 1.31 | 1.29 | core extracted |
-| WL rise 10-90% (ps) | <= 150 | 88 | 113 | 70 | 90 | 120 | core extracted |
+| Energy per access, against the limit and 15% under it | <= 0.25 pJ, <= 0.2125 pJ | 0.207 | - | - | - | - | core extracted |
+| WE falling to CLK falling at the core (D2) | >= 0.3 ns | 1.10 | 1.10 | 1.10 | 1.10 | 1.10 | core extracted |
+| Low bitline while the wordline writes (D3) | <= 10 mV | 9.7 | 7.1 | **13.5** | 8.2 | 8.6 | core extracted |
+| Highest bitline in a write (R8) | <= 1.6 V | 1.44 | 1.30 | 1.58 | 1.31 | 1.29 | core extracted |
+| Writes that disturb DOUT (R5) | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
+| Isolation off before the tail conducts, ps (D10) | >= 0 | 89 | 169 | 54 | 131 | 121 | core extracted |
+| WL against VWLM at mid-pulse, floor and VDD (D6) | <= 10 mV | 0 | 0.56 | 0.014 | 0.002 | 0.0041 | core extracted |
+| WL over VWLM after a TM or VWLM change (R3) | <= 10 mV | 3.4 | 5.3 | 2.7 | 4.3 | 3.1 | core extracted |
+| WL over VWLM in the trip staircase (R3) | <= 10 mV | 3.2 | 3.8 | 2.9 | 3.0 | 3.2 | core extracted |
+| WL over VDD in normal writes and reads (R3) | <= 10 mV | 2.6 | 4.3 | 2.3 | 4.6 | 2.4 | core extracted |
+| WL rise, 10-90% | <= 150 ps | 88 | 113 | 70 | 90 | 120 | core extracted |
+| Trip search: every step 30 mV above the DC trip flips (R1) | >= 1 | 1 | 1 | 1 | 1 | 1 | core extracted |
+| Trip search: no step below the DC trip flips (R1) | >= 1 | 1 | 1 | 1 | 1 | 1 | core extracted |
+| Lowest step that flipped, above the DC trip | <= 30 mV | 11.2 | 13.3 | 9.4 | 13.3 | 13.5 | core extracted |
+| Highest step that held, below the DC trip | <= 30 mV | 8.8 | 6.7 | 10.6 | 6.7 | 6.5 | core extracted |
+| Standby leakage, VWLM at VDD | <= 30 nA (stretch) | - | - | **165** | - | - | core extracted |
+| Amplifier input noise, .noise estimate | <= 1 mV (stretch) | 0.076 | 0.71 | 0.11 | 0.065 | 0.088 | core extracted |
+| 16 kbit macro write failure, error model | <= 32.3 ppm | 7e-111 | 9e-47 | 7e-195 | 3e-44 | 4e-112 | model of the schematic cell and the extracted core |
+<!-- end make docs: column -->
 
-| Figure | Limit | ss, -40 C | ss, 85 C |
-|---|---|---|---|
-| Bitline split at SAE | >= 60 mV (budget 120 mV) | 157 mV | 152 mV |
-| Read access, WL 50% to DOUT 50% | <= 3 ns | 1.18 ns | 1.17 ns |
+Read timing is judged at the slow corner, at both ends of the temperature
+range:
 
-Energy per access at tt, averaged over the pattern, is 0.207 pJ against
-0.25 pJ (core extracted), 17.2% under the limit (the design aims at 15%).
-The 40 offset samples of CI give 6.2-6.7 mV; 200 samples at tt give 5.78 mV
-(`signoff sim signoff/yansa_sense.toml sa_offset --corner tt --samples 200`),
-and the error model 5.4-5.6 mV: the 40-sample draw lies high.
-The AWNM sigma at tt is 39.4 mV (100 samples). Conventional WNM at WL = VDD
-has a mean of 406 to 483 mV and a sigma of 9 to 11 mV over the corners: its
-small sigma comes from the linear access region that AWNM avoids.
+<!-- begin make docs: read -->
+From `signoff run signoff/yansa.toml` of 2026-12-24 on a clone of the design before the symmetric-core changes (commit 29f42f7), not a clean clone; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF FAIL: the bench cell_margin's post found no spicelib in 81 of its 500 runs (the package was installed while the run was under way), so the run has no bit-cell rows and no model goal. Values in docs/runs/yansa.csv.
+
+| Figure | Limit | ss, -40 C | ss, 85 C | Netlist |
+|---|---|---|---|---|
+| Bitline split at SAE, against the limit and the read budget | >= 60 mV, >= 120 mV | 157 | 152 | core extracted |
+| Read access, WL 50% to DOUT 50% | <= 3 ns | 1.178 | 1.168 | core extracted |
+| DOUT at the opposite rail before the timed read (D1) | >= 1 | 1 | 1 | core extracted |
+<!-- end make docs: read -->
+
+The 40 offset samples lie high. Over 200 samples at tt the offset sigma is
+5.78 mV (`signoff sim signoff/yansa_sense.toml sa_offset --corner tt
+--samples 200`, 2026-12-23), and the error model's estimate below is lower
+still. The leakage is dominated by the write driver's 10 um pull-downs and
+the column select, both sized for the low bitline while writing. The noise
+is an estimate from `.noise` in the tracking phase (D13 in
+doc/design_review.rst).
 
 A read of a 0 at the slowest read corner, with the extracted core (made by
-`make read-plot`, tools/plot_read.py): BL develops 150 mV by the time SAE
-rises, the isolation pair lifts sal and salb as it turns off, and the latch
-resolves within 0.3 ns.
+`make read-plot`, tools/plot_read.py): BL develops its split by the time
+SAE rises, the isolation pair lifts sal and salb as it turns off, and the
+latch resolves within 0.3 ns.
 
 ![Read at ss, 85 C](read_ss.png)
 
@@ -138,24 +189,25 @@ below are from `signoff sim signoff/yansa.toml model` at each corner
 | AWNM sigma (mV) | 42.3 | 39.6 | 43.7 | 41.7 | 41.2 |
 | AWNM mean/sigma | 23.4 | 15.9 | 30.6 | 15.5 | 23.5 |
 | Offset sigma (mV) | 5.51 | 5.41 | 5.64 | 5.41 | 5.51 |
-| 16 kbit macro write failure (ppm), row at most 32.3 | 7e-111 | 9e-47 | 7e-195 | 3e-44 | 4e-112 |
-| 16 kbit macro yield | 1 | 1 | 1 | 1 | 1 |
 
-The bound of 32.3 ppm is what an AWNM mean/sigma of exactly 6.0 would give
-over 16 kbit written both ways. The model also checks that the nominal cell
-still follows the table's line (its own slope within 10% of alpha, 0.3-0.4%
-at every corner). A changed cell that does not is reported as a failed macro
-until its own table is made with `make wlm-table`. Against 1000 transistor samples (`make
-mc-1000`, docs/mc1000.md) the model's AWNM sigma is 2.7% high at tt and 2.2%
-high at sf, inside the sampling error of 2.2%; against CI's 100 samples it
-is 7.3% high at tt (the agreement goal allows 15%). The model's split at SAE
-is optimistic, because it holds the read current constant over a fixed
-0.2 ns; its sense failure is shown for completeness, and the measured split
-(152 mV at ss) is the figure to use.
+The model's 16 kbit macro write failure at each corner is the row
+macro_write_yield in the results by corner. Its bound is what an AWNM
+mean/sigma of exactly 6.0 would give over 16 kbit written both ways. The
+model also checks that the nominal cell still follows the table's line (its
+own slope within 10% of alpha, 0.3-0.4% at every corner). A changed cell
+that does not is reported as a failed macro until its own table is made with
+`make wlm-table`. Against 1000 transistor samples (`make mc-1000`) the
+model's AWNM sigma agrees with the Monte Carlo within its sampling error at
+tt and sf (docs/mc1000.md). The specification's goal holds the model's sigma
+at tt within 15% of the 100 transistor samples' sigma (the AWNM sigma in the
+bit-cell table). The model's split at SAE is optimistic, because it holds
+the read current constant over a fixed 0.2 ns; its sense failure is shown
+for completeness, and the measured split in the results is the figure to
+use.
 
 Conventional WNM at WL = VDD is the wrong measure of write yield here: its
-sigma of about 10.5 mV comes from the access device in its linear region and
-says nothing about the tail that matters at low wordline. On
+small sigma (docs/mc1000.md) comes from the access device in its linear
+region and says nothing about the tail that matters at low wordline. On
 normal-probability axes conventional WNM shows no tail on its small side in
 1000 samples, at tt or sf.
 
@@ -171,57 +223,36 @@ AWNM = WNM(WLm) + alpha (VDD - WLm). WLm and alpha come from 100 samples a
 corner on seeds disjoint from CI's (benches/cell_margin_wlm.csv, made by
 `make wlm-table`):
 
-| Corner | WLm (V) | alpha | Fit window (V) |
-|---|---|---|---|
-| tt | 0.780 | 2.236 | +-0.020 |
-| ss | 0.830 | 2.145 | +-0.020 |
-| ff | 0.740 | 2.245 | +-0.010 |
-| sf | 0.840 | 2.242 | +-0.020 |
-| fs | 0.665 | 2.180 | +-0.020 |
+| Corner | WLm (V) | alpha | Fit window (V) | Range common to all samples (V) |
+|---|---|---|---|---|
+| tt | 0.780 | 2.236 | +-0.020 | 0.700-0.860 |
+| ss | 0.830 | 2.145 | +-0.020 | 0.730-0.935 |
+| ff | 0.740 | 2.245 | +-0.010 | 0.705-0.780 |
+| sf | 0.840 | 2.242 | +-0.020 | 0.745-0.930 |
+| fs | 0.665 | 2.180 | +-0.020 | 0.605-0.725 |
 
 ![WNM against WL](wnm_vs_wl.png)
 
 On silicon a tester sets TM high and steps VWLM. At each step it writes the
 opposite data into a row (the wordline now rises only to VWLM) and reads the
 row back at full wordline with TM low. The lowest VWLM that still flips the
-cell is its write trip, the WL at which its WNM(WL) crosses zero. Because
-the nominal trip lies inside the linear range at every corner (the table's
-ranges run 0.70-0.86 V at tt, 0.605-0.725 V at fs), a trip WL_trip converts
-to AWNM through the corner's line, AWNM = alpha (VDD - WL_trip), and the
-trips of many cells give the mean/sigma. The test-mode bench
-(benches/write_trip.sp) runs exactly this search on the nominal cell in 20 mV
-steps. In the CI run every step below the DC trip held and every step 30 mV
-or more above it flipped; the transient trip lay within 13.5 mV of the DC
-trip at every corner:
-
-| Corner | DC trip (mV) | Lowest step flipped | Highest step held |
-|---|---|---|---|
-| tt | 759.1 | +11.2 | -8.8 |
-| ss | 789.2 | +13.3 | -6.7 |
-| ff | 723.9 | +9.5 | -10.6 |
-| sf | 794.2 | +13.3 | -6.7 |
-| fs | 639.1 | +13.5 | -6.5 |
-
-The underdrive path holds the wordline within 0.6 mV of VWLM at mid-pulse
-(ss, 0.45 V floor) and no more than 5.3 mV above it until the wordline is
-back down.
-
-## Stretch figures
-
-| Figure | Aim | Result | Source |
-|---|---|---|---|
-| Standby column leakage, ff 1.32 V 85 C | <= 30 nA | 165 nA | CI run, core extracted |
-| Amplifier input noise (.noise estimate) | <= 1 mV | 0.71 mV (ss) | signoff sim sa_noise, every corner, core extracted |
-
-The leakage is dominated by the write driver's 10 um pull-downs and the
-column select, both sized for the low bitline while writing.
+cell is its write trip, the WL at which its WNM(WL) crosses zero. The
+nominal cell's DC trip lies inside the common linear range at every corner,
+from 0.636 V at fs to 0.791 V at sf (trip_dc_mv, printed by write_trip in the
+signoff run of 2026-12-24). So a trip WL_trip converts to AWNM through the
+corner's line, AWNM = alpha (VDD - WL_trip), and the trips of many cells
+give the mean/sigma. The test-mode bench (benches/write_trip.sp) runs exactly this
+search on the nominal cell in 20 mV steps about its DC trip. The results by
+corner show that every step below the DC trip held and every step 30 mV or
+more above it flipped, with the nearest steps on either side and the
+wordline's kick over VWLM in the underdrive pulses.
 
 ## Not yet met
 
 signoff/pending lists every open item with its reason and attempts. At this
 release:
 
-- The low bitline while writing reaches 13.5 mV at ff (limit 10 mV), after
+- The low bitline while writing (row write_bl) misses its limit at ff, after
   three recorded sizings of select and driver.
 - The replica-bitline self-timed sense enable is the next design; today SAE
   is one fixed delay from the bench.
