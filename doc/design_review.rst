@@ -2,21 +2,140 @@ Yansa design review
 ===================
 
 Each case below was found by reading the design against its requirements and
-is kept with the run or row that covers it. Rows named here are in
-``signoff/yansa.toml`` or ``signoff/yansa_sense.toml``; figures name their run
-and say whether they come from the schematic or the extracted core.
+is kept with its fix and the run or row that covers it. Rows named here are
+in ``signoff/yansa.toml`` or ``signoff/yansa_sense.toml``. The figures of the
+present design are in the result tables of ``docs/datasheet.md``, which name
+their run; a figure given here belongs to the case or to the history of its
+fix and says where it comes from.
+
+Cases from the design review of the plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 32 28 12
+
+   * - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - D1: the sense latch and DOUT followed the bitlines without a
+       decision, so a write with SAE low could set DOUT and a latch could
+       power up mid-rail.
+     - The isolation gate is set by SAE or WE (a set-reset stage since R5),
+       and the column select is gated by the isolation, so a bitline falls
+       only once the latch is isolated. The DOUT latch's set and reset
+       stacks are gated by SAE, and every bench sets cells and latches with
+       ``.ic``.
+     - ``read_timing`` reads an opposite-data row first and withholds
+       ``access_ns`` unless DOUT starts within 10% of the opposite rail (row
+       ``dout_pre``, ss at -40 and 85 C); the column writes and then reads
+       row 15 back to back; row ``pattern_tt``.
+     - shown; R13 found that ``dout_pre`` passes without the first read
+   * - D2: WE overlapped precharge, so precharge fought the column select
+       and driver in every write.
+     - WE rises 0.3 ns after CLK and falls 1.1 ns before it.
+     - row ``we_clk_gap`` (at least 0.3 ns at the core's pins), every corner
+     - shown
+   * - D3: the real write path lifts the low bitline, while ``cell_margin``
+       assumes 0 V.
+     - Column select 8/0.13 (about 75 ohm at sf) and driver 10/0.13 (about
+       80 ohm). The write's wordline rises 0.5 ns after WE, once the bitline
+       is down, and a PMOS keeper holds the high bitline at VDD.
+     - row ``write_bl`` (at most 10 mV), every corner
+     - open: missed at ff, on ``signoff/pending`` with three sizings
+   * - D4: the largest square in one opening is the wrong write margin and
+       jumps at zero.
+     - ``yansa.margins.wnm`` takes the minimum of the signed 45-degree gap
+       over the channel past its mouth, over sqrt(2); read SNM reports each
+       lobe.
+     - ``tests/test_margins.py``: a pair shifted through touching gives one
+       line through zero in both curve orders, known squares in both orders,
+       asymmetric lobes not swapped
+     - shown by pytest
+   * - D5: a per-sample alpha changes the statistic, and the fit window can
+       leave the linear range.
+     - One WLm and alpha per corner in ``benches/cell_margin_wlm.csv``, made
+       by ``make wlm-table``; the WL grid runs in 5 mV steps from VDD - 0.85 V
+       to VDD + 0.02 V.
+     - rows ``awnm_fit_window``, ``awnm_range_end`` and
+       ``awnm_alpha_track``, every corner; ``docs/wnm_vs_wl.png``
+     - shown; the common range is under R4
+   * - D6: the underdrive path dies at low VWLM.
+     - The driver PMOS and the gate's PMOS have their n-well on VWL, the
+       header's well is on VDD, and the gate PMOS is 8/0.20; ``t_tm_wl`` =
+       2 ns. The floor is 0.45 V since R2.
+     - rows ``wl_underdrive`` and ``wl_peak_over``, every corner
+     - shown
+   * - D7: linear sensitivities break on two-sided figures.
+     - ``cell_margin`` prints each read SNM lobe and each lobe's mean/sigma
+       is held to 5.0. The model takes each lobe as its own Gaussian and
+       refuses a slope whose one-sided values differ by more than 10%.
+     - rows ``rsnm_q1_mu_sigma`` and ``rsnm_q0_mu_sigma``;
+       ``tests/test_model.py`` (unequal slopes refused in both orders, lobes
+       apart)
+     - shown
+   * - D8: a near-minimum cell misses AWNM at sf, cold.
+     - Access 0.28/0.13, pull-down 0.50/0.13, pull-up 0.15/0.20.
+     - row ``awnm_mu_sigma``, 100 samples, every corner
+     - shown
+   * - D9: the agreement budget sits inside the sampling noise of a
+       100-sample sigma.
+     - ``make mc-1000`` runs 1000 fixed-seed samples of the cell at tt and sf
+       (``docs/mc1000.md`` and ``docs/mc1000.csv``).
+     - the model against the 1000 samples in ``docs/mc1000.md``; the goal
+       ``model_awnm_sigma_error_pct`` against the 100 samples of the run
+     - measured
+   * - D10: the offset budget needs a large latch, and isolation mismatch
+       leaks in.
+     - Latch NMOS 4.0/0.3 (1.2 um2) and PMOS 1.0/0.3, drawn
+       dummy-ABBABAAB-dummy with the PMOS and isolation pairs as mirror
+       images; the tail is enabled by AND(SAE, iso).
+     - rows ``iso_before_tail``, ``sa_offset_sigma`` and
+       ``sa_offset_mean`` (40 samples, every corner, extracted core);
+       ``latch_cap_match`` in ``signoff/yansa_sense.toml``
+     - shown; ``sa_offset`` reads DOUT at the end of SAE's high time (an
+       earlier read kept the previous bit and leant +5.7 mV at ss)
+   * - D11: the CI budget of 10 minutes was not credible.
+     - One ngspice run per sample (``sa_offset``'s trim search by
+       alterparam), resolving 0.3 mV in 8 steps over +-40 mV with a 20 ps
+       step limit. The circuit faults aim at ``read_timing`` and the model,
+       the layout fault at LVS.
+     - CI on a clean clone with an empty HOME, its time in the README
+       (faults caught: swapped DOUT inputs by ``read_access``, the pull-up
+       width typo by ``macro_write_yield``, the latch pattern typo by LVS)
+     - measured
+   * - D12: the leakage split between cells and periphery was wrong.
+     - Driver PMOS 0.5/0.30 and logic PMOS at L 0.30; NMOS at L 0.13, because
+       in this kit a longer NMOS leaks more.
+     - row ``standby_leakage`` (stretch) at ff
+     - open: the stretch row misses; the write driver's 10 um pull-downs and
+       the column select dominate
+   * - D13: a ``.noise`` run of a clocked latch misses the sampled noise.
+     - ``noise_mv`` is a tracking-phase ``.noise`` on sal and salb (kT/C)
+       with the input pair's noise, loop broken. The drawn core puts about
+       12 fF of wiring on each of sal and salb.
+     - row ``sa_noise`` (stretch, an estimate), every corner
+     - met as an estimate
+   * - D14: the energy budget counted the write twice and the read short.
+     - ``energy_pj`` comes from VDD and VWLM only; the input charge is
+       reported apart (``input_energy_pj``).
+     - rows ``energy`` and ``energy_margin`` at tt
+     - shown; above the plan's 0.10 pJ budget, inside the specification's
+       limit (the breakdown by net is in ``docs/failures.md``)
 
 Cases from the second reading of the plan
 -----------------------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 8 36 26
+   :widths: 28 8 30 24 10
 
    * - Failing case
      - Severity
      - Fix
      - Test or run
+     - State
    * - Read SNM scored by the smaller lobe: the minimum of two
        anti-correlated Gaussians has a smaller spread than either lobe, so
        lobes at 4.3 sigma each read about 5.0 as a minimum.
@@ -24,6 +143,7 @@ Cases from the second reading of the plan
      - ``cell_margin`` prints each lobe; each lobe is held to mean/sigma 5.0
        on its own.
      - rows ``rsnm_q1_mu_sigma`` and ``rsnm_q0_mu_sigma`` at every corner
+     - shown
    * - A committed alpha that no row compares with the present cell: a
        changed cell moves the true alpha while the table stays, and the
        extrapolation over VDD - WLm overstates AWNM.
@@ -31,6 +151,7 @@ Cases from the second reading of the plan
      - each sample fits its own alpha over the table's window and prints
        ``alpha_dev_pct``.
      - row ``awnm_alpha_track`` (mean within +-1 %) at every corner
+     - shown
    * - The test mode writing above VWLM right after a switch: a wordline
        that rises soon after TM rises starts above VWLM while VWL discharges.
      - major
@@ -38,32 +159,37 @@ Cases from the second reading of the plan
        the next wordline rise.
      - row ``wl_peak_over``: the column bench switches exactly ``t_tm_wl``
        before the wordline
+     - shown
 
 Cases from the review of the first landed column
 ------------------------------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 8 36 26
+   :widths: 28 8 30 24 10
 
    * - Failing case
      - Severity
      - Fix
      - Test or run
+     - State
    * - R1: the test mode never flips a cell; its cycles rewrote the data the
        row already held.
      - major
      - ``benches/write_trip.sp`` writes the opposite data through the
        underdrive path on a 20 mV VWLM staircase around the nominal cell's DC
-       trip and reads each step back at full wordline.
+       trip (its WNM(WL) zero crossing, from forced sweeps in the same deck)
+       and reads each step back at full wordline through DOUT.
      - rows ``write_trip_flips``, ``write_trip_fails``,
        ``write_trip_flip_gap`` and ``write_trip_hold_gap``, every corner
+     - shown
    * - R2: the 0.6 V underdrive floor lay inside the fs fit window, so no
        trip below WLm could be searched there.
      - major
      - floor 0.45 V; a per-row NMOS pull-up and a 2/0.30 gate NMOS carry
        WL to VWLM at ss, -40 C.
      - rows ``wl_underdrive`` and ``wl_peak_over`` at the new floor
+     - shown
    * - R3: the wordline kicked above VWLM as each pulse ended (0.72 V at a
        0.6 V floor, 1.38 V at VDD, tt), so a trip within 0.12 V above VWLM
        could be written in the kick.
@@ -72,28 +198,35 @@ Cases from the review of the first landed column
        turns off); the peak is judged until WL is below 10% of VDD.
      - rows ``wl_peak_over``, ``wl_peak_over_steps``, ``wl_peak_vdd``,
        ``wl_rise``, every corner
+     - shown; the standby leakage rose by 41 nA at ff with it
    * - R4: the AWNM window was made from the CI seeds, so its rows passed by
        construction; each sample's linear section ended about 100 mV above
        WNM = 0.
      - major
-     - QB is forced from -0.35 VDD so the neck stays on both curves; the
-       table comes from seeds 10001-10100 with a 25 mV guard band.
+     - QB is forced from -0.35 VDD so the neck stays on both curves, and a
+       neck on a curve's end is kept out of the linear range; the table
+       comes from seeds 10001-10100 with a 25 mV guard band.
      - rows ``awnm_fit_window``, ``awnm_range_end``, ``awnm_neck_clear``,
        ``awnm_alpha_track`` on the CI seeds; pytest
+     - shown; the common range is 65-205 mV wide over the corners (25-60 mV
+       before), narrowest at ff
    * - R5: after every write, isolation reconnected a latch node to the
        floating low bitline for about 1 ns (0.60 V at tt), and DT/DC rose
        while SAE was low.
      - major
-     - the isolation gate, set by SAE or WE and reset only while CLK is
-       low, holds isolation off until precharge.
+     - the isolation gate, set by SAE or WE and reset only while CLK, SAE
+       and WE are all low, holds isolation off until precharge; a keeper
+       holds its node between.
      - row ``write_dout_hold``: the column bench checks DOUT after every
        write, at every corner
+     - shown
    * - R6: the 50% divider hung on the IP's VDD (3% of energy), and standby
        was measured with VWLM at the floor.
      - minor
      - the divider is on the bench supply; standby runs with VWLM at VDD,
        and the floor case is printed apart (``standby_floor_na``).
      - rows ``energy`` and ``standby_leakage``
+     - shown
    * - R7: the wordline stayed on 0.2 ns past SAE and the read swung the
        bitline nearly fully (343 mV split at ss).
      - major
@@ -104,19 +237,114 @@ Cases from the review of the first landed column
        beside the select and isolation rows it drives.
      - rows ``split_budget`` (120 mV at ss, both ends) and ``energy_margin``
        (0.2125 pJ, 15% under the limit) on the extracted core
+     - met
    * - R8: the column select's gate overlap kicks the floating high bitline
        above VDD in every write (1.40 V at tt).
      - minor
-     - recorded at every corner; it stays under the kit's 1.6 V limit for
-       sg13_lv (1.53 V at ff, schematic), so the select is unchanged.
+     - recorded at every corner; it stayed under the kit's 1.6 V limit for
+       sg13_lv (1.53 V at ff on the schematic), so the select was unchanged.
      - row ``bl_peak`` at every corner
+     - shown; reopened as R14
    * - R9: a good wl_underdrive_mv near zero was taken as a figure lacking
        its unit prefix.
      - minor
      - ``as_printed = ["wl_underdrive_mv"]`` on the column bench.
      - row ``wl_underdrive`` measured at every corner
+     - shown
    * - R10: ``make test`` stopped at once in a fresh Python environment.
      - minor
      - ``make test`` installs the pinned ``requirements.txt`` first; CI
        uses the same file.
      - ``make test`` in a fresh virtual environment
+     - shown
+
+Cases from the review of the drawn core, the model and the datasheet
+--------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 30 24 10
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R11: the drawn core leans by about 8 mV towards reading 0 (ss,
+       1.08 V, 85 C). As CLK rises BLB is kicked 8.0 mV more than BL,
+       because the extraction gives BLB-CLK 0.79 fF against BL-CLK 0.28 fF,
+       and the read-0 and read-1 splits differ by 14 mV at ss, -40 C. The
+       offset rows cannot see it, because ``sa_offset`` drives the bitlines
+       through 3 kohm.
+     - major
+     - symmetric routing of the sense core: every clocked track (CLK, SAE,
+       iso, WE, csel) at equal distance from BL and BLB, or crossed at the
+       axis.
+     - row ``read_lean`` (half the difference of the read-0 and read-1
+       splits) within +-2 mV at ss, both ends; the largest coupling
+       difference of each clocked net to BL/BLB and to sal/salb within
+       0.1 fF
+     - open
+   * - R12: the latch nodes are coupled to each other by 4.6 fF of wiring
+       (about 11 fF from each node to everything else). While isolation
+       conducts it drags the high side down with the low one, and it slows
+       regeneration (ss, 85 C). ``latch_cap_match`` compares only each
+       node's total.
+     - major
+     - latch nodes shielded: a grounded track between sal and salb, or one
+       of them on another level where they run side by side.
+     - row ``latch_cross_cap_ff`` (the sal-salb capacitance) at most 1 fF;
+       ``read_timing`` at ss
+     - open
+   * - R13: ``dout_pre`` passes whatever the first read does; with the
+       first read removed, ``read_timing`` at ss, 85 C still prints
+       ``dout_pre_ok = 1`` from the values that ``.ic`` sets.
+     - major
+     - DOUT start state: each DOUT latch starts at the value the timed read
+       will produce, so the first read must flip it and ``dout_pre`` can
+       fail.
+     - a recorded run with the first read removed, which must fail
+       ``dout_pre``
+     - open
+   * - R14: the bitline kick was recorded, not reduced. At ff, 1.32 V the
+       high bitline peaks 11 mV under the kit's 1.6 V (VGD_MAX, VDB_MAX for
+       sg13_lv) in every write, and the fifteen unselected access devices
+       see it.
+     - major
+     - high bitline within VDD + 0.1 V: a driven or clamped high side, a
+       slower column-select edge or less select overlap.
+     - row on ``bl_over_vdd_mv`` at most 100 mV at every corner and the ff,
+       1.32 V, -40 C crossing; ``soa_excursions`` (ngspice's
+       safe-operating-area warnings over the pattern) 0
+     - open
+   * - R15: the 16 kbit figures rest on a Gaussian extrapolated far past
+       where it was checked. At tt a cell fails only once its trip moves
+       442 mV, 340 mV past the top of the fitted linear range, while the
+       1000-sample run checks the Gaussian to about 3.2 sigma; the mean
+       leaves out the write path's systematic terms.
+     - major
+     - model yields stated as bounds over the checked range (for example
+       below 32.3 ppm, mean/sigma at least 15.5, Gaussian checked to
+       3.2 sigma), with the systematic terms in the mean.
+     - a model test that refuses or caps a tail beyond the checked z; the
+       datasheet's yield table
+     - open
+   * - R16: figures stated in several documents disagreed (standby leakage,
+       noise, the low bitline, the model's error), each labelled as the same
+       CI run.
+     - minor
+     - the result tables of the README and the datasheet are written by
+       ``tools/make_docs.py`` (``make docs``) from one run's values in
+       ``docs/runs/``, each naming its run; every other figure is stated
+       once.
+     - ``make docs``; ``.ci/run`` fails when the tables differ from the
+       generator and the committed values
+     - fixed
+   * - R17: on a fresh clone ``make column`` stopped with "there is no file
+       build/layout/yansa_sense.gds", because nothing built the drawn core
+       first (CI runs ``make layout`` itself).
+     - minor
+     - every make target that simulates the core (``column``,
+       ``crossings``, ``read-plot``, ``signoff``) depends on ``layout``.
+     - ``make test`` and ``make column`` on a fresh clone with an empty HOME
+     - fixed

@@ -99,7 +99,7 @@ Cause: WLB rising couples into WL through the driver's gate-drain overlap; at
 the 0.6 V floor WL kicks to about 0.73 V for a few tens of ps after WLB rises,
 as the pulse ends. A window running past WLB's rise reported it as overshoot.
 Fix: the pulse for wl_peak_over_mv runs from the TM or VWLM change to WLB's
-rise at the bench source. The kick itself is listed in docs/review.md as open.
+rise at the bench source. The kick itself is case R3 in doc/design_review.rst.
 
 ## Write margin: the mouth of the channel taken at its far end
 Cause: taking the mouth of the write channel at the largest gap moved it to
@@ -123,7 +123,7 @@ section; at fs, 1.08 V, 85 C the samples' zero crossings spread over 90 mV
 (WNM sigma 38 mV at 0.62 V), against a 110 mV wide linear section. With a
 10 mV WL grid only 0.60-0.61 V was common to all 100 samples.
 Fix: a 5 mV WL grid; the table's fit window shrinks to the common range
-(fs: WLm 0.605 V, window +-10 mV). Still narrow: listed in docs/review.md.
+(fs: WLm 0.605 V, window +-10 mV). Still narrow: cases D5 and R4 in doc/design_review.rst.
 
 ## AWNM: the forced sweep cut the write channel short
 Cause: the neck of the entry above was a measurement artefact. Inverter A's
