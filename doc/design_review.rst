@@ -277,25 +277,32 @@ Cases from the review of the drawn core, the model and the datasheet
        offset rows cannot see it, because ``sa_offset`` drives the bitlines
        through 3 kohm.
      - major
-     - symmetric routing of the sense core: every clocked track (CLK, SAE,
-       iso, WE, csel) at equal distance from BL and BLB, or crossed at the
-       axis.
-     - row ``read_lean`` (half the difference of the read-0 and read-1
-       splits) within +-2 mV at ss, both ends; the largest coupling
-       difference of each clocked net to BL/BLB and to sal/salb within
-       0.1 fF
-     - open
+     - the keeper tracks swap levels on the axis, a free level away from
+       CLK; the precharge and select rows mirror their tracks' spans;
+       grounded Metal3 columns flank BL and BLB through the control row.
+       Largest difference of a clocked net's coupling 0.05 fF (ten, to BL
+       and BLB), from 0.51 fF (CLK).
+     - row ``read_lean`` within +-2 mV at ss, both ends: -0.03 and -0.06 mV
+       (from 7.19 and 6.99 mV on the old core, same deck); row
+       ``clock_coupling_match`` (``latch_caps``) within 0.1 fF; planted
+       layout fault ``bitline_shields_one_side`` fails it
+     - fixed
    * - R12: the latch nodes are coupled to each other by 4.6 fF of wiring
        (about 11 fF from each node to everything else). While isolation
        conducts it drags the high side down with the low one, and it slows
        regeneration (ss, 85 C). ``latch_cap_match`` compares only each
        node's total.
      - major
-     - latch nodes shielded: a grounded track between sal and salb, or one
-       of them on another level where they run side by side.
-     - row ``latch_cross_cap_ff`` (the sal-salb capacitance) at most 1 fF;
-       ``read_timing`` at ss
-     - open
+     - grounded Metal2 tracks between the latch row's sal and salb levels,
+       grounded Metal3 columns between and beside the sal and salb columns,
+       a grounded Metal1 strip between the pair's facing drains, the
+       crossovers replaced by one Metal4 link a net over a supply rail, and
+       the isolation row reordered so that no sal drain faces a salb one.
+       0.91 fF, with 11.8 fF from each node to the rest (was 4.64 and 7.3);
+       the differential load falls from 16.6 to 13.6 fF.
+     - row ``latch_cross_cap`` at most 1 fF; planted layout fault
+       ``latch_shield_dropped`` fails it (1.67 fF); ``read_timing`` at ss
+     - fixed
    * - R13: ``dout_pre`` passes whatever the first read does; with the
        first read removed, ``read_timing`` at ss, 85 C still prints
        ``dout_pre_ok = 1`` from the values that ``.ic`` sets.
@@ -303,9 +310,11 @@ Cases from the review of the drawn core, the model and the datasheet
      - DOUT start state: each DOUT latch starts at the value the timed read
        will produce, so the first read must flip it and ``dout_pre`` can
        fail.
-     - a recorded run with the first read removed, which must fail
-       ``dout_pre``
-     - open
+     - the run with the first read removed (ss, 85 C, extracted core):
+       DOUT sits at 0 and 1.08 V where it must be at the opposite rails, the
+       timed read finds no DOUT edge, and ``dout_pre`` is not measured, so
+       it fails; with the read in place ``dout_pre_ok = 1`` at both ends
+     - fixed
    * - R14: the bitline kick was recorded, not reduced. At ff, 1.32 V the
        high bitline peaks 11 mV under the kit's 1.6 V (VGD_MAX, VDB_MAX for
        sg13_lv) in every write, and the fifteen unselected access devices
@@ -326,9 +335,13 @@ Cases from the review of the drawn core, the model and the datasheet
      - model yields stated as bounds over the checked range (for example
        below 32.3 ppm, mean/sigma at least 15.5, Gaussian checked to
        3.2 sigma), with the systematic terms in the mean.
-     - a model test that refuses or caps a tail beyond the checked z; the
-       datasheet's yield table
-     - open
+     - the model reads no tail beyond mean/sigma 6.001 (the specification's
+       own extrapolation; the 1000-sample run checks 3.17), so every yield
+       is a bound; its write mean is AWNM less a 15 mV low bitline and a
+       30 mV transient trip times alpha. pytest caps a tail at z = 20 and
+       picks the worse of two lobes in both orders; the datasheet's yield
+       table
+     - fixed
    * - R16: figures stated in several documents disagreed (standby leakage,
        noise, the low bitline, the model's error), each labelled as the same
        CI run.
