@@ -1,6 +1,14 @@
 # yansa_sense layout: the sense core from the kit's device cells
+import atexit
 import os
+import shutil
 import sys
+import tempfile
+
+# The kit's PCell library writes and removes fixed-name modules in the temp
+# folder as it loads; a private one keeps parallel builds apart.
+tempfile.tempdir = tempfile.mkdtemp(prefix="yansa-pycell-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
@@ -18,8 +26,8 @@ DEVICES = {
     "pc1":  ("pmos", 1.0, 0.13, 1, 1, "BL", "CLK", "VDD"),
     "pc2":  ("pmos", 1.0, 0.13, 1, 1, "BLB", "CLK", "VDD"),
     "eq":   ("pmos", 0.5, 0.13, 1, 1, "BLB", "CLK", "BL"),
-    "kp1":  ("pmos", 0.5, 0.13, 1, 1, "BL", "BLB", "VDD"),
-    "kp2":  ("pmos", 0.5, 0.13, 1, 1, "BLB", "BL", "VDD"),
+    "cp1":  ("pmos", 1.0, 0.13, 1, 1, "BL", "cselb", "WBL"),
+    "cp2":  ("pmos", 1.0, 0.13, 1, 1, "BLB", "cselb", "WBLB"),
     "cs1":  ("nmos", 8.0, 0.13, 8, 1, "BL", "csel", "WBL"),
     "cs2":  ("nmos", 8.0, 0.13, 8, 1, "BLB", "csel", "WBLB"),
     "iso1": ("pmos", 1.0, 0.13, 1, 1, "sal", "iso", "BL"),
@@ -74,9 +82,9 @@ LATCH = "ABBABAAB"
 LATCH_AXIS = 0.36    # extra room on the axis, where a grounded Metal1 strip runs
 SHIELD = "shield"    # a grounded Metal2 track across the block
 ROWS = [
-    ("precharge", "pmos", ["kp1", "pc1", "eq", "~pc2", "~kp2"],
-     [["BL", "BLB"]],
-     [["CLK"], [], ["BL<", "BLB>"], ["BLB<", "BL>"]]),
+    ("precharge", "pmos", ["cp1", "pc1", "eq", "~pc2", "~cp2"],
+     [["BL", "BLB"], ["WBL", "WBLB"]],
+     [["CLK"], ["cselb"]]),
     ("select", "nmos", ["cs1", "~cs2"],
      [["BL", "BLB"], ["WBL", "WBLB"]],
      [["csel"]]),
@@ -289,29 +297,6 @@ class Row:
             self.spans[zone, net] = (k, a, b)
         return hits
 
-    def crossover(self, zone, jumper, jog, e=0.6):
-        ys = self.zones[zone][1]
-        kl, _, xl = self.spans[zone, jumper + "<"]
-        kr, xr, _ = self.spans[zone, jumper + ">"]
-        yl, yr = ys[kl], ys[kr]
-        box("Metal2", xl, yl - 0.1, -e + 0.145, yl + 0.1)
-        box("Metal2", e - 0.145, yr - 0.1, xr, yr + 0.1)
-        box("Metal3", -e - 0.2, min(yl, yr) - 0.2, -e + 0.2, max(yl, yr) + 0.2)
-        box("Metal3", e - 0.2, yr - 0.2, e + 0.2, yr + 0.2)       # Metal3 area
-        via("Via2", -e, yl)
-        via("Via2", e, yr)
-        for x in (-e, e):
-            via("Via3", x, yr)
-            box("Metal4", x - 0.145, yr - 0.145, x + 0.145, yr + 0.145)
-        box("Metal4", -e, yr - 0.1, e, yr + 0.1)
-        _, jog_right, _ = self.spans[zone, jog + ">"]
-        _, _, jog_left = self.spans[zone, jog + "<"]
-        box("Metal2", -0.145, yl - 0.1, jog_right, yl + 0.1)
-        box("Metal2", jog_left, yr - 0.1, 0.145, yr + 0.1)
-        box("Metal3", -0.1, min(yl, yr) - 0.145, 0.1, max(yl, yr) + 0.145)
-        for y in (yl, yr):
-            via("Via2", 0, y)
-
     def shields(self, x1, x2):
         # from the VSS strap on the left to short of the VDD strap
         for levels, ys in self.zones.values():
@@ -452,9 +437,6 @@ for k, row in enumerate(rows):
         # grounded Metal1 on the axis between the facing drains of the pair
         box("Metal1", -0.08, row.bar + 0.25, 0.08, row.rail)
 
-# The keeper gates' tracks swap levels on the axis, so that BL and BLB each
-# run half their length beside CLK.
-rows[names.index("precharge")].crossover("gate", "BL", "BLB")
 for net, row_name in LINKS.items():
     y = rows[names.index(row_name)].rail
     xs = sorted(x for n, x, _ in COLUMNS if n == net)

@@ -7,13 +7,13 @@ xpc1 BL CLK VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 xpc2 BLB CLK VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 xeq BL CLK BLB VDD sg13_lv_pmos w=0.5u l=0.13u
 
-* bitline keeper
-* The column select's gate overlap kicks the floating high bitline above VDD
-* as a write starts; once the low side falls, this pair pulls the high side
-* back. 0.5/0.13 so it adds little load to a read, where it stays off until
-* the split passes |Vtp|.
-xkp1 BL BLB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xkp2 BLB BL VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* high-side pass, gate cselb
+* The select's NMOS never conducts on the high side, so the kick of its 8 um
+* gate (and of precharge and isolation turning off) would float that bitline
+* up to 0.2 V over VDD; this pair holds it to the write line, which the
+* driver's holder keeps at VDD. 1.0/0.13: about 90 mV at ff (2 um, 75 mV).
+xcp1 BL cselb WBL VDD sg13_lv_pmos w=1.0u l=0.13u
+xcp2 BLB cselb WBLB VDD sg13_lv_pmos w=1.0u l=0.13u
 
 * column select, gate csel = AND(WE, iso)
 * 8/0.13 is about 75 ohm at sf, 1.08 V, -40 C: with the 80 ohm driver the low

@@ -31,6 +31,7 @@ WL_AFTER_SAE = 0.0  # read: the wordline falls as SAE rises
 T_SAMPLE = 9.6      # DOUT sampled at the end of each read cycle
 EDGE = 0.05         # bench source edges (the kit buffers then shape them)
 T_TM_WL = 2.0       # least time from a TM or VWLM change to the next WL rise
+VWLM_EDGE = 1.0     # a VWLM change takes at least this long, floor to VDD
 VWLM_FLOOR = 0.45   # underdrive floor
 TM_ROW = 5          # the row that the test-mode cycles use
 
@@ -78,17 +79,18 @@ def col16():
 class Wave:
     """A normalised (0..1) piecewise-linear bench waveform built from levels."""
 
-    def __init__(self, level):
+    def __init__(self, level, edge=EDGE):
         self.pts = [(0.0, level)]
+        self.edge = edge
 
     def set(self, t, level):
         last_t, last = self.pts[-1]
         if level == last:
             return
-        if t < last_t + EDGE:
+        if t < last_t + self.edge:
             raise ValueError(f"edges too close at {t} ns")
         self.pts.append((t, last))
-        self.pts.append((t + EDGE, level))
+        self.pts.append((t + self.edge, level))
 
     def pwl(self):
         return " ".join(f"{t:.3f}n {v:g}" for t, v in self.pts)
@@ -110,7 +112,7 @@ def bench_inputs(waves, prefix, pins, buf="sg13g2_buf_4"):
 def cycle_waves(ops, tm_events=()):
     """ops: list of ('w', row, d) or ('r', row); returns waves by signal name."""
     w = {"clk": Wave(0), "sae": Wave(0), "we": Wave(0), "d": Wave(0), "tm": Wave(0),
-         "vsel": Wave(0)}
+         "vsel": Wave(0, VWLM_EDGE)}
     for i in range(ROWS):
         w[f"wlb{i}"] = Wave(1)
     for k, op in enumerate(ops):
@@ -196,9 +198,16 @@ def column_deck():
         "* falling to CLK falling at the core's pins, D2), wl_underdrive_mv (wordline",
         "* at mid-pulse against VWLM, at the floor and at VDD, D6), wl_peak_over_mv",
         "* (highest wordline over VWLM in the whole pulse after each TM or VWLM change,",
-        "* until WL is below 10% of VDD).",
+        "* until WL is below 10% of VDD), bl_over_vdd_mv (highest bitline in a write",
+        "* over VDD, either side). benches/column_post.py adds soa_excursions.",
         COMMON_TOP,
-        "* VWLM: a bench supply through 50 ohm, at the floor, or VDD while vsel is high",
+        "* The kit's safe-operating-area checks (1.6 V on every terminal pair of the",
+        "* sg13_lv devices). The parameter must follow the model library, which sets it",
+        "* to 0; every model evaluation over a limit then prints a line in the log.",
+        ".param SWSOA=1",
+        "* VWLM: a bench supply through 50 ohm, at the floor, or VDD while vsel is high.",
+        f"* It slews over {VWLM_EDGE} ns, the least the datasheet allows: a 50 ps step",
+        "* kicks the transmission gate's own gates past the rails through its overlap.",
         f"Evwlm vwlm_s 0 VOL='{VWLM_FLOOR} + ({{vdd}} - {VWLM_FLOOR}) * v(vsel_n)'",
         "Rvwlm vwlm_s vwlm_r 50",
         "Vamvwlm vwlm_r vwlm 0",
@@ -230,7 +239,10 @@ def column_deck():
           "save v(vdd) i(vdd) v(vwlm) i(vamvwlm) v(vhalf) v(dout) v(clk) v(we)"
           " v(xcol.bl) v(xcol.blb) " + " ".join(f"v(xcol.wl{i})" for i in range(ROWS)) + " "
           + " ".join(f"i(vam{n})" for n, _ in pins),
-          f"tran 50p {t_end:.1f}n",
+          "* The SOA lines come from every model evaluation, Newton steps included: at",
+          "* a 50 ps step those on DT's and DC's edges pass 1.6 V while no accepted",
+          "* point does, so the step is held to 20 ps.",
+          f"tran 50p {t_end:.1f}n 0 20p",
           "meas tran vh find v(vdd) at=1n"]
     # energy over the pattern
     t_a, t_b = T0, T0 + n_pat * CYCLE

@@ -78,7 +78,9 @@ The sense-enable delay is one number, 0.40 ns after WLB falls, at every
 corner; the wordline falls as SAE rises. WE must fall at least 0.3 ns before
 CLK, to avoid a fight between precharge and the write path. In the test
 mode, TM and VWLM change only while every wordline is low, at least 2 ns
-(t_tm_wl) before the next wordline rises.
+(t_tm_wl) before the next wordline rises, and VWLM takes at least 1 ns from
+the floor to VDD or back: a faster step kicks the underdrive supply's
+transmission gates past the kit's 1.6 V through their overlap.
 
 ## Operating range
 
@@ -86,7 +88,7 @@ mode, TM and VWLM change only while every wordline is low, at least 2 ns
 |---|---|
 | Supply VDD | 1.08 to 1.32 V |
 | Temperature | -40 to 85 C |
-| VWLM | 0.45 V to VDD, never above VDD |
+| VWLM | 0.45 V to VDD, never above VDD; at least 1 ns from the floor to VDD |
 | Corners judged | tt 1.20 V 27 C; ss 1.08 V -40 C (read timing also 85 C); ff 1.32 V 85 C; sf 1.08 V -40 C; fs 1.08 V 85 C |
 
 ## Results by corner

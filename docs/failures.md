@@ -375,3 +375,52 @@ through the control row. The largest difference of a clocked net's coupling
 to BL and BLB is now 0.05 fF (ten), and the lean -0.30 mV at -40 C and
 -0.31 mV at 85 C (ss, `signoff sim signoff/yansa.toml read_timing --corner ss
 --at temp=-40,85`, core extracted).
+
+## Write: both bitlines kicked up to 0.26 V over VDD (R14)
+Cause: from precharge-off until the select pulls one of them low, both
+bitlines of a write float, and four edges land on them. Measured at ff on
+the column bench's first writes with the core's nodes saved (extracted core):
+precharge turning off lifts BL by 34 mV and BLB by 43 mV, the isolation pair
+turning off adds about 30 mV, and the select's 8 um gate adds 113 mV on the
+high side, where its NMOS never conducts, and 30-50 mV on the low side
+before it does. When D has changed, the released write line rises after
+precharge is off (the 1.5/0.30 holder brought it to 90% 0.5 ns after D at ff
+and 0.94 ns at ss) and adds 56 mV through the 2.3 fF of core wiring between
+BLB and WBLB. The keeper
+acts only once the low side has fallen. Worst write 258 mV at ff, 239 mV at
+tt.
+Fix, in part: the write driver releases its line before precharge turns off
+(2.0/0.13 holders, a 2.0 um dp pull-down, x1's PMOS at L 0.13), at the same
+energy: 195 mV at ff, 194 mV at tt, 208 mV at ss. The rest needs the high
+side driven from the select on. A PMOS pair of 2/0.13 beside the select (BL
+to WBL and BLB to WBLB, gate cselb) brought the extracted core with the new
+driver to 72-90 mV at the five corners and 75 mV at ff, 1.32 V, -40 C (a
+scratch copy of the column deck cut to four writes, the pair added to the
+extracted netlist). No PMOS row of the core carries WBL, WBLB and cselb
+tracks, so the pair waits for its routing. Within the present tracks, 2 um
+keepers with a 1 um select inverter gave 164 mV at ff, and 4 um keepers with
+0.4 um gave 142 mV while the low bitline rose to 15.2 mV, so neither was kept.
+
+## Column bench: safe-operating-area lines from Newton steps
+Cause: with SWSOA=1 the kit's models print a line at every evaluation over a
+limit, Newton steps included. At the column's 50 ps step the DT and DC
+inverter PMOS reported Vds of 1.9 V on read edges at ff, while DT and DC
+stayed between -16 mV and VDD + 20 mV at every accepted point; at a 5 ps step
+the lines were gone.
+Fix: the column's step is held to 20 ps (5.5 min at ff against 3.4 min), and
+the post script counts only the transient and only the column's own devices.
+
+## Underdrive supply gates kicked past the rails as VWLM steps
+Cause: the column bench steps VWLM between the 0.45 V floor and VDD in 50 ps
+through 50 ohm, and the transmission gate's 8 um PMOS and 2 um NMOS couple the
+step into their own gates: at ff tgn reaches 1.70 V and tgp -0.43 V, and ten
+supply devices pass 1.6 V (one at tt, eleven at ff, 1.32 V, -40 C, none at
+ss, sf and fs), found by the column's soa_excursions.
+Fix: VWLM slews over at least 1 ns (the bench, and a rule in the datasheet),
+which left one device over at tt and three at ff: tmb overshot to 1.56 V as
+TM rose and tgp to 1.55 V as the header lifted VWL through the 8 um PMOS
+(ff, accepted points). The three PMOS that hold those nodes in standby went
+from L 0.30 to 0.13 (xi4p also to 1.0 um), at no standby cost since they are
+on: none left at tt and ff, three at ff, 1.32 V, -40 C, where the middle
+nodes of the NMOS stacks under tmb, ad and tgp were kicked 0.3 V under VSS as
+their gates fell. Those three inverters now pull down through one NMOS.
