@@ -41,7 +41,8 @@ Cases from the design review of the plan
        assumes 0 V.
      - Column select 8/0.13 (about 75 ohm at sf) and driver 10/0.13 (about
        80 ohm). The write's wordline rises 0.5 ns after WE, once the bitline
-       is down, and a PMOS keeper holds the high bitline at VDD.
+       is down, and a PMOS pass pair (gate cselb) holds the high bitline to
+       the driver's line, which is at VDD.
      - row ``write_bl`` (at most 10 mV), every corner
      - open: missed at ff, on ``signoff/pending`` with three sizings
    * - D4: the largest square in one opening is the wrong write margin and
@@ -277,12 +278,12 @@ Cases from the review of the drawn core, the model and the datasheet
        offset rows cannot see it, because ``sa_offset`` drives the bitlines
        through 3 kohm.
      - major
-     - the keeper tracks swap levels on the axis, a free level away from
-       CLK; the precharge and select rows mirror their tracks' spans;
+     - the precharge row's gate tracks (CLK, cselb) span the axis, each on
+       its own level; the precharge and select rows mirror their tracks' spans;
        grounded Metal3 columns flank BL and BLB through the control row.
        Largest difference of a clocked net's coupling 0.05 fF (ten, to BL
        and BLB), from 0.51 fF (CLK).
-     - row ``read_lean`` within +-2 mV at ss, both ends: -0.03 and -0.06 mV
+     - row ``read_lean`` within +-2 mV at ss, both ends: -0.82 and -0.81 mV
        (from 7.19 and 6.99 mV on the old core, same deck); row
        ``clock_coupling_match`` (``latch_caps``) within 0.1 fF; planted
        layout fault ``bitline_shields_one_side`` fails it
@@ -322,10 +323,19 @@ Cases from the review of the drawn core, the model and the datasheet
      - major
      - high bitline within VDD + 0.1 V: a driven or clamped high side, a
        slower column-select edge or less select overlap.
-     - row on ``bl_over_vdd_mv`` at most 100 mV at every corner and the ff,
-       1.32 V, -40 C crossing; ``soa_excursions`` (ngspice's
-       safe-operating-area warnings over the pattern) 0
-     - open
+     - the keepers gave way to a 1.5/0.13 PMOS pass pair beside the select
+       (gate cselb, on before csel rises), the select inverter's PMOS went
+       from 3.0 to 1.75 um for a slower csel edge, the write driver releases
+       its line before precharge turns off, and the underdrive supply's
+       standby holders moved to L 0.13 with single NMOS pull-downs.
+     - row ``bl_peak`` (``bl_over_vdd_mv``) at most 100 mV at every corner:
+       77 mV at tt and ff, 81 mV at ss, 80 mV at ff, 1.32 V, -40 C; row
+       ``soa_clear`` (``soa_excursions``, devices past the kit's limits in the
+       column's transient, SWSOA=1) 0 at every corner and that crossing
+       (``signoff sim signoff/yansa.toml column``, core extracted); the low
+       bitline while writing (``write_bl``) stays missed at ff, 13.7 mV,
+       on ``signoff/pending``
+     - fixed
    * - R15: the 16 kbit figures rest on a Gaussian extrapolated far past
        where it was checked. At tt a cell fails only once its trip moves
        442 mV, 340 mV past the top of the fitted linear range, while the

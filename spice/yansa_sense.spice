@@ -11,9 +11,10 @@ xeq BL CLK BLB VDD sg13_lv_pmos w=0.5u l=0.13u
 * The select's NMOS never conducts on the high side, so the kick of its 8 um
 * gate (and of precharge and isolation turning off) would float that bitline
 * up to 0.2 V over VDD; this pair holds it to the write line, which the
-* driver's holder keeps at VDD. 1.0/0.13: about 90 mV at ff (2 um, 75 mV).
-xcp1 BL cselb WBL VDD sg13_lv_pmos w=1.0u l=0.13u
-xcp2 BLB cselb WBLB VDD sg13_lv_pmos w=1.0u l=0.13u
+* driver's holder keeps at VDD. cselb falls before csel rises, so the pair
+* conducts before the select's gate kicks. 1.5/0.13, drawn as two fingers.
+xcp1 BL cselb WBL VDD sg13_lv_pmos w=1.5u l=0.13u
+xcp2 BLB cselb WBLB VDD sg13_lv_pmos w=1.5u l=0.13u
 
 * column select, gate csel = AND(WE, iso)
 * 8/0.13 is about 75 ohm at sf, 1.08 V, -40 C: with the 80 ohm driver the low
@@ -79,16 +80,17 @@ xtep ten tenb VDD VDD sg13_lv_pmos w=1.4u l=0.13u
 xten ten tenb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * column select enable: csel = AND(WE, iso)
-* The bitline can only fall once the latch is isolated. The 3.0 um PMOS
-* drives both select gates (about 25 fF) well inside the 0.3 ns from WE to
-* the wordline at ss; csel falls with WE, a nanosecond before precharge, so
-* its NMOS is 0.5.
+* The bitline can only fall once the latch is isolated. The 1.75 um PMOS
+* drives both select gates (about 25 fF) inside the 0.5 ns from WE to the
+* wordline at ss (1.5 um: the low bitline still 12 mV up as the wordline
+* rises); a faster edge kicks the high bitline. csel falls with WE, a
+* nanosecond before precharge, so its NMOS is 0.3.
 xcsp1 cselb WE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xcsp2 cselb iso VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xcsn1 cselb WE cs1 VSS sg13_lv_nmos w=1.0u l=0.13u
 xcsn2 cs1 iso VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-xcsip csel cselb VDD VDD sg13_lv_pmos w=3.0u l=0.13u
-xcsin csel cselb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xcsip csel cselb VDD VDD sg13_lv_pmos w=1.75u l=0.13u
+xcsin csel cselb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * output inverters, one per latch node, equal loads
 * Skewed low (trip near 0.4 V) so the common-mode dip of both nodes early in

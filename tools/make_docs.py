@@ -85,7 +85,8 @@ COLUMN_LINES = (
     Line("Energy per access, against the limit and 15% under it", ("energy", "energy_margin"), ".3f", CORE),
     Line("WE falling to CLK falling at the core (D2)", ("we_clk_gap",), ".2f", CORE),
     Line("Low bitline while the wordline writes (D3)", ("write_bl",), ".1f", CORE),
-    Line("Highest bitline in a write (R8)", ("bl_peak",), ".2f", CORE),
+    Line("Highest bitline in a write over VDD, mV (R14)", ("bl_peak",), ".0f", CORE),
+    Line("Devices past one of the kit's operating limits (R14)", ("soa_clear",), ".0f", CORE),
     Line("Writes that disturb DOUT (R5)", ("write_dout_hold",), ".0f", CORE),
     Line("Isolation off before the tail conducts, ps (D10)", ("iso_before_tail",), ".0f", CORE),
     Line("WL against VWLM at mid-pulse, floor and VDD (D6)", ("wl_underdrive",), ".2g", CORE),
@@ -107,10 +108,14 @@ READ_LINES = (
          ("bitline_split", "split_budget"), ".0f", CORE),
     Line("Read access, WL 50% to DOUT 50%", ("read_access",), ".3f", CORE),
     Line("DOUT at the opposite rail before the timed read (D1)", ("dout_pre",), ".0f", CORE),
+    Line("Lean: half the read-0 split less the read-1 split (R11)", ("read_lean",), ".2f", CORE),
 )
 
 CORE_LINES = (
     Line("Extracted wiring of sal against salb", ("latch_cap_match",), ".2f", CORE),
+    Line("Wiring between sal and salb (R12)", ("latch_cross_cap",), ".2f", CORE),
+    Line("A clocked net's coupling to BL against BLB, or sal against salb, largest (R11)",
+         ("clock_coupling_match",), ".2f", CORE),
 )
 
 BY_CORNER = tuple((corner, ()) for corner in CORNERS)

@@ -30,7 +30,7 @@ NOISE_SHARE = 0.01
 #   the drawn core's wiring on BL (its extraction)           6.6 fF
 #   sixteen access drains, junction and overlap, 0.2 fF each 3.2 fF
 #   core junctions and overlaps (precharge, equalise,
-#   keepers, column select, isolation)                       about 5 fF
+#   high-side pass pair, column select, isolation)                       about 5 fF
 #   latch node and its gates, through the isolation pair     about 10 fF
 # The junction terms are hand estimates from the kit's zero-bias values.
 C_BL = 35e-15

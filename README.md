@@ -22,8 +22,9 @@ the logic checks and the place-and-route flow do not apply.
  WLB<15:0> ─► yansa_wl_driver x16 ───┴─► WL<i>
                                           ▼
    yansa_bitcell x16 ══ BL / BLB ══ yansa_sense ── DT/DC ─► yansa_dout_latch ─► DOUT
-   (+ wire load)           ▲        precharge trio (CLK), bitline keeper,
- D ─► yansa_write_driver ─ WBL/WBLB column select (WE), isolation (SAE or WE),
+   (+ wire load)           ▲        precharge trio (CLK),
+ D ─► yansa_write_driver ─ WBL/WBLB column select (WE): NMOS and PMOS pairs,
+                                    isolation (SAE or WE),
                                     latch + buffered tail (SAE)
 ```
 

@@ -22,13 +22,14 @@ sign-off do not apply to it.
  WLB<15:0> -> yansa_wl_driver x16 ------+--> WL<i>
                                             |
    yansa_bitcell x16 == BL / BLB == yansa_sense -- DT/DC --> yansa_dout_latch --> DOUT
-                           ^        precharge trio (CLK), bitline keeper,
- D --> yansa_write_driver - WBL/WBLB column select (WE), isolation held from SAE
-                                    or WE to precharge, latch with gated tail (SAE)
+                           ^        precharge trio (CLK),
+ D --> yansa_write_driver - WBL/WBLB column select (WE): NMOS and PMOS pairs,
+                                    isolation held from SAE or WE to precharge,
+                                    latch with gated tail (SAE)
 ```
 
-The sense core (yansa_sense) is drawn from the kit's device cells, 26.4 by
-31.6 um, DRC clean and LVS matched; every result below that involves it uses
+The sense core (yansa_sense) is drawn from the kit's device cells, 25.3 by
+31.4 um, DRC clean and LVS matched; every result below that involves it uses
 its extraction. Its own configuration, signoff/yansa_sense.toml, also holds
 the wiring of its two latch nodes to a match:
 
@@ -254,7 +255,10 @@ wordline's kick over VWLM in the underdrive pulses.
 signoff/pending lists every open item with its reason and attempts. At this
 release:
 
-- The low bitline while writing (row write_bl) misses its limit at ff, after
-  three recorded sizings of select and driver.
+- The low bitline while writing (row write_bl) misses its 10 mV limit at ff
+  and is out of reach in this write path: three recorded sizings of select
+  and driver, and an analysis in signoff/yansa.toml, show that 10 mV at ff
+  needs select and driver about 37% wider, some 9 fJ an access more at tt,
+  where the energy row leaves 1.8 fJ. A write assist is the way to it.
 - The replica-bitline self-timed sense enable is the next design; today SAE
   is one fixed delay from the bench.

@@ -148,7 +148,8 @@ rose, and the NMOS select cannot pass it back to the driver's holder. The
 cell's node and the wordline followed (WL 10 mV above VWLM = VDD in the test
 mode, found by the wl_peak_over_mv figure of the column bench).
 Fix: a cross-coupled PMOS keeper pair (0.5/0.13) in the sense core clamps the
-high bitline to VDD.
+high bitline to VDD. It acted only once the low side had fallen, and the kick
+came back at ff (R14, below); a pass pair gated by cselb replaced it.
 
 ## DOUT latch: 18 fJ an access for one bit
 Cause: 3 um set and reset stacks fought 1.0 um keepers, and a dummy inverter
@@ -368,13 +369,13 @@ The precharge row ran its gate tracks CLK, BLB, BL, so BLB took 0.79 fF from
 CLK and BL 0.28 fF; the control row's inputs passed BL and BLB at different
 distances (SAE 0.17 against 0.03 fF, isob 0.19 against 0, tenb 0 against
 0.29). read_timing at ss read 0 with 171.6 mV of split and 1 with 157.2 mV,
-a lean of 7.2 mV (6.99 mV at 85 C). The keeper gates' tracks now swap levels
-on the axis with a free level between them and CLK, the precharge and select
-rows mirror their tracks' spans, and grounded Metal3 columns flank BL and BLB
-through the control row. The largest difference of a clocked net's coupling
-to BL and BLB is now 0.05 fF (ten), and the lean -0.30 mV at -40 C and
--0.31 mV at 85 C (ss, `signoff sim signoff/yansa.toml read_timing --corner ss
---at temp=-40,85`, core extracted).
+a lean of 7.2 mV (6.99 mV at 85 C). The keeper gates' tracks swapped levels
+on the axis with a free level between them and CLK (the keepers have since
+given way to the pass pair, whose one gate net, cselb, spans the axis on its
+own level), the precharge and select rows mirror their tracks' spans, and
+grounded Metal3 columns flank BL and BLB through the control row. The largest difference of a clocked net's coupling
+to BL and BLB is now 0.05 fF (ten), and the lean under 1 mV at ss (the
+datasheet's read table).
 
 ## Write: both bitlines kicked up to 0.26 V over VDD (R14)
 Cause: from precharge-off until the select pulls one of them low, both
@@ -389,17 +390,21 @@ and 0.94 ns at ss) and adds 56 mV through the 2.3 fF of core wiring between
 BLB and WBLB. The keeper
 acts only once the low side has fallen. Worst write 258 mV at ff, 239 mV at
 tt.
-Fix, in part: the write driver releases its line before precharge turns off
-(2.0/0.13 holders, a 2.0 um dp pull-down, x1's PMOS at L 0.13), at the same
-energy: 195 mV at ff, 194 mV at tt, 208 mV at ss. The rest needs the high
-side driven from the select on. A PMOS pair of 2/0.13 beside the select (BL
-to WBL and BLB to WBLB, gate cselb) brought the extracted core with the new
-driver to 72-90 mV at the five corners and 75 mV at ff, 1.32 V, -40 C (a
-scratch copy of the column deck cut to four writes, the pair added to the
-extracted netlist). No PMOS row of the core carries WBL, WBLB and cselb
-tracks, so the pair waits for its routing. Within the present tracks, 2 um
+Fix: the write driver releases its line before precharge turns off (2.0/0.13
+holders, a 2.0 um dp pull-down, x1's PMOS at L 0.13), at the same energy:
+195 mV at ff, 194 mV at tt, 208 mV at ss. Within the keepers' tracks, 2 um
 keepers with a 1 um select inverter gave 164 mV at ff, and 4 um keepers with
-0.4 um gave 142 mV while the low bitline rose to 15.2 mV, so neither was kept.
+0.4 um gave 142 mV while the low bitline rose to 15.2 mV. So the keepers gave
+way to a PMOS pass pair in the precharge row (BL to WBL, BLB to WBLB, gate
+cselb), which conducts from cselb's fall, before csel rises. With a 1.0 um
+pair and the 3.0 um select inverter PMOS the peak was 108 mV at tt and 110 mV
+at ff: csel's fast edge still kicked the high side through the pair. A
+1.5/0.13 pair with a 1.75 um select PMOS gives 77 mV at tt and ff, 81 mV at
+ss, 70 at sf, 73 at fs and 80 mV at ff, 1.32 V, -40 C, no device past the
+kit's limits, and 0.2107 pJ at tt (column bench, core extracted, `signoff
+sim signoff/yansa.toml column`, 2026-12-24). A 1.5 um select PMOS was too
+slow at ss (the low bitline 12 mV up as the wordline rose), and a 2/0.13 pair
+with a 2 um PMOS passed the 0.2125 pJ energy row by 0.2 fJ.
 
 ## Column bench: safe-operating-area lines from Newton steps
 Cause: with SWSOA=1 the kit's models print a line at every evaluation over a
@@ -423,4 +428,6 @@ TM rose and tgp to 1.55 V as the header lifted VWL through the 8 um PMOS
 from L 0.30 to 0.13 (xi4p also to 1.0 um), at no standby cost since they are
 on: none left at tt and ff, three at ff, 1.32 V, -40 C, where the middle
 nodes of the NMOS stacks under tmb, ad and tgp were kicked 0.3 V under VSS as
-their gates fell. Those three inverters now pull down through one NMOS.
+their gates fell. Those three inverters now pull down through one NMOS: none
+left at the five corners or at ff, 1.32 V, -40 C (the column runs of the R14
+note above).
