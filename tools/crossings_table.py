@@ -12,7 +12,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: (\S+) ?([^(]*?) \(")
 # the rows the table shows, in order (the others are listed by name with their state)
-SHOWN = ["pattern", "bitline_split", "read_access", "energy", "write_bl", "bl_peak",
+SHOWN = ["pattern", "bitline_split", "read_lean", "read_access", "energy", "write_bl", "bl_peak", "soa_clear",
          "wl_underdrive", "wl_peak_over", "wl_rise", "write_trip_flip_gap",
          "write_trip_hold_gap", "iso_before_tail"]
 # the nominal cell's figures from cell_margin's line (its rows need samples)
