@@ -19,23 +19,21 @@ xtn VWL tgn VWLM VSS sg13_lv_nmos w=2u l=0.30u
 * break-before-make loop
 * The header turns on only once the gate is off and the gate only once the
 * header is off, so VDD never feeds VWLM. For leakage the logic PMOS are at
-* L 0.30 and the NOR's NMOS two-device stacks (in this kit a longer NMOS leaks
-* more). Three PMOS that are on in standby are at L 0.13 and hold their node
-* against a kick: xi1p and xa1p against TM's rise, xi4p against VWL's through
-* xtp's 8 um gate as the header turns on (at L 0.30 tmb and tgp overshot VDD
-* by 0.23 V at ff). The inverters whose output is high in standby pull down
-* through one NMOS: a stack's middle node, floating once both are off, was
-* kicked 0.3 V under VSS, and the upper device saw 1.64 V at ff, 1.32 V,
-* -40 C, past the kit's 1.6 V.
+* L 0.30 (in this kit a longer NMOS leaks more). Three PMOS that are on in
+* standby are at L 0.13 and hold their node against a kick: xi1p and xa1p
+* against TM's rise, xi4p against VWL's through xtp's 8 um gate as the header
+* turns on (at L 0.30 tmb and tgp overshot VDD by 0.23 V at ff). Gates whose output is high in standby pull down through
+* one NMOS: a stack's middle node, floating once both are off, was kicked
+* 0.3-0.4 V under VSS, and the upper device saw up to 1.71 V (ss, 1.32 V,
+* -40 C), past the kit's 1.6 V.
 xi1p tmb TM VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xi1n tmb TM VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * a = NOR(TM, tgn)
 xa1p a1 TM VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xa2p a tgn a1 VDD sg13_lv_pmos w=0.6u l=0.30u
-xa1na a TM sa1 VSS sg13_lv_nmos w=0.3u l=0.13u
-xa1nb sa1 TM VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xa2na a tgn sa2 VSS sg13_lv_nmos w=0.3u l=0.13u
-xa2nb sa2 tgn VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* 0.15 um: the drive of the two-device stack it replaces
+xa1n a TM VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xa2n a tgn VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * header gate and its echo
 xi2p hg a VDD VDD sg13_lv_pmos w=0.6u l=0.30u
 xi2n hg a VSS VSS sg13_lv_nmos w=0.3u l=0.13u

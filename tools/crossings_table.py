@@ -47,17 +47,24 @@ crossing for information and judged only at tt.
 FINDINGS = """
 ## What the crossings found
 
-- energy: above 0.25 pJ at 1.32 V but at ss, -40 C (0.248 pJ). The
-  specification sets energy at typical, 1.2 V, 27 C only, so these figures
-  are for information; the energy of a CV^2 column grows with the square of
-  the supply (0.207 pJ at tt, 1.2 V, scales to about 0.25 pJ at 1.32 V).
-  energy_margin likewise.
+- energy: above 0.25 pJ at every 1.32 V crossing (0.252 pJ at ss, -40 C to
+  0.268 pJ at ff, -40 C). The specification sets energy at typical, 1.2 V,
+  27 C only, so these figures are for information; the energy of a CV^2
+  column grows with the square of the supply (0.211 pJ at tt, 1.2 V, scales
+  to about 0.255 pJ at 1.32 V). energy_margin likewise.
 - write_bl: missed at every crossing with a fast device and at ff 1.08 V,
-  85 C, as at the ff corner; the row is on the pending list with its three
-  attempts (the flipping cell's peak current through select and driver).
-- bl_peak: the high bitline's kick reaches 1.59 V at 1.32 V, under the kit's
-  1.6 V for sg13_lv; at 1.08 V it stays near 1.30 V.
-- ss, 1.08 V, 85 C is the slowest read: split 151 mV (budget 120 mV) and the
+  85 C, as at the ff corner; the row is out of reach in this write path
+  (its records are docs/attempts/write_bl_*.md).
+- bl_peak: the high bitline stays within 86 mV of VDD at every crossing
+  (row 100 mV).
+- soa_clear: at ss and fs, 1.32 V, -40 C the column's post script counts a
+  few row drivers' xi2p past 1.6 V (up to 1.67 V). Those lines come from
+  Newton steps: rerun with the drivers' pdn saved, pdn stays above -0.08 V
+  at every accepted point, so xi2p sees at most 1.40 V. An earlier run of
+  these crossings found a real excursion, the wordline supply's NOR stack at
+  1.71 V (its middle node 0.39 V under VSS as TM fell, ss, 1.32 V, -40 C);
+  that NOR now pulls down through one NMOS.
+- ss, 1.08 V, 85 C is the slowest read: split 164 mV (budget 120 mV) and the
   slowest wordline rise (131 ps, row 150 ps); every row is met there.
 - No block stopped working at any crossing: the pattern read back without
   error everywhere, and the test mode's trip search resolved the nominal

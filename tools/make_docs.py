@@ -61,7 +61,7 @@ README_COLUMN = (
     Line("Wrong bits over the 0101/1010 pattern", ("pattern",), ".0f", CORE),
     Line("Energy per access (VDD and VWLM), against the limit and 15% under it",
          ("energy", "energy_margin"), ".3f", CORE),
-    Line("16 kbit macro write failure, error model", ("macro_write_yield",), ".0e", MODEL),
+    Line("16 kbit macro write failure, error model", ("macro_write_yield",), ".3g", MODEL),
     Line("Standby leakage, VWLM at VDD", ("standby_leakage",), ".0f", CORE),
     Line("Amplifier input noise, .noise estimate", ("sa_noise",), ".2g", CORE),
 )
@@ -100,7 +100,7 @@ COLUMN_LINES = (
     Line("Highest step that held, below the DC trip", ("write_trip_hold_gap",), ".1f", CORE),
     Line("Standby leakage, VWLM at VDD", ("standby_leakage",), ".0f", CORE),
     Line("Amplifier input noise, .noise estimate", ("sa_noise",), ".2g", CORE),
-    Line("16 kbit macro write failure, error model", ("macro_write_yield",), ".0e", MODEL),
+    Line("16 kbit macro write failure, error model", ("macro_write_yield",), ".3g", MODEL),
 )
 
 READ_LINES = (

@@ -44,7 +44,7 @@ netlist "schematic", so the Netlist column says which cell is extracted.
 docs/runs/, and each table names its run.
 
 <!-- begin make docs: results-cell -->
-From `signoff sim signoff/yansa.toml cell_margin -j 2 --out build/cell_run` of 2026-12-24 on a worktree of the design before the symmetric-core changes (commit 29f42f7), not a clean clone; every cell as a schematic. It stands in for the bit-cell rows of the signoff run of the same day, which has none, on the same seeds (1-100). Values in docs/runs/yansa_cell.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-24 on a worktree of the design with the select-gated pass pair (commit ec406da), not a clean clone; every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
@@ -53,21 +53,20 @@ From `signoff sim signoff/yansa.toml cell_margin -j 2 --out build/cell_run` of 2
 <!-- end make docs: results-cell -->
 
 <!-- begin make docs: results -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a clone of the design before the symmetric-core changes (commit 29f42f7), not a clean clone; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF FAIL: the bench cell_margin's post found no spicelib in 81 of its 500 runs (the package was installed while the run was under way), so the run has no bit-cell rows and no model goal. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-24 on a worktree of the design with the select-gated pass pair (commit ec406da), not a clean clone; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list; its out_of_reach records were added after the run. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
-| Sense-amplifier offset sigma, 40 samples | <= 10 mV | 6.69 mV (ff) | core extracted |
-| Bitline split at SAE, against the limit and the read budget | >= 60 mV, >= 120 mV | 152 mV (ss, 85 C) | core extracted |
-| Read access, WL 50% to DOUT 50% | <= 3 ns | 1.178 ns (ss, -40 C) | core extracted |
+| Sense-amplifier offset sigma, 40 samples | <= 10 mV | 6.02 mV (ff) | core extracted |
+| Bitline split at SAE, against the limit and the read budget | >= 60 mV, >= 120 mV | 164 mV (ss, 85 C) | core extracted |
+| Read access, WL 50% to DOUT 50% | <= 3 ns | 1.171 ns (ss, -40 C) | core extracted |
 | Wrong bits over the 0101/1010 pattern | 0 | 0 (every corner) | core extracted |
-| Energy per access (VDD and VWLM), against the limit and 15% under it | <= 0.25 pJ, <= 0.2125 pJ | 0.207 pJ (tt) | core extracted |
-| 16 kbit macro write failure, error model | <= 32.3 ppm | 3e-44 ppm (sf) | model of the schematic cell and the extracted core |
-| Standby leakage, VWLM at VDD | <= 30 nA (stretch) | 165 nA (ff), missed | core extracted |
-| Amplifier input noise, .noise estimate | <= 1 mV (stretch) | 0.71 mV (ss) | core extracted |
+| Energy per access (VDD and VWLM), against the limit and 15% under it | <= 0.25 pJ, <= 0.2125 pJ | 0.211 pJ (tt) | core extracted |
+| 16 kbit macro write failure, error model | <= 32.3 ppm | 32.1 ppm (every corner) | model of the schematic cell and the extracted core |
+| Standby leakage, VWLM at VDD | <= 30 nA (stretch) | 176 nA (ff), missed | core extracted |
+| Amplifier input noise, .noise estimate | <= 1 mV (stretch) | 0.74 mV (ss) | core extracted |
 
 Rows missed in this run: standby_leakage (stretch), write_bl.
-Rows this run did not measure: awnm_alpha_track, awnm_fit_window, awnm_mu_sigma, awnm_neck_clear, awnm_range_end, awnm_sigma_tt (stretch), rsnm_mu_sigma, rsnm_q0_mu_sigma, rsnm_q1_mu_sigma.
 <!-- end make docs: results -->
 
 The model's AWNM sigma against the Monte Carlo, the specification's goal, is

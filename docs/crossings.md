@@ -23,22 +23,24 @@ crossing for information and judged only at tt.
 
 ## Figures
 
-From the run of 2026-12-23 (schematic cells, sense core extracted).
+From the run of 2026-12-24 (schematic cells, sense core extracted).
 
 | Row | ff 1.08 V 85 C | ff 1.32 V -40 C | fs 1.32 V -40 C | sf 1.32 V 85 C | ss 1.08 V 85 C | ss 1.32 V -40 C |
 |---|---|---|---|---|---|---|
 | pattern | 0 | 0 | 0 | 0 | 0 | 0 |
-| bitline_split | 316.864 mV | 706.502 mV | 613.878 mV | 438.714 mV | 151.509 mV | 432.113 mV |
-| read_access | 0.84743 ns | 0.67472 ns | 0.74346 ns | 0.76988 ns | 1.16816 ns | 0.82087 ns |
-| energy | 0.172882 pJ | 0.262534 pJ **missed** | 0.255973 pJ **missed** | 0.254765 pJ **missed** | 0.161968 pJ | 0.24809 pJ |
-| write_bl | 10.2599 mV **missed** | 12.7009 mV **missed** | 11.0704 mV **missed** | 11.4881 mV **missed** | 7.60245 mV | 9.47566 mV |
-| bl_peak | 1.29455 V | 1.58922 V | 1.58093 V | 1.58087 V | 1.29244 V | 1.58393 V |
-| wl_underdrive | 0.015 mV | 0 mV | 0 mV | 0.003 mV | 0.0066 mV | 0 mV |
-| wl_peak_over | 2.7853 mV | 2.7789 mV | 3.4433 mV | 3.2306 mV | 4.0323 mV | 4.1389 mV |
-| wl_rise | 92.1 ps | 60.2 ps | 72.944 ps | 76.609 ps | 130.8 ps | 76.724 ps |
+| bitline_split | 339.393 mV | 725.791 mV | 648.576 mV | 467.607 mV | 164.145 mV | 462.462 mV |
+| read_lean | -0.48985 mV | -1.02465 mV | -1.1593 mV | -0.92915 mV | -0.8149 mV | -1.081 mV |
+| read_access | 0.85199 ns | 0.67764 ns | 0.74587 ns | 0.77397 ns | 1.16496 ns | 0.8223 ns |
+| energy | 0.176939 pJ | 0.267836 pJ **missed** | 0.260431 pJ **missed** | 0.260624 pJ **missed** | 0.164991 pJ | 0.251891 pJ **missed** |
+| write_bl | 10.4747 mV **missed** | 12.9215 mV **missed** | 11.2403 mV **missed** | 11.5463 mV **missed** | 8.02762 mV | 9.4961 mV |
+| bl_peak | 66.258 mV | 80.071 mV | 83.822 mV | 79.836 mV | 79.429 mV | 85.63 mV |
+| soa_clear | 0 | 0 | 6 **missed** | 0 | 0 | 2 **missed** |
+| wl_underdrive | 0.015 mV | 0 mV | 0 mV | 0.003 mV | 0.0065 mV | 0 mV |
+| wl_peak_over | 2.7844 mV | 2.7771 mV | 3.4983 mV | 3.2289 mV | 4.031 mV | 4.1433 mV |
+| wl_rise | 92 ps | 60.2 ps | 72.84 ps | 76.525 ps | 130.7 ps | 76.64 ps |
 | write_trip_flip_gap | 11.17 mV | 10.84 mV | 10.97 mV | 9.62 mV | 13.8 mV | 11.94 mV |
 | write_trip_hold_gap | 8.83 mV | 9.16 mV | 9.03 mV | 10.38 mV | 6.2 mV | 8.06 mV |
-| iso_before_tail | 93.89 | 52 | 63.34 | 69.36 | 162.31 | 81.48 |
+| iso_before_tail | 96.83 | 53.92 | 65.71 | 71.91 | 166.57 | 84.07 |
 | cell_margin.wnm_vdd_mv (nominal cell) | 411.59 mV | 519.06 mV | 515.96 mV | 520.14 mV | 449.69 mV | 553.15 mV |
 | cell_margin.awnm_mv (nominal cell) | 971.36 mV | 1183 mV | 1129.6 mV | 1132.6 mV | 774.26 mV | 933.64 mV |
 | cell_margin.alpha (nominal cell) | 2.0391 | 2.4259 | 2.0213 | 2.2036 | 2.1291 | 2.2252 |
@@ -46,26 +48,33 @@ From the run of 2026-12-23 (schematic cells, sense core extracted).
 
 ## Every row, by case
 
-- ff, 1.08 V, 85 C (`--corner ff --at vdd=1.08 --at temp=85`): 22 rows, missed: write_bl.
-- ff, 1.32 V, -40 C (`--corner ff --at vdd=1.32 --at temp=-40`): 22 rows, missed: energy, write_bl, energy_margin.
-- fs, 1.32 V, -40 C (`--corner fs --at vdd=1.32 --at temp=-40`): 22 rows, missed: energy, write_bl, energy_margin.
-- sf, 1.32 V, 85 C (`--corner sf --at vdd=1.32 --at temp=85`): 22 rows, missed: energy, write_bl, energy_margin.
-- ss, 1.08 V, 85 C (`--corner ss --at vdd=1.08 --at temp=85`): 22 rows, all met.
-- ss, 1.32 V, -40 C (`--corner ss --at vdd=1.32 --at temp=-40`): 22 rows, missed: energy_margin.
+- ff, 1.08 V, 85 C (`--corner ff --at vdd=1.08 --at temp=85`): 24 rows, missed: write_bl.
+- ff, 1.32 V, -40 C (`--corner ff --at vdd=1.32 --at temp=-40`): 24 rows, missed: energy, write_bl, energy_margin.
+- fs, 1.32 V, -40 C (`--corner fs --at vdd=1.32 --at temp=-40`): 24 rows, missed: energy, write_bl, soa_clear, energy_margin.
+- sf, 1.32 V, 85 C (`--corner sf --at vdd=1.32 --at temp=85`): 24 rows, missed: energy, write_bl, energy_margin.
+- ss, 1.08 V, 85 C (`--corner ss --at vdd=1.08 --at temp=85`): 24 rows, all met.
+- ss, 1.32 V, -40 C (`--corner ss --at vdd=1.32 --at temp=-40`): 24 rows, missed: energy, soa_clear, energy_margin.
 
 ## What the crossings found
 
-- energy: above 0.25 pJ at 1.32 V but at ss, -40 C (0.248 pJ). The
-  specification sets energy at typical, 1.2 V, 27 C only, so these figures
-  are for information; the energy of a CV^2 column grows with the square of
-  the supply (0.207 pJ at tt, 1.2 V, scales to about 0.25 pJ at 1.32 V).
-  energy_margin likewise.
+- energy: above 0.25 pJ at every 1.32 V crossing (0.252 pJ at ss, -40 C to
+  0.268 pJ at ff, -40 C). The specification sets energy at typical, 1.2 V,
+  27 C only, so these figures are for information; the energy of a CV^2
+  column grows with the square of the supply (0.211 pJ at tt, 1.2 V, scales
+  to about 0.255 pJ at 1.32 V). energy_margin likewise.
 - write_bl: missed at every crossing with a fast device and at ff 1.08 V,
-  85 C, as at the ff corner; the row is on the pending list with its three
-  attempts (the flipping cell's peak current through select and driver).
-- bl_peak: the high bitline's kick reaches 1.59 V at 1.32 V, under the kit's
-  1.6 V for sg13_lv; at 1.08 V it stays near 1.30 V.
-- ss, 1.08 V, 85 C is the slowest read: split 151 mV (budget 120 mV) and the
+  85 C, as at the ff corner; the row is out of reach in this write path
+  (its records are docs/attempts/write_bl_*.md).
+- bl_peak: the high bitline stays within 86 mV of VDD at every crossing
+  (row 100 mV).
+- soa_clear: at ss and fs, 1.32 V, -40 C the column's post script counts a
+  few row drivers' xi2p past 1.6 V (up to 1.67 V). Those lines come from
+  Newton steps: rerun with the drivers' pdn saved, pdn stays above -0.08 V
+  at every accepted point, so xi2p sees at most 1.40 V. An earlier run of
+  these crossings found a real excursion, the wordline supply's NOR stack at
+  1.71 V (its middle node 0.39 V under VSS as TM fell, ss, 1.32 V, -40 C);
+  that NOR now pulls down through one NMOS.
+- ss, 1.08 V, 85 C is the slowest read: split 164 mV (budget 120 mV) and the
   slowest wordline rise (131 ps, row 150 ps); every row is met there.
 - No block stopped working at any crossing: the pattern read back without
   error everywhere, and the test mode's trip search resolved the nominal

@@ -34,11 +34,13 @@ its extraction. Its own configuration, signoff/yansa_sense.toml, also holds
 the wiring of its two latch nodes to a match:
 
 <!-- begin make docs: core -->
-From `signoff sim signoff/yansa_sense.toml latch_caps` of 2026-12-24 on a worktree of the design before the symmetric-core changes (commit 29f42f7), not a clean clone; yansa_sense extracted, the other cells as schematics. Values in docs/runs/yansa_sense.csv.
+From `signoff run signoff/yansa_sense.toml -j 2` of 2026-12-24 on the working tree of the design with the select-gated pass pair (the sources of commit ec406da), not a clean clone; yansa_sense extracted, the other cells as schematics. Values in docs/runs/yansa_sense.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
-| Extracted wiring of sal against salb | +-2 % | 0.19 % (every corner) | core extracted |
+| Extracted wiring of sal against salb | +-2 % | 0.04 % (every corner) | core extracted |
+| Wiring between sal and salb (R12) | <= 1 fF | 0.91 fF (every corner) | core extracted |
+| A clocked net's coupling to BL against BLB, or sal against salb, largest (R11) | <= 0.1 fF | 0.05 fF (every corner) | core extracted |
 <!-- end make docs: core -->
 
 ![Sense core layout](yansa_sense_layout.png)
@@ -100,7 +102,7 @@ bold, and a dash marks a corner at which the row is not set. `make docs`
 writes these tables from the runs in docs/runs/.
 
 <!-- begin make docs: cell -->
-From `signoff sim signoff/yansa.toml cell_margin -j 2 --out build/cell_run` of 2026-12-24 on a worktree of the design before the symmetric-core changes (commit 29f42f7), not a clean clone; every cell as a schematic. It stands in for the bit-cell rows of the signoff run of the same day, which has none, on the same seeds (1-100). Values in docs/runs/yansa_cell.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-24 on a worktree of the design with the select-gated pass pair (commit ec406da), not a clean clone; every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -120,44 +122,46 @@ schematics, and the offset rows take 40 mismatch samples of the extracted
 core:
 
 <!-- begin make docs: column -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a clone of the design before the symmetric-core changes (commit 29f42f7), not a clean clone; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF FAIL: the bench cell_margin's post found no spicelib in 81 of its 500 runs (the package was installed while the run was under way), so the run has no bit-cell rows and no model goal. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-24 on a worktree of the design with the select-gated pass pair (commit ec406da), not a clean clone; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list; its out_of_reach records were added after the run. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
-| Offset sigma, 40 samples | <= 10 mV | 6.42 | 6.15 | 6.69 | 6.22 | 6.35 | core extracted |
-| Offset mean, 40 samples | +-2 mV | -0.30 | -0.50 | -0.13 | -0.45 | -0.39 | core extracted |
+| Offset sigma, 40 samples | <= 10 mV | 5.75 | 5.53 | 6.02 | 5.56 | 5.79 | core extracted |
+| Offset mean, 40 samples | +-2 mV | -1.14 | -1.11 | -1.10 | -1.08 | -1.11 | core extracted |
 | Wrong bits over the pattern | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
-| Energy per access, against the limit and 15% under it | <= 0.25 pJ, <= 0.2125 pJ | 0.207 | - | - | - | - | core extracted |
+| Energy per access, against the limit and 15% under it | <= 0.25 pJ, <= 0.2125 pJ | 0.211 | - | - | - | - | core extracted |
 | WE falling to CLK falling at the core (D2) | >= 0.3 ns | 1.10 | 1.10 | 1.10 | 1.10 | 1.10 | core extracted |
-| Low bitline while the wordline writes (D3) | <= 10 mV | 9.7 | 7.1 | **13.5** | 8.2 | 8.6 | core extracted |
-| Highest bitline in a write (R8) | <= 1.6 V | 1.44 | 1.30 | 1.58 | 1.31 | 1.29 | core extracted |
+| Low bitline while the wordline writes (D3) | <= 10 mV | 9.9 | 7.4 | **13.7** | 8.4 | 9.0 | core extracted |
+| Highest bitline in a write over VDD, mV (R14) | <= 100 mV | 77 | 81 | 77 | 70 | 73 | core extracted |
+| Devices past one of the kit's operating limits (R14) | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
 | Writes that disturb DOUT (R5) | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
-| Isolation off before the tail conducts, ps (D10) | >= 0 | 89 | 169 | 54 | 131 | 121 | core extracted |
-| WL against VWLM at mid-pulse, floor and VDD (D6) | <= 10 mV | 0 | 0.56 | 0.014 | 0.002 | 0.0041 | core extracted |
+| Isolation off before the tail conducts, ps (D10) | >= 0 | 92 | 173 | 56 | 134 | 125 | core extracted |
+| WL against VWLM at mid-pulse, floor and VDD (D6) | <= 10 mV | 0 | 0.58 | 0.014 | 0.0034 | 0.004 | core extracted |
 | WL over VWLM after a TM or VWLM change (R3) | <= 10 mV | 3.4 | 5.3 | 2.7 | 4.3 | 3.1 | core extracted |
 | WL over VWLM in the trip staircase (R3) | <= 10 mV | 3.2 | 3.8 | 2.9 | 3.0 | 3.2 | core extracted |
-| WL over VDD in normal writes and reads (R3) | <= 10 mV | 2.6 | 4.3 | 2.3 | 4.6 | 2.4 | core extracted |
+| WL over VDD in normal writes and reads (R3) | <= 10 mV | 2.6 | 4.1 | 2.3 | 4.5 | 2.4 | core extracted |
 | WL rise, 10-90% | <= 150 ps | 88 | 113 | 70 | 90 | 120 | core extracted |
 | Trip search: every step 30 mV above the DC trip flips (R1) | >= 1 | 1 | 1 | 1 | 1 | 1 | core extracted |
 | Trip search: no step below the DC trip flips (R1) | >= 1 | 1 | 1 | 1 | 1 | 1 | core extracted |
 | Lowest step that flipped, above the DC trip | <= 30 mV | 11.2 | 13.3 | 9.4 | 13.3 | 13.5 | core extracted |
 | Highest step that held, below the DC trip | <= 30 mV | 8.8 | 6.7 | 10.6 | 6.7 | 6.5 | core extracted |
-| Standby leakage, VWLM at VDD | <= 30 nA (stretch) | - | - | **165** | - | - | core extracted |
-| Amplifier input noise, .noise estimate | <= 1 mV (stretch) | 0.076 | 0.71 | 0.11 | 0.065 | 0.088 | core extracted |
-| 16 kbit macro write failure, error model | <= 32.3 ppm | 7e-111 | 9e-47 | 7e-195 | 3e-44 | 4e-112 | model of the schematic cell and the extracted core |
+| Standby leakage, VWLM at VDD | <= 30 nA (stretch) | - | - | **176** | - | - | core extracted |
+| Amplifier input noise, .noise estimate | <= 1 mV (stretch) | 0.089 | 0.74 | 0.13 | 0.077 | 0.1 | core extracted |
+| 16 kbit macro write failure, error model | <= 32.3 ppm | 32.1 | 32.1 | 32.1 | 32.1 | 32.1 | model of the schematic cell and the extracted core |
 <!-- end make docs: column -->
 
 Read timing is judged at the slow corner, at both ends of the temperature
 range:
 
 <!-- begin make docs: read -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a clone of the design before the symmetric-core changes (commit 29f42f7), not a clean clone; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF FAIL: the bench cell_margin's post found no spicelib in 81 of its 500 runs (the package was installed while the run was under way), so the run has no bit-cell rows and no model goal. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-24 on a worktree of the design with the select-gated pass pair (commit ec406da), not a clean clone; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list; its out_of_reach records were added after the run. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | ss, -40 C | ss, 85 C | Netlist |
 |---|---|---|---|---|
-| Bitline split at SAE, against the limit and the read budget | >= 60 mV, >= 120 mV | 157 | 152 | core extracted |
-| Read access, WL 50% to DOUT 50% | <= 3 ns | 1.178 | 1.168 | core extracted |
+| Bitline split at SAE, against the limit and the read budget | >= 60 mV, >= 120 mV | 171 | 164 | core extracted |
+| Read access, WL 50% to DOUT 50% | <= 3 ns | 1.171 | 1.165 | core extracted |
 | DOUT at the opposite rail before the timed read (D1) | >= 1 | 1 | 1 | core extracted |
+| Lean: half the read-0 split less the read-1 split (R11) | +-2 mV | -0.82 | -0.81 | core extracted |
 <!-- end make docs: read -->
 
 The 40 offset samples lie high. Over 200 samples at tt the offset sigma is

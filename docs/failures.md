@@ -430,4 +430,9 @@ on: none left at tt and ff, three at ff, 1.32 V, -40 C, where the middle
 nodes of the NMOS stacks under tmb, ad and tgp were kicked 0.3 V under VSS as
 their gates fell. Those three inverters now pull down through one NMOS: none
 left at the five corners or at ff, 1.32 V, -40 C (the column runs of the R14
-note above).
+note above). The crossings then found the NOR a = NOR(TM, tgn) with the same
+stack: 1.71 V on its upper device at ss, 1.32 V, -40 C, at an accepted point
+(saved nodes). It now pulls down through one 0.15 um NMOS, the drive of the
+stack. A 0.3 um single NMOS made write_trip's DC operating point fail at
+that crossing (gmin and source stepping), and the fallback left its free
+cell at Q = 0; the deck now sets a start for the supply loop (.nodeset).
