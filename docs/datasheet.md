@@ -34,7 +34,7 @@ its extraction. Its own configuration, signoff/yansa_sense.toml, also holds
 the wiring of its two latch nodes to a match:
 
 <!-- begin make docs: core -->
-From `signoff run signoff/yansa_sense.toml -j 2` of 2026-12-24 on the working tree of the design with the select-gated pass pair (the sources of commit ec406da), not a clean clone; yansa_sense extracted, the other cells as schematics. Values in docs/runs/yansa_sense.csv.
+From `signoff run signoff/yansa_sense.toml` of 2026-12-24 on a clean clone of the design with the select-gated pass pair (commit e23ca0f), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Values in docs/runs/yansa_sense.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
@@ -102,7 +102,7 @@ bold, and a dash marks a corner at which the row is not set. `make docs`
 writes these tables from the runs in docs/runs/.
 
 <!-- begin make docs: cell -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a worktree of the design with the select-gated pass pair (commit ec406da), not a clean clone; every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the select-gated pass pair (commit e23ca0f), with an empty HOME, in .ci/run; every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -122,7 +122,7 @@ schematics, and the offset rows take 40 mismatch samples of the extracted
 core:
 
 <!-- begin make docs: column -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a worktree of the design with the select-gated pass pair (commit ec406da), not a clean clone; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list; its out_of_reach records were added after the run. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the select-gated pass pair (commit e23ca0f), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -136,7 +136,7 @@ From `signoff run signoff/yansa.toml` of 2026-12-24 on a worktree of the design 
 | Devices past one of the kit's operating limits (R14) | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
 | Writes that disturb DOUT (R5) | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
 | Isolation off before the tail conducts, ps (D10) | >= 0 | 92 | 173 | 56 | 134 | 125 | core extracted |
-| WL against VWLM at mid-pulse, floor and VDD (D6) | <= 10 mV | 0 | 0.58 | 0.014 | 0.0034 | 0.004 | core extracted |
+| WL against VWLM at mid-pulse, floor and VDD (D6) | <= 10 mV | 0 | 0.58 | 0.014 | 0.0033 | 0.004 | core extracted |
 | WL over VWLM after a TM or VWLM change (R3) | <= 10 mV | 3.4 | 5.3 | 2.7 | 4.3 | 3.1 | core extracted |
 | WL over VWLM in the trip staircase (R3) | <= 10 mV | 3.2 | 3.8 | 2.9 | 3.0 | 3.2 | core extracted |
 | WL over VDD in normal writes and reads (R3) | <= 10 mV | 2.6 | 4.1 | 2.3 | 4.5 | 2.4 | core extracted |
@@ -145,7 +145,7 @@ From `signoff run signoff/yansa.toml` of 2026-12-24 on a worktree of the design 
 | Trip search: no step below the DC trip flips (R1) | >= 1 | 1 | 1 | 1 | 1 | 1 | core extracted |
 | Lowest step that flipped, above the DC trip | <= 30 mV | 11.2 | 13.3 | 9.4 | 13.3 | 13.5 | core extracted |
 | Highest step that held, below the DC trip | <= 30 mV | 8.8 | 6.7 | 10.6 | 6.7 | 6.5 | core extracted |
-| Standby leakage, VWLM at VDD | <= 30 nA (stretch) | - | - | **176** | - | - | core extracted |
+| Standby leakage, VWLM at VDD | <= 30 nA (stretch) | - | - | **177** | - | - | core extracted |
 | Amplifier input noise, .noise estimate | <= 1 mV (stretch) | 0.089 | 0.74 | 0.13 | 0.077 | 0.1 | core extracted |
 | 16 kbit macro write failure, error model | <= 32.3 ppm | 32.1 | 32.1 | 32.1 | 32.1 | 32.1 | model of the schematic cell and the extracted core |
 <!-- end make docs: column -->
@@ -154,7 +154,7 @@ Read timing is judged at the slow corner, at both ends of the temperature
 range:
 
 <!-- begin make docs: read -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a worktree of the design with the select-gated pass pair (commit ec406da), not a clean clone; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list; its out_of_reach records were added after the run. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the select-gated pass pair (commit e23ca0f), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | ss, -40 C | ss, 85 C | Netlist |
 |---|---|---|---|---|

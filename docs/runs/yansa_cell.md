@@ -8,26 +8,26 @@
 | Read access, wordline 50% to valid output | at most 3 | 1.1713 | ns | ss temp=-40 | 1.165 | 1.1713 | met on the schematic |
 | Wrong bits read back over the 0101/1010 pattern, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Wrong bits read back over the 0101/1010 pattern, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Energy per access, averaged over the pattern | at most 0.25 | 0.21074 | pJ | tt | 0.21074 | 0.21074 | met on the schematic |
+| Energy per access, averaged over the pattern | at most 0.25 | 0.21073 | pJ | tt | 0.21073 | 0.21073 | met on the schematic |
 | AWNM sigma at typical from the linear error model | no limit | 42.257 | mV | tt | 42.257 | 42.257 | measured on the schematic (stretch) |
-| Standby column leakage | at most 30 | 175.82 | nA | ff | 175.82 | 175.82 | missed on the schematic (stretch) |
+| Standby column leakage | at most 30 | 176.6 | nA | ff | 176.6 | 176.6 | missed on the schematic (stretch) |
 | Amplifier input-referred noise, an estimate from .noise | at most 1 | 0.7439 | mV | ss | 0.076795 | 0.7439 | met on the schematic (stretch) |
-| WE falling to CLK falling at the sense core's pins, least over the pattern's writes (D2) | at least 0.3 | 1.0993 | ns | fs | 1.0993 | 1.0998 | met on the schematic |
-| Highest low bitline while a wordline writes, over the pattern (D3) | at most 10 | 13.665 | mV | ff | 7.4329 | 13.665 | missed on the schematic |
+| WE falling to CLK falling at the sense core's pins, least over the pattern's writes (D2) | at least 0.3 | 1.0991 | ns | fs | 1.0991 | 1.0998 | met on the schematic |
+| Highest low bitline while a wordline writes, over the pattern (D3) | at most 10 | 13.669 | mV | ff | 7.4329 | 13.669 | missed on the schematic |
 | Writes after which DOUT is more than 10% of VDD from the last bit read, over the pattern | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Highest bitline in a write over VDD, either side, over the pattern (R14) | at most 100 | 81.308 | mV | ss | 70.266 | 81.308 | met on the schematic |
 | Devices over one of the kit's safe-operating-area limits in the column's transient | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Wordline at mid-pulse against VWLM in the test mode, worst of the floor and VDD (D6) | at most 10 | 0.5833 | mV | ss | 0 | 0.5833 | met on the schematic |
-| Highest wordline over VWLM in a pulse that follows a TM or VWLM change by t_tm_wl, until WL is below 10% of VDD | at most 10 | 5.2687 | mV | ss | 2.7052 | 5.2687 | met on the schematic |
+| Wordline at mid-pulse against VWLM in the test mode, worst of the floor and VDD (D6) | at most 10 | 0.5831 | mV | ss | 0 | 0.5831 | met on the schematic |
+| Highest wordline over VWLM in a pulse that follows a TM or VWLM change by t_tm_wl, until WL is below 10% of VDD | at most 10 | 5.2689 | mV | ss | 2.7057 | 5.2689 | met on the schematic |
 | Bitline split at sense enable against the read budget, both polarities | at least 120 | 164.15 | mV | ss temp=85 | 164.15 | 170.82 | met on the schematic |
 | Half the read-0 split less the read-1 split, at sense enable | at least -2, at most 2 | -0.8206 | mV | ss temp=-40 | -0.8206 | -0.8149 | met on the schematic |
-| Energy per access, averaged over the pattern, 15% under the 0.25 pJ limit (R7) | at most 0.2125 | 0.21074 | pJ | tt | 0.21074 | 0.21074 | met on the schematic |
+| Energy per access, averaged over the pattern, 15% under the 0.25 pJ limit (R7) | at most 0.2125 | 0.21073 | pJ | tt | 0.21073 | 0.21073 | met on the schematic |
 | Isolation gate within 0.45 V of VDD to tail gate above 0.45 V, in a read (D10) | at least 0 | 56.04 |  | ff | 56.04 | 172.68 | met on the schematic |
 | Every underdrive write at least 30 mV above the nominal cell's DC trip flips it, read back through DOUT (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | No underdrive write below the nominal cell's DC trip flips it, read back through DOUT (1 = none did) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Lowest staircase step that flipped the cell, above the DC trip | at most 30 | 13.47 | mV | fs | 9.45 | 13.47 | met on the schematic |
 | Highest staircase step that left the cell unflipped, below the DC trip | at most 30 | 10.55 | mV | ff | 6.53 | 10.55 | met on the schematic |
-| Highest wordline over VWLM in the staircase's underdrive pulses that did not flip the cell, until WL is below 10% of VDD | at most 10 | 3.7824 | mV | ss | 2.9201 | 3.7824 | met on the schematic |
+| Highest wordline over VWLM in the staircase's underdrive pulses that did not flip the cell, until WL is below 10% of VDD | at most 10 | 3.7825 | mV | ss | 2.9203 | 3.7825 | met on the schematic |
 | Highest wordline over VDD in full-wordline writes and reads, until WL is below 10% of VDD | at most 10 | 4.482 | mV | sf | 2.326 | 4.482 | met on the schematic |
 | Wordline 10-90% rise in a full-wordline write | at most 150 | 119.7 | ps | fs | 70.3 | 119.7 | met on the schematic |
 | DOUT within 10% of the opposite rail before the timed read's wordline rises, both polarities (D1) | at least 1 | 1 |  | ss temp=-40 | 1 | 1 | met on the schematic |
