@@ -1,10 +1,11 @@
 Yansa standby leakage: the whole column idle, from a transient
-* CLK low, SAE, WE, D and TM low, every WLB high; cells hold 0101, the DOUT
-* latch 0. standby_na is the column in normal use (VWLM held at VDD);
-* standby_floor_na is a second copy with VWLM at the test mode's floor, where
-* the open transmission gate adds its off-current. Each counts the current
-* drawn from VDD plus any drawn from VWLM (a current that VWLM sinks is
-* already in VDD's), averaged over 20-40 ns after the stated start.
+* CLK low, SAE, WE, D, TM, STE and TRIM low, every WLB and RWLB high; cells
+* hold 0101, the DOUT latch 0. standby_na is the column in normal use (VWLM
+* held at VDD); standby_floor_na is a second copy with VWLM at the test
+* mode's floor, where the open transmission gate adds its off-current. Each
+* counts the current drawn from VDD plus any drawn from VWLM (a current that
+* VWLM sinks is already in VDD's), averaged over 20-40 ns after the stated
+* start.
 .include spice/yansa_col16.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vwlm_floor=0.45
@@ -20,9 +21,9 @@ Vlo lo 0 0
 Vhi hi 0 {vdd}
 xblo lo_b lo vbench 0 sg13g2_buf_4
 xbhi hi_b hi vbench 0 sg13g2_buf_4
-xcol vdd 0 vwlm lo_b lo_b lo_b lo_b lo_b dout hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b yansa_col16
+xcol vdd 0 vwlm lo_b lo_b lo_b lo_b lo_b dout hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b lo_b lo_b yansa_col16
 xld dout_ld dout vbench 0 sg13g2_inv_1
-xcolf vddf 0 vwlmf lo_b lo_b lo_b lo_b lo_b doutf hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b yansa_col16
+xcolf vddf 0 vwlmf lo_b lo_b lo_b lo_b lo_b doutf hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b lo_b lo_b yansa_col16
 xldf doutf_ld doutf vbench 0 sg13g2_inv_1
 .ic v(xcol.xc0.q)=0 v(xcol.xc0.qb)={vdd} v(xcol.xc1.q)={vdd} v(xcol.xc1.qb)=0
 .ic v(xcolf.xc0.q)=0 v(xcolf.xc0.qb)={vdd} v(xcolf.xc1.q)={vdd} v(xcolf.xc1.qb)=0

@@ -371,3 +371,113 @@ Cases from the review of the drawn core, the model and the datasheet
        ``crossings``, ``read-plot``, ``signoff``) depends on ``layout``.
      - ``make test`` and ``make column`` on a fresh clone with an empty HOME
      - fixed
+
+Cases from the review of the self-timed read plan
+-------------------------------------------------
+
+The plan is ``doc/self_timed_read.md``. The figures below come from the
+review's own runs: the column with the extracted core and a replica built
+to the first plan's text (four active cells, one replica driver, a NAND
+mux, an inverter pair as detector).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 22 10
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R18: the detector was an inverter pair on RBL, so det followed RBL
+       and sat high through precharge. With STE high, SAEC and KILL were
+       high in every idle and write cycle: no wordline could rise and DOUT
+       moved with no wordline up.
+     - major
+     - det is a latch with one inversion from RBL: n1 = NAND(RBL, n2),
+       n2 = NAND(n1, CLK), det = n1, set by RBL's fall and reset by CLK.
+     - rows ``pattern_self`` and ``write_hold_self`` (the pattern in the
+       self-timed mode), every corner; planted fault
+       ``replica_enable_inverted`` (one inversion too many) fails
+       ``self_split``
+     - fixed
+   * - R19: a NAND mux in front of the core put the charge of the core's
+       SAE gates and the DOUT latch's stacks on the slice's VDD in the
+       bench-timed mode: 20.7 fJ a read at tt, 10.4 fJ an access, against
+       1.8 fJ left under ``energy_margin``.
+     - major
+     - transmission gates selected by STE: the SAE pin's source still
+       charges SAEC in the bench-timed mode.
+     - row ``energy_margin`` at tt with the replica in place and STE low
+       (0.210 pJ in ``signoff sim signoff/yansa.toml column --corner tt``
+       with the first NOR sizes)
+     - fixed
+   * - R20: the split budget left out the delay terms. With k = 4 the split
+       at SAEC was 446 mV at ss, 85 C (281 mV at det) and 401-624 mV over
+       five points: the replica wordline's lag (70 ps), the detector's
+       delay past its trip (140 ps) and the path to SAEC (93-224 ps) each
+       multiply a bitline slope of 0.7-0.8 mV/ps at ss, 85 C.
+     - major
+     - the budget is the sum of dV_R / k and each delay times the slope;
+       the replica wordline is matched, the detector and switch are fast,
+       and k is set by simulation.
+     - rows ``self_split`` (at least 120 mV) every corner and
+       ``self_split_ends`` at ss, both ends; 16 cells gave 162 mV at ss,
+       85 C, from 295 mV with the first replica (failures.md)
+     - fixed
+   * - R21: the 60 mV spread aim cannot be met on the plan's own figures
+       (75 mV), and the review measured 223 mV over five points. The
+       detector's trip alone moves dV_R / 4 from 123 mV (sf, 1.08 V, -40 C)
+       to 168 mV (fs, 1.32 V, -40 C).
+     - major
+     - short delays after the trip; the spread is stated with its figure
+       and the aim may stay missed.
+     - ``make crossings`` in the self-timed mode, the split at eleven
+       points and its spread in ``docs/crossings.md``
+     - shown
+   * - R22: RBL swung to the rail, because the replica's wordline fell
+       300-400 ps after the trip: 120 fJ a read at tt and 147 fJ at ff,
+       1.32 V, -40 C, far above the first estimate and above the main
+       bitline's saving at every corner.
+     - major
+     - the replica pull-downs' gate is en and not det, so RBL stops one
+       gate after the trip; the latch holds det. The plan now expects
+       ``energy_self`` above ``energy`` at tt.
+     - ``energy_self`` at tt, with RBL's lowest level printed
+       (``read_self``'s ``rbl_min_mv``): RBL still reaches the rail,
+       because sixteen cells pull it down faster than the detector and
+       KILL act; the datasheet states the cost
+     - shown
+   * - R23: one replica driver carried five access gates against a row's
+       two and 1 fF, so RWL's 50% point lagged WL's by 70 ps at ss, 85 C
+       (about 55 mV of split that follows the slope, not the ratio).
+     - major
+     - replica rows: one copy of ``yansa_wl_driver`` for each two active
+       cells and 1 fF, a row's exact load.
+     - ``read_self`` prints ``rwl_lag_ps``, RWL's 50% point after WL's:
+       5-8 ps over the corners
+     - fixed
+   * - R24: the NOR input (stacked 0.3 um PMOS) delayed WL's 50% point by
+       59 ps at ss, 85 C and 39 ps at tt, and the switch adds about 40 ps
+       to SAE, so the bench-timed split would lose 15-25 mV.
+     - minor
+     - a wide KILL PMOS on the VDD side, the WLB PMOS at the output; WLB to
+       WL within 10 ps of the present driver.
+     - ``read_timing`` (``bitline_split``, ``split_budget``,
+       ``read_access``) and ``wl_rise`` with the new driver, STE low: split
+       159 mV at ss, 85 C (164 mV before the NOR)
+     - fixed
+   * - R25: the plan put about 30 fF of BL's 35 fF in the column, but
+       ``yansa/model.py`` puts 13.2 fF there and about 22 fF in the core
+       (10 fF of it the latch node's gates). A 5 fF lumped load for the
+       core dropped the split at det from 281 to 215 mV at ss, 85 C, and a
+       capacitor would not follow the corners. The trim moved the split
+       by only about 27 mV against a 130-220 mV corner spread.
+     - minor
+     - RBL carries copies of the core's BL-side devices and a latch-node
+       load; the trim's purpose and its split are stated.
+     - ``self_split`` at both TRIM settings at ss, 85 C and ff, 1.32 V,
+       -40 C (rows ``self_split_trim_slow``, ``self_split_fast``,
+       ``self_split_trim_fast``); TRIM high switches half the cells off,
+       about 55 mV more split
+     - fixed

@@ -1,11 +1,16 @@
 * yansa_wl_driver: wordline driver, one a row
-.subckt yansa_wl_driver WLB WL VWL VDD VSS
+.subckt yansa_wl_driver WLB KILL WL VWL VDD VSS
 
-* input stage
-* Minimum devices: the PMOS channel couples WLB's fast edge into sel, which
-* reaches WL through xmt while the row sits at a low VWLM.
-xi1p sel WLB VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+* input stage, sel = NOR(WLB, KILL)
+* Small WLB devices: the PMOS channel couples WLB's fast edge into sel, which
+* reaches WL through xmt while the row sits at a low VWLM. The KILL PMOS sits
+* on the VDD side and is wide, so that WLB to WL stays near the one-PMOS
+* inverter's delay (with 0.15 and 0.6 um the bench-timed split at ss, 85 C
+* fell from 164 to 133 mV; with 0.3 and 1.0 um it is 159 mV).
+xi1k sk KILL VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+xi1p sel WLB sk VDD sg13_lv_pmos w=0.3u l=0.13u
 xi1n sel WLB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xi1m sel KILL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * pull-down gate, fast so xmn conducts before xmp turns off
 xi2p pdn sel VDD VDD sg13_lv_pmos w=0.3u l=0.13u

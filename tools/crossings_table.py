@@ -84,6 +84,96 @@ def parse(path):
     return rows, figs
 
 
+CORNERS = [("tt", "1.2", "27"), ("ss", "1.08", "-40"), ("ff", "1.32", "85"),
+           ("sf", "1.08", "-40"), ("fs", "1.08", "85")]
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def read_figures(log):
+    """The figures a deck printed as 'name = number' in its run.log."""
+    out = {}
+    for line in open(log, errors="replace"):
+        m = FIGURE.match(line.strip())
+        if m:
+            try:
+                out[m.group(1)] = float(m.group(2))
+            except ValueError:
+                pass
+    return out
+
+
+def figures(folder):
+    """The figures of a bench's one run under folder (spec/BENCH/WHERE/run.log)."""
+    logs = glob.glob(os.path.join(folder, "*", "run.log"))
+    if len(logs) != 1:
+        raise ValueError("%s: %d runs, one expected" % (folder, len(logs)))
+    return read_figures(logs[0])
+
+
+def split_points(cases):
+    """Bench-timed and self-timed split at the five corners and the six crossings."""
+    points = []
+    for proc, vdd, temp in CORNERS:
+        base = os.path.join(ROOT, "build/crossings/corners/spec")
+        bench = figures_at(os.path.join(base, "read_timing"), proc)
+        own = figures_at(os.path.join(base, "read_self"), proc)
+        points.append(("%s %s V %s C" % (proc, vdd, temp), bench, own))
+    for proc, vdd, temp, *_ in cases:
+        base = os.path.join(ROOT, "build/crossings/%s_%s_%s/spec" % (proc, vdd, temp))
+        points.append(("%s %s V %s C" % (proc, vdd, temp),
+                       figures(os.path.join(base, "read_timing")), figures(os.path.join(base, "read_self"))))
+    for name, bench, own in points:
+        for figs, key in ((bench, "split_mv"), (own, "split_mv")):
+            if key not in figs:
+                raise ValueError("%s: no %s" % (name, key))
+    return points
+
+
+def figures_at(folder, where):
+    """The figures of the run at one corner's own conditions, folder/WHERE/run.log."""
+    log = os.path.join(folder, where, "run.log")
+    if not os.path.exists(log):
+        raise ValueError("%s: no run" % log)
+    return read_figures(log)
+
+
+def split_section(points):
+    spread = lambda key, src: max(p[src][key] for p in points) - min(p[src][key] for p in points)
+    out = ["\n## Split at sense enable, eleven points\n",
+           "The bitline split when the core's SAE crosses 50%, least of the two read",
+           "polarities: bench-timed (SAE 0.40 ns after WLB, read_timing) and self-timed",
+           "(the replica's enable, read_self, TRIM low), at the five corners and",
+           "the six crossings above. Generated with the table above; the plot is",
+           "docs/split_points.png.\n",
+           "| Point | Bench-timed | Self-timed, TRIM low |",
+           "|---|---|---|"]
+    for name, bench, own in points:
+        out.append("| %s | %.0f mV | %.0f mV |" % (name, bench["split_mv"], own["split_mv"]))
+    out.append("| spread (greatest less least) | %.0f mV | %.0f mV |"
+               % (spread("split_mv", 1), spread("split_mv", 2)))
+    return out
+
+
+def plot(points, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    names = [p[0] for p in points]
+    x = range(len(points))
+    fig, ax = plt.subplots(figsize=(7.5, 3.6), dpi=100)
+    ax.plot(x, [p[1]["split_mv"] for p in points], "o-", label="bench-timed (SAE pin)")
+    ax.plot(x, [p[2]["split_mv"] for p in points], "s-", label="self-timed, TRIM low")
+    ax.axhline(120, color="grey", linestyle="--", linewidth=1, label="read budget, 120 mV")
+    ax.set_xticks(list(x))
+    ax.set_xticklabels([n.replace(" V ", " V\n") for n in names], fontsize=7)
+    ax.set_ylabel("split at SAE (mV)")
+    ax.set_ylim(0, None)
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
 def main():
     logs = sorted(glob.glob(os.path.join(ROOT, "build/crossings/*.log")))
     if not logs:
@@ -121,6 +211,13 @@ def main():
         out.append("- %s, %s V, %s C (`--corner %s --at vdd=%s --at temp=%s`): %d rows, %s."
                    % (proc, vdd, temp, proc, vdd, temp, len(rows),
                       "missed: " + ", ".join(missed) if missed else "all met"))
+    try:
+        points = split_points(cases)
+    except (OSError, ValueError) as err:
+        sys.stderr.write("crossings_table: %s\n" % err)
+        return 1
+    out += split_section(points)
+    plot(points, os.path.join(ROOT, "docs/split_points.png"))
     out.append(FINDINGS)
     with open(os.path.join(ROOT, "docs/crossings.md"), "w") as f:
         f.write("\n".join(out) + "\n")

@@ -111,6 +111,23 @@ READ_LINES = (
     Line("Lean: half the read-0 split less the read-1 split (R11)", ("read_lean",), ".2f", CORE),
 )
 
+SELF_LINES = (
+    Line("Split at the replica's enable, TRIM low", ("self_split",), ".0f", CORE),
+    Line("Wrong bits over the pattern, self-timed", ("pattern_self",), ".0f", CORE),
+    Line("Writes that disturb DOUT, self-timed", ("write_hold_self",), ".0f", CORE),
+    Line("Energy per access, self-timed (beside energy)", ("energy_self",), ".3f", CORE),
+)
+
+SELF_POINT_LINES = (
+    Line("Split at the replica's enable, TRIM low, ss at both ends", ("self_split_ends",), ".0f", CORE),
+    Line("Split at the replica's enable, TRIM low, ff, 1.32 V, -40 C", ("self_split_fast",), ".0f", CORE),
+    Line("Split at the replica's enable, TRIM high, ss, 1.08 V, 85 C", ("self_split_trim_slow",), ".0f", CORE),
+    Line("Split at the replica's enable, TRIM high, ff, 1.32 V, -40 C", ("self_split_trim_fast",), ".0f", CORE),
+    Line("Read access, self-timed, WL 50% to DOUT 50%", ("self_access",), ".3f", CORE),
+    Line("Split at the replica's enable, 40 mismatch samples, least", ("replica_mc_split",), ".0f", CORE),
+    Line("Split at the replica's enable, 40 mismatch samples, sigma", ("replica_mc_sigma",), ".1f", CORE),
+)
+
 CORE_LINES = (
     Line("Extracted wiring of sal against salb", ("latch_cap_match",), ".2f", CORE),
     Line("Wiring between sal and salb (R12)", ("latch_cross_cap",), ".2f", CORE),

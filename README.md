@@ -19,18 +19,24 @@ the logic checks and the place-and-route flow do not apply.
 
 ```
  TM, VWLM ─► yansa_wl_supply ─► VWL ─┐            (TM high: VWL = VWLM >= 0.45 V)
- WLB<15:0> ─► yansa_wl_driver x16 ───┴─► WL<i>
+ WLB<15:0> ─► yansa_wl_driver x16 ───┴─► WL<i>    (each ends at KILL)
                                           ▼
    yansa_bitcell x16 ══ BL / BLB ══ yansa_sense ── DT/DC ─► yansa_dout_latch ─► DOUT
-   (+ wire load)           ▲        precharge trio (CLK),
+   (+ wire load)           ▲        precharge trio (CLK),      ▲
  D ─► yansa_write_driver ─ WBL/WBLB column select (WE): NMOS and PMOS pairs,
-                                    isolation (SAE or WE),
-                                    latch + buffered tail (SAE)
+                                    isolation (SAEC or WE),    │
+                                    latch + buffered tail (SAEC)
+                                           ▲ SAEC              │
+ RWLB, STE, TRIM, SAE ─► yansa_replica ────┴───────────────────┘
+                         replica bitline, detector, KILL ─► wordline drivers
+                         (STE low: SAEC = SAE; STE high: SAEC from the replica)
 ```
 
 One block a file in spice/; spice/yansa_col16.spice, the column with its wire
-estimates, is made by tools/gen_netlists.py, which also writes the two
-pattern decks. Ports of the column: VDD VSS VWLM TM CLK SAE WE D DOUT WLB0..15.
+estimates, is made by tools/gen_netlists.py, which also writes the pattern
+decks (bench-timed and self-timed), the two read-timing decks, the replica's
+mismatch deck and the test-mode deck. Ports of the column: VDD VSS VWLM TM
+CLK SAE WE D DOUT WLB0..15 RWLB STE TRIM.
 
 ## Results
 

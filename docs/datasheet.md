@@ -55,8 +55,11 @@ From `signoff run signoff/yansa_sense.toml` of 2026-12-24 on a clean clone of th
 | CLK | input | low precharges and equalises the bitlines and ends the latch's isolation |
 | WE | input | write enable: column select and isolation |
 | D | input | write data (D = 0 pulls BL low) |
-| SAE | input | sense enable: isolates the latch and fires its tail |
+| SAE | input | sense enable in the bench-timed mode: isolates the latch and fires its tail |
 | WLB0..WLB15 | input | row select, active low, one at a time |
+| RWLB | input | replica row select, active low: falls and rises with the row's WLB in a self-timed read, high otherwise |
+| STE | input, static | timing mode: low, SAE from its pin (bench-timed); high, from the replica bitline (self-timed) |
+| TRIM | input, static | self-timed margin: low, sixteen replica cells; high, eight (more split, slower read) |
 | DOUT | output | read data, held until the next read decides |
 
 The inputs are gates of the slice's own devices. Over the pattern the bench
@@ -68,17 +71,21 @@ of 2026-12-23), which is not counted in the slice's own energy.
 A cycle is 10 ns. Times are from the cycle start T at the bench sources,
 which drive the pins through kit buffers.
 
-| Event | Write | Read |
-|---|---|---|
-| CLK rises (precharge off) | T + 0.2 ns | T + 0.2 ns |
-| D valid | T | - |
-| WE high | T + 0.5 to T + 4.6 ns | low |
-| WLB low | T + 1.0 to T + 3.8 ns | from T + 0.8 ns until SAE rises |
-| SAE rises | low | T + 1.2 ns, 0.40 ns after WLB falls |
-| CLK falls, SAE falls | T + 5.7 ns | T + 5.7 ns |
+| Event | Write | Read, bench-timed | Read, self-timed |
+|---|---|---|---|
+| CLK rises (precharge off) | T + 0.2 ns | T + 0.2 ns | T + 0.2 ns |
+| D valid | T | - | - |
+| WE high | T + 0.5 to T + 4.6 ns | low | low |
+| WLB low | T + 1.0 to T + 3.8 ns | from T + 0.8 ns until SAE rises | T + 0.8 to T + 3.8 ns |
+| RWLB low | high | high | T + 0.8 to T + 3.8 ns |
+| SAE rises | low | T + 1.2 ns, 0.40 ns after WLB falls | low (the replica times the enable) |
+| CLK falls, SAE falls | T + 5.7 ns | T + 5.7 ns | T + 5.7 ns |
 
-The sense-enable delay is one number, 0.40 ns after WLB falls, at every
-corner; the wordline falls as SAE rises. WE must fall at least 0.3 ns before
+In the bench-timed mode (STE low) the sense-enable delay is one number,
+0.40 ns after WLB falls, at every corner, and the wordline falls as SAE
+rises. In the self-timed mode (STE high) the column ends the wordline itself
+when the replica fires; WLB and RWLB must rise before CLK falls, or the
+wordline returns during precharge. WE must fall at least 0.3 ns before
 CLK, to avoid a fight between precharge and the write path. In the test
 mode, TM and VWLM change only while every wordline is low, at least 2 ns
 (t_tm_wl) before the next wordline rises, and VWLM takes at least 1 ns from
@@ -179,6 +186,37 @@ latch resolves within 0.3 ns.
 
 ![Read at ss, 85 C](read_ss.png)
 
+## Self-timed read
+
+With STE high a replica bitline times the sense enable. RBL carries the
+bitline's wire, sixteen cell loads and copies of the core's bitline-side
+devices, so it follows BL over corners. Eight replica rows, each a wordline
+driver with a row's load and two of the cell's discharging halves, pull it
+down sixteen times faster than a cell pulls BL (eight with TRIM high). A
+NAND latch sets once RBL passes its trip and resets while CLK is low; it
+drives the core's SAE through a transmission gate, and KILL, which ends
+every wordline through a NOR input in the row drivers and stops the replica
+cells. The plan and its review are doc/self_timed_read.md and R18-R25 in
+doc/design_review.rst.
+
+The self-timed rows are self_split, self_split_ends, the three trim and
+fast-end rows, self_access, pattern_self, write_hold_self, energy_self and
+the replica's mismatch rows in signoff/yansa.toml.
+
+The self-timed mode holds the split near its budget, but it costs energy.
+At tt a self-timed read cycle drew 474 fC from VDD against about 140 fC
+bench-timed (a scratch copy of the column_self deck integrating each cycle,
+extracted core): RBL and its latch-node copy swing to the rail, because
+sixteen replica cells pull RBL down within about 250 ps while the detector
+and KILL take about 400 ps to stop them, and the eight replica drivers,
+KILL's sixteen inputs and the switch add the rest. A replica that stops at
+its trip is the next step for this mode's energy.
+
+The split at SAE over the five corners and the six crossings, bench-timed
+and self-timed, is in docs/crossings.md, with its spread:
+
+![Split at SAE over the eleven points](split_points.png)
+
 ## Yield from the error model
 
 The error model (yansa/model.py, run by the model bench at every corner)
@@ -264,5 +302,6 @@ release:
   and driver, and an analysis in signoff/yansa.toml, show that 10 mV at ff
   needs select and driver about 37% wider, some 9 fJ an access more at tt,
   where the energy row leaves 1.8 fJ. A write assist is the way to it.
-- The replica-bitline self-timed sense enable is the next design; today SAE
-  is one fixed delay from the bench.
+- In the self-timed mode a read costs more energy than in the bench-timed
+  mode, because the replica bitline swings to the rail (Self-timed read,
+  above). energy_self is printed beside energy and has no limit.

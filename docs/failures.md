@@ -436,3 +436,22 @@ stack: 1.71 V on its upper device at ss, 1.32 V, -40 C, at an accepted point
 stack. A 0.3 um single NMOS made write_trip's DC operating point fail at
 that crossing (gmin and source stepping), and the fallback left its free
 cell at Q = 0; the deck now sets a start for the supply loop (.nodeset).
+
+## Self-timed read: the replica's split far above its budget
+Cause: the first replica (eight cells, an inverter-like NAND detector with a
+1 um PMOS, and its enable and kill buffers on one node) gave 295 mV at
+SAEC at ss, 1.08 V, 85 C and 335 mV at tt, against about 150 mV meant. RBL
+fell four times faster than BL, but the detector only switched once RBL
+was near 0.3 V, and the path from the detector to SAEC took 170 ps, in
+which BL kept falling at 0.7 mV/ps (read_self, scratch runs with the nodes
+saved).
+Fix: sixteen replica cells in eight rows, a 3 um detector PMOS against a
+0.3 um NMOS stack, the detector's output driving one gate, and the kill
+buffer moved off the enable's path: 162 mV at ss, 85 C and 196 mV at ff,
+1.32 V, -40 C.
+
+## Self-timed read: the NOR wordline driver slowed the bench-timed read
+Cause: the KILL input made the driver's input a NOR. With the WLB PMOS at
+0.15 um under a 0.6 um KILL PMOS, WL rose later and the bench-timed split at
+ss, 85 C fell from 164 to 133 mV (read_timing, core extracted).
+Fix: 0.3 um WLB PMOS and 1.0 um KILL PMOS: 159 mV.
