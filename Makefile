@@ -50,6 +50,7 @@ mc-1000:
 # temperature that the corners leave out (outside CI; docs/crossings.md)
 CROSSINGS = ss:1.32:-40 ss:1.08:85 ff:1.08:85 ff:1.32:-40 sf:1.32:85 fs:1.32:-40
 CROSSING_BENCHES = cell_margin read_timing read_self write_trip column
+CORNER_POINTS = tt:1.2:27 ss:1.08:-40 ff:1.32:85 sf:1.08:-40 fs:1.08:85
 CROSSING_JOBS ?= 3
 crossings: layout
 	mkdir -p build/crossings
@@ -57,8 +58,9 @@ crossings: layout
 	  signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0 \
 	    -j 2 --out build/crossings/$$1_$$2_$$3 > build/crossings/$$1_$$2_$$3.log 2>&1 || true'
 	# both read modes at the five corners too, for the split's eleven points
-	signoff sim $(CONFIG) read_timing read_self --corner tt,ss,ff,sf,fs --samples 0 \
-	  -j $(CROSSING_JOBS) --out build/crossings/corners > build/crossings/corners.txt 2>&1 || true
+	echo $(CORNER_POINTS) | tr ' ' '\n' | xargs -P $(CROSSING_JOBS) -I{} sh -c 'set -- $$(echo {} | tr : " "); \
+	  signoff sim $(CONFIG) read_timing read_self --corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0 \
+	    --out build/crossings/corner_$$1 > build/crossings/corner_$$1.txt 2>&1 || true'
 	$(PYTHON) tools/crossings_table.py
 
 # the result tables of README.md and docs/datasheet.md, from the run in docs/runs/

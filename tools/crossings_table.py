@@ -66,6 +66,11 @@ FINDINGS = """
   that NOR now pulls down through one NMOS.
 - ss, 1.08 V, 85 C is the slowest read: split 164 mV (budget 120 mV) and the
   slowest wordline rise (131 ps, row 150 ps); every row is met there.
+- Self-timed read: the split at the replica's enable stays between about
+  145 and 200 mV at the eleven points (spread in the table above, against
+  the bench-timed split's several hundred mV). The 60 mV aim for the spread
+  is not met: the delays after the detector's trip multiply a bitline
+  slope that varies about four times over the points.
 - No block stopped working at any crossing: the pattern read back without
   error everywhere, and the test mode's trip search resolved the nominal
   cell's trip within 14 mV at every case.
@@ -114,10 +119,9 @@ def split_points(cases):
     """Bench-timed and self-timed split at the five corners and the six crossings."""
     points = []
     for proc, vdd, temp in CORNERS:
-        base = os.path.join(ROOT, "build/crossings/corners/spec")
-        bench = figures_at(os.path.join(base, "read_timing"), proc)
-        own = figures_at(os.path.join(base, "read_self"), proc)
-        points.append(("%s %s V %s C" % (proc, vdd, temp), bench, own))
+        base = os.path.join(ROOT, "build/crossings/corner_%s/spec" % proc)
+        points.append(("%s %s V %s C" % (proc, vdd, temp),
+                       figures(os.path.join(base, "read_timing")), figures(os.path.join(base, "read_self"))))
     for proc, vdd, temp, *_ in cases:
         base = os.path.join(ROOT, "build/crossings/%s_%s_%s/spec" % (proc, vdd, temp))
         points.append(("%s %s V %s C" % (proc, vdd, temp),
@@ -127,14 +131,6 @@ def split_points(cases):
             if key not in figs:
                 raise ValueError("%s: no %s" % (name, key))
     return points
-
-
-def figures_at(folder, where):
-    """The figures of the run at one corner's own conditions, folder/WHERE/run.log."""
-    log = os.path.join(folder, where, "run.log")
-    if not os.path.exists(log):
-        raise ValueError("%s: no run" % log)
-    return read_figures(log)
 
 
 def split_section(points):

@@ -147,6 +147,8 @@ TABLES = {
         "cell": Table("yansa_cell", CELL_LINES, cases=BY_CORNER),
         "column": Table("yansa", COLUMN_LINES, cases=BY_CORNER),
         "read": Table("yansa", READ_LINES, cases=SLOW_ENDS),
+        "self": Table("yansa", SELF_LINES, cases=BY_CORNER),
+        "self-points": Table("yansa", SELF_POINT_LINES),
         "core": Table("yansa_sense", CORE_LINES),
     },
 }

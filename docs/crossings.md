@@ -28,19 +28,19 @@ From the run of 2026-12-24 (schematic cells, sense core extracted).
 | Row | ff 1.08 V 85 C | ff 1.32 V -40 C | fs 1.32 V -40 C | sf 1.32 V 85 C | ss 1.08 V 85 C | ss 1.32 V -40 C |
 |---|---|---|---|---|---|---|
 | pattern | 0 | 0 | 0 | 0 | 0 | 0 |
-| bitline_split | 339.393 mV | 725.791 mV | 648.576 mV | 467.607 mV | 164.145 mV | 462.462 mV |
-| read_lean | -0.48985 mV | -1.02465 mV | -1.1593 mV | -0.92915 mV | -0.8149 mV | -1.081 mV |
-| read_access | 0.85199 ns | 0.67764 ns | 0.74587 ns | 0.77397 ns | 1.16496 ns | 0.8223 ns |
-| energy | 0.176939 pJ | 0.267836 pJ **missed** | 0.260431 pJ **missed** | 0.260624 pJ **missed** | 0.164991 pJ | 0.251891 pJ **missed** |
-| write_bl | 10.4747 mV **missed** | 12.9215 mV **missed** | 11.2403 mV **missed** | 11.5463 mV **missed** | 8.02762 mV | 9.4961 mV |
-| bl_peak | 66.258 mV | 80.071 mV | 83.822 mV | 79.836 mV | 79.429 mV | 85.63 mV |
-| soa_clear | 0 | 0 | 6 **missed** | 0 | 0 | 2 **missed** |
-| wl_underdrive | 0.015 mV | 0 mV | 0 mV | 0.003 mV | 0.0065 mV | 0 mV |
-| wl_peak_over | 2.7844 mV | 2.7771 mV | 3.4983 mV | 3.2289 mV | 4.031 mV | 4.1433 mV |
-| wl_rise | 92 ps | 60.2 ps | 72.84 ps | 76.525 ps | 130.7 ps | 76.64 ps |
+| bitline_split | 333.819 mV | 721.419 mV | 636.423 mV | 464.169 mV | 159.355 mV | 451.976 mV |
+| read_lean | -0.2953 mV | -0.78725 mV | -0.92815 mV | -0.69785 mV | -0.61485 mV | -0.83305 mV |
+| read_access | 0.88505 ns | 0.70127 ns | 0.77384 ns | 0.80261 ns | 1.22298 ns | 0.85536 ns |
+| energy | 0.178619 pJ | 0.268544 pJ **missed** | 0.260685 pJ **missed** | 0.261657 pJ **missed** | 0.165047 pJ | 0.25222 pJ **missed** |
+| write_bl | 10.4062 mV **missed** | 12.8996 mV **missed** | 11.1966 mV **missed** | 11.6429 mV **missed** | 8.01822 mV | 9.59324 mV |
+| bl_peak | 65.3 mV | 79.999 mV | 83.289 mV | 79.834 mV | 78.773 mV | 85.695 mV |
+| soa_clear | 0 | 0 | 4 **missed** | 0 | 0 | 14 **missed** |
+| wl_underdrive | 0.018 mV | 0 mV | 0 mV | 0.004 mV | 0.0118 mV | 0 mV |
+| wl_peak_over | 4.3849 mV | 5.2792 mV | 5.5172 mV | 5.2657 mV | 6.1691 mV | 6.7198 mV |
+| wl_rise | 92.1 ps | 60.12 ps | 72.9 ps | 76.4 ps | 130.564 ps | 77.014 ps |
 | write_trip_flip_gap | 11.17 mV | 10.84 mV | 10.97 mV | 9.62 mV | 13.8 mV | 11.94 mV |
 | write_trip_hold_gap | 8.83 mV | 9.16 mV | 9.03 mV | 10.38 mV | 6.2 mV | 8.06 mV |
-| iso_before_tail | 96.83 | 53.92 | 65.71 | 71.91 | 166.57 | 84.07 |
+| iso_before_tail | 97 | 54.04 | 65.88 | 72.04 | 166.7 | 84.14 |
 | cell_margin.wnm_vdd_mv (nominal cell) | 411.59 mV | 519.06 mV | 515.96 mV | 520.14 mV | 449.69 mV | 553.15 mV |
 | cell_margin.awnm_mv (nominal cell) | 971.36 mV | 1183 mV | 1129.6 mV | 1132.6 mV | 774.26 mV | 933.64 mV |
 | cell_margin.alpha (nominal cell) | 2.0391 | 2.4259 | 2.0213 | 2.2036 | 2.1291 | 2.2252 |
@@ -48,12 +48,35 @@ From the run of 2026-12-24 (schematic cells, sense core extracted).
 
 ## Every row, by case
 
-- ff, 1.08 V, 85 C (`--corner ff --at vdd=1.08 --at temp=85`): 24 rows, missed: write_bl.
-- ff, 1.32 V, -40 C (`--corner ff --at vdd=1.32 --at temp=-40`): 24 rows, missed: energy, write_bl, energy_margin.
-- fs, 1.32 V, -40 C (`--corner fs --at vdd=1.32 --at temp=-40`): 24 rows, missed: energy, write_bl, soa_clear, energy_margin.
-- sf, 1.32 V, 85 C (`--corner sf --at vdd=1.32 --at temp=85`): 24 rows, missed: energy, write_bl, energy_margin.
-- ss, 1.08 V, 85 C (`--corner ss --at vdd=1.08 --at temp=85`): 24 rows, all met.
-- ss, 1.32 V, -40 C (`--corner ss --at vdd=1.32 --at temp=-40`): 24 rows, missed: energy, soa_clear, energy_margin.
+- ff, 1.08 V, 85 C (`--corner ff --at vdd=1.08 --at temp=85`): 28 rows, missed: write_bl.
+- ff, 1.32 V, -40 C (`--corner ff --at vdd=1.32 --at temp=-40`): 28 rows, missed: energy, write_bl, energy_margin.
+- fs, 1.32 V, -40 C (`--corner fs --at vdd=1.32 --at temp=-40`): 28 rows, missed: energy, write_bl, soa_clear, energy_margin.
+- sf, 1.32 V, 85 C (`--corner sf --at vdd=1.32 --at temp=85`): 28 rows, missed: energy, write_bl, energy_margin.
+- ss, 1.08 V, 85 C (`--corner ss --at vdd=1.08 --at temp=85`): 28 rows, all met.
+- ss, 1.32 V, -40 C (`--corner ss --at vdd=1.32 --at temp=-40`): 28 rows, missed: energy, soa_clear, energy_margin.
+
+## Split at sense enable, eleven points
+
+The bitline split when the core's SAE crosses 50%, least of the two read
+polarities: bench-timed (SAE 0.40 ns after WLB, read_timing) and self-timed
+(the replica's enable, read_self, TRIM low), at the five corners and
+the six crossings above. Generated with the table above; the plot is
+docs/split_points.png.
+
+| Point | Bench-timed | Self-timed, TRIM low |
+|---|---|---|
+| tt 1.2 V 27 C | 385 mV | 181 mV |
+| ss 1.08 V -40 C | 158 mV | 165 mV |
+| ff 1.32 V 85 C | 607 mV | 185 mV |
+| sf 1.08 V -40 C | 223 mV | 146 mV |
+| fs 1.08 V 85 C | 259 mV | 179 mV |
+| ff 1.08 V 85 C | 334 mV | 155 mV |
+| ff 1.32 V -40 C | 721 mV | 196 mV |
+| fs 1.32 V -40 C | 636 mV | 218 mV |
+| sf 1.32 V 85 C | 464 mV | 173 mV |
+| ss 1.08 V 85 C | 159 mV | 161 mV |
+| ss 1.32 V -40 C | 452 mV | 199 mV |
+| spread (greatest less least) | 564 mV | 72 mV |
 
 ## What the crossings found
 
@@ -76,6 +99,11 @@ From the run of 2026-12-24 (schematic cells, sense core extracted).
   that NOR now pulls down through one NMOS.
 - ss, 1.08 V, 85 C is the slowest read: split 164 mV (budget 120 mV) and the
   slowest wordline rise (131 ps, row 150 ps); every row is met there.
+- Self-timed read: the split at the replica's enable stays between about
+  145 and 200 mV at the eleven points (spread in the table above, against
+  the bench-timed split's several hundred mV). The 60 mV aim for the spread
+  is not met: the delays after the detector's trip multiply a bitline
+  slope that varies about four times over the points.
 - No block stopped working at any crossing: the pattern read back without
   error everywhere, and the test mode's trip search resolved the nominal
   cell's trip within 14 mV at every case.

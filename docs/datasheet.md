@@ -34,7 +34,7 @@ its extraction. Its own configuration, signoff/yansa_sense.toml, also holds
 the wiring of its two latch nodes to a match:
 
 <!-- begin make docs: core -->
-From `signoff run signoff/yansa_sense.toml` of 2026-12-24 on a clean clone of the design with the select-gated pass pair (commit e23ca0f), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Values in docs/runs/yansa_sense.csv.
+From `signoff run signoff/yansa_sense.toml` of 2026-12-24 on a clean clone of the design with the self-timed read (commit 9322b6f), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Values in docs/runs/yansa_sense.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
@@ -109,7 +109,7 @@ bold, and a dash marks a corner at which the row is not set. `make docs`
 writes these tables from the runs in docs/runs/.
 
 <!-- begin make docs: cell -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the select-gated pass pair (commit e23ca0f), with an empty HOME, in .ci/run; every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the self-timed read (commit 9322b6f), with an empty HOME, in .ci/run; every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -129,7 +129,7 @@ schematics, and the offset rows take 40 mismatch samples of the extracted
 core:
 
 <!-- begin make docs: column -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the select-gated pass pair (commit e23ca0f), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the self-timed read (commit 9322b6f), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -138,21 +138,21 @@ From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the desi
 | Wrong bits over the pattern | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
 | Energy per access, against the limit and 15% under it | <= 0.25 pJ, <= 0.2125 pJ | 0.211 | - | - | - | - | core extracted |
 | WE falling to CLK falling at the core (D2) | >= 0.3 ns | 1.10 | 1.10 | 1.10 | 1.10 | 1.10 | core extracted |
-| Low bitline while the wordline writes (D3) | <= 10 mV | 9.9 | 7.4 | **13.7** | 8.4 | 9.0 | core extracted |
-| Highest bitline in a write over VDD, mV (R14) | <= 100 mV | 77 | 81 | 77 | 70 | 73 | core extracted |
+| Low bitline while the wordline writes (D3) | <= 10 mV | 9.8 | 7.4 | **13.7** | 8.4 | 9.0 | core extracted |
+| Highest bitline in a write over VDD, mV (R14) | <= 100 mV | 77 | 80 | 77 | 70 | 72 | core extracted |
 | Devices past one of the kit's operating limits (R14) | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
 | Writes that disturb DOUT (R5) | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
 | Isolation off before the tail conducts, ps (D10) | >= 0 | 92 | 173 | 56 | 134 | 125 | core extracted |
-| WL against VWLM at mid-pulse, floor and VDD (D6) | <= 10 mV | 0 | 0.58 | 0.014 | 0.0033 | 0.004 | core extracted |
-| WL over VWLM after a TM or VWLM change (R3) | <= 10 mV | 3.4 | 5.3 | 2.7 | 4.3 | 3.1 | core extracted |
-| WL over VWLM in the trip staircase (R3) | <= 10 mV | 3.2 | 3.8 | 2.9 | 3.0 | 3.2 | core extracted |
-| WL over VDD in normal writes and reads (R3) | <= 10 mV | 2.6 | 4.1 | 2.3 | 4.5 | 2.4 | core extracted |
-| WL rise, 10-90% | <= 150 ps | 88 | 113 | 70 | 90 | 120 | core extracted |
+| WL against VWLM at mid-pulse, floor and VDD (D6) | <= 10 mV | 0 | 0.68 | 0.017 | 0.0049 | 0.0055 | core extracted |
+| WL over VWLM after a TM or VWLM change (R3) | <= 10 mV | 5.7 | 7.9 | 4.6 | 7.0 | 5.0 | core extracted |
+| WL over VWLM in the trip staircase (R3) | <= 10 mV | 5.4 | 5.7 | 5.0 | 5.0 | 5.1 | core extracted |
+| WL over VDD in normal writes and reads (R3) | <= 10 mV | 4.0 | 4.3 | 3.9 | 3.9 | 3.7 | core extracted |
+| WL rise, 10-90% | <= 150 ps | 88 | 114 | 70 | 90 | 120 | core extracted |
 | Trip search: every step 30 mV above the DC trip flips (R1) | >= 1 | 1 | 1 | 1 | 1 | 1 | core extracted |
 | Trip search: no step below the DC trip flips (R1) | >= 1 | 1 | 1 | 1 | 1 | 1 | core extracted |
 | Lowest step that flipped, above the DC trip | <= 30 mV | 11.2 | 13.3 | 9.4 | 13.3 | 13.5 | core extracted |
 | Highest step that held, below the DC trip | <= 30 mV | 8.8 | 6.7 | 10.6 | 6.7 | 6.5 | core extracted |
-| Standby leakage, VWLM at VDD | <= 30 nA (stretch) | - | - | **177** | - | - | core extracted |
+| Standby leakage, VWLM at VDD | <= 30 nA (stretch) | - | - | **333** | - | - | core extracted |
 | Amplifier input noise, .noise estimate | <= 1 mV (stretch) | 0.089 | 0.74 | 0.13 | 0.077 | 0.1 | core extracted |
 | 16 kbit macro write failure, error model | <= 32.3 ppm | 32.1 | 32.1 | 32.1 | 32.1 | 32.1 | model of the schematic cell and the extracted core |
 <!-- end make docs: column -->
@@ -161,14 +161,14 @@ Read timing is judged at the slow corner, at both ends of the temperature
 range:
 
 <!-- begin make docs: read -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the select-gated pass pair (commit e23ca0f), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the self-timed read (commit 9322b6f), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | ss, -40 C | ss, 85 C | Netlist |
 |---|---|---|---|---|
-| Bitline split at SAE, against the limit and the read budget | >= 60 mV, >= 120 mV | 171 | 164 | core extracted |
-| Read access, WL 50% to DOUT 50% | <= 3 ns | 1.171 | 1.165 | core extracted |
+| Bitline split at SAE, against the limit and the read budget | >= 60 mV, >= 120 mV | 158 | 159 | core extracted |
+| Read access, WL 50% to DOUT 50% | <= 3 ns | 1.224 | 1.223 | core extracted |
 | DOUT at the opposite rail before the timed read (D1) | >= 1 | 1 | 1 | core extracted |
-| Lean: half the read-0 split less the read-1 split (R11) | +-2 mV | -0.82 | -0.81 | core extracted |
+| Lean: half the read-0 split less the read-1 split (R11) | +-2 mV | -0.61 | -0.61 | core extracted |
 <!-- end make docs: read -->
 
 The 40 offset samples lie high. Over 200 samples at tt the offset sigma is
@@ -199,9 +199,30 @@ every wordline through a NOR input in the row drivers and stops the replica
 cells. The plan and its review are doc/self_timed_read.md and R18-R25 in
 doc/design_review.rst.
 
-The self-timed rows are self_split, self_split_ends, the three trim and
-fast-end rows, self_access, pattern_self, write_hold_self, energy_self and
-the replica's mismatch rows in signoff/yansa.toml.
+<!-- begin make docs: self -->
+From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the self-timed read (commit 9322b6f), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+
+| Figure | Limit | tt | ss | ff | sf | fs | Netlist |
+|---|---|---|---|---|---|---|---|
+| Split at the replica's enable, TRIM low | >= 120 mV | 181 | 165 | 185 | 146 | 179 | core extracted |
+| Wrong bits over the pattern, self-timed | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
+| Writes that disturb DOUT, self-timed | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
+| Energy per access, self-timed (beside energy) (pJ) | - | 0.403 | - | - | - | - | core extracted |
+<!-- end make docs: self -->
+
+<!-- begin make docs: self-points -->
+From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the self-timed read (commit 9322b6f), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+
+| Figure | Limit | Result, worst case | Netlist |
+|---|---|---|---|
+| Split at the replica's enable, TRIM low, ss at both ends | >= 120 mV | 161 mV (ss, 85 C) | core extracted |
+| Split at the replica's enable, TRIM low, ff, 1.32 V, -40 C | >= 120 mV | 196 mV (ff, -40 C, 1.32 V) | core extracted |
+| Split at the replica's enable, TRIM high, ss, 1.08 V, 85 C | >= 120 mV | 218 mV (ss, 85 C) | core extracted |
+| Split at the replica's enable, TRIM high, ff, 1.32 V, -40 C | >= 120 mV | 262 mV (ff, -40 C, 1.32 V) | core extracted |
+| Read access, self-timed, WL 50% to DOUT 50% | <= 3 ns | 1.290 ns (ss, -40 C) | core extracted |
+| Split at the replica's enable, 40 mismatch samples, least | >= 60 mV | 117 mV (ss, 85 C) | core extracted |
+| Split at the replica's enable, 40 mismatch samples, sigma | - | 16.1 mV (ss, 85 C) | core extracted |
+<!-- end make docs: self-points -->
 
 The self-timed mode holds the split near its budget, but it costs energy.
 At tt a self-timed read cycle drew 474 fC from VDD against about 140 fC
