@@ -117,13 +117,11 @@ def figures(folder):
 
 def split_points(cases):
     """Bench-timed and self-timed split at the five corners and the six crossings."""
+    folders = [(c, "corner_%s" % c[0]) for c in CORNERS] + \
+              [(c[:3], "%s_%s_%s" % c[:3]) for c in cases]
     points = []
-    for proc, vdd, temp in CORNERS:
-        base = os.path.join(ROOT, "build/crossings/corner_%s/spec" % proc)
-        points.append(("%s %s V %s C" % (proc, vdd, temp),
-                       figures(os.path.join(base, "read_timing")), figures(os.path.join(base, "read_self"))))
-    for proc, vdd, temp, *_ in cases:
-        base = os.path.join(ROOT, "build/crossings/%s_%s_%s/spec" % (proc, vdd, temp))
+    for (proc, vdd, temp), folder in folders:
+        base = os.path.join(ROOT, "build/crossings", folder, "spec")
         points.append(("%s %s V %s C" % (proc, vdd, temp),
                        figures(os.path.join(base, "read_timing")), figures(os.path.join(base, "read_self"))))
     for name, bench, own in points:
