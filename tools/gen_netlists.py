@@ -360,6 +360,28 @@ def column_deck(self_timed=False):
     return "\n".join(L) + "\n"
 
 
+def read_column(w, p, first, replica=False):
+    """One column of a read-timing deck on its own bench buffers (pins prefixed p):
+    row 0 holds first, rows 1-15 the opposite; bitlines and latch precharged, and
+    the DOUT latch at first, the bit of the timed read."""
+    wl_ports = " ".join(f"{p}wlb{i}" for i in range(ROWS))
+    pins = [("clk", f"{p}clk"), ("sae", f"{p}sae"), ("we", f"{p}we"), ("d", f"{p}d"),
+            ("tm", f"{p}tm")] + [(f"wlb{i}", f"{p}wlb{i}") for i in range(ROWS)] + \
+           [(name, p + name) for name, _ in MODE_PINS]
+    L = bench_inputs(w, p, pins)
+    L.append(f"x{p} vdd 0 vdd {p}tm {p}clk {p}sae {p}we {p}d {p}dout "
+             + wl_ports + f" {p}rwlb {p}ste {p}trim yansa_col16")
+    L.append(f"xld{p} {p}dout_ld {p}dout vbench 0 sg13g2_inv_1")
+    data = [first] + [1 - first] * (ROWS - 1)
+    L += ic_cells(f"x{p}", [1 - d for d in data])
+    rbl = f" v(x{p}.xrep.rbl)={{vdd}}" if replica else ""
+    L.append(f".ic v(x{p}.bl)={{vdd}} v(x{p}.blb)={{vdd}} v(x{p}.vwl)={{vdd}}" + rbl)
+    L.append(f".ic v(x{p}.xsa.sal)={{vdd}} v(x{p}.xsa.salb)={{vdd}}")
+    L.append(f".ic v(x{p}.xdl.q)={'{vdd}' if first == 1 else 0} "
+             f"v(x{p}.xdl.qb)={0 if first == 1 else '{vdd}'}")
+    return L
+
+
 def read_timing_deck():
     # cycle 0: read row 1 (opposite data), cycle 1: read row 0; a: row 0 holds 0, b: row 0 holds 1
     ops = [("r", 1), ("r", 0)]
@@ -383,21 +405,8 @@ def read_timing_deck():
         "Visoth vbench isoth 0.45",
         "Vtenth tenth 0 0.45",
     ]
-    wl_ports = " ".join(f"{{p}}wlb{i}" for i in range(ROWS))
     for p, first in (("a", 0), ("b", 1)):
-        pins = [("clk", f"{p}clk"), ("sae", f"{p}sae"), ("we", f"{p}we"), ("d", f"{p}d"),
-                ("tm", f"{p}tm")] + [(f"wlb{i}", f"{p}wlb{i}") for i in range(ROWS)] + \
-               [(name, p + name) for name, _ in MODE_PINS]
-        L += bench_inputs(w, p, pins)
-        L.append(f"x{p} vdd 0 vdd {p}tm {p}clk {p}sae {p}we {p}d {p}dout "
-                 + wl_ports.replace("{p}", p) + f" {p}rwlb {p}ste {p}trim yansa_col16")
-        L.append(f"xld{p} {p}dout_ld {p}dout vbench 0 sg13g2_inv_1")
-        data = [first] + [1 - first] * (ROWS - 1)
-        L += ic_cells(f"x{p}", [1 - d for d in data])
-        L.append(f".ic v(x{p}.bl)={{vdd}} v(x{p}.blb)={{vdd}} v(x{p}.vwl)={{vdd}}")
-        L.append(f".ic v(x{p}.xsa.sal)={{vdd}} v(x{p}.xsa.salb)={{vdd}}")
-        L.append(f".ic v(x{p}.xdl.q)={'{vdd}' if first == 1 else 0} "
-                 f"v(x{p}.xdl.qb)={0 if first == 1 else '{vdd}'}")
+        L += read_column(w, p, first)
     L += ["", ".control", "set num_threads=1",
           "save v(vdd) v(vhalf) v(adout) v(bdout) v(asae) v(bsae) v(xa.bl) v(xa.blb)"
           " v(xb.bl) v(xb.blb) v(xa.wl0) v(xb.wl0) v(xa.xsa.iso) v(xa.xsa.ten) v(isoth) v(tenth)",
@@ -462,22 +471,8 @@ def read_self_deck(trim=0):
         COMMON_TOP,
         "* VWLM is tied to VDD here (TM low, no test mode)",
     ]
-    wl_ports = " ".join(f"{{p}}wlb{i}" for i in range(ROWS))
     for p, first, trim in cols:
-        w = cycle_waves(ops, self_timed=True, trim=trim)
-        pins = [("clk", f"{p}clk"), ("sae", f"{p}sae"), ("we", f"{p}we"), ("d", f"{p}d"),
-                ("tm", f"{p}tm")] + [(f"wlb{i}", f"{p}wlb{i}") for i in range(ROWS)] + \
-               [(name, p + name) for name, _ in MODE_PINS]
-        L += bench_inputs(w, p, pins)
-        L.append(f"x{p} vdd 0 vdd {p}tm {p}clk {p}sae {p}we {p}d {p}dout "
-                 + wl_ports.replace("{p}", p) + f" {p}rwlb {p}ste {p}trim yansa_col16")
-        L.append(f"xld{p} {p}dout_ld {p}dout vbench 0 sg13g2_inv_1")
-        data = [first] + [1 - first] * (ROWS - 1)
-        L += ic_cells(f"x{p}", [1 - d for d in data])
-        L.append(f".ic v(x{p}.bl)={{vdd}} v(x{p}.blb)={{vdd}} v(x{p}.vwl)={{vdd}} v(x{p}.xrep.rbl)={{vdd}}")
-        L.append(f".ic v(x{p}.xsa.sal)={{vdd}} v(x{p}.xsa.salb)={{vdd}}")
-        L.append(f".ic v(x{p}.xdl.q)={'{vdd}' if first == 1 else 0} "
-                 f"v(x{p}.xdl.qb)={0 if first == 1 else '{vdd}'}")
+        L += read_column(cycle_waves(ops, self_timed=True, trim=trim), p, first, replica=True)
     L += ["", ".control", "set num_threads=1",
           "save v(vdd) v(vhalf) " + " ".join(
               f"v({p}dout) v(x{p}.saec) v(x{p}.bl) v(x{p}.blb) v(x{p}.wl0) v(x{p}.xrep.rwl0) v(x{p}.xrep.rbl)"
