@@ -114,12 +114,17 @@ xn2n n2 n1 n2s VSS sg13_lv_nmos w=0.3u l=0.13u
 xn2m n2s CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * enable: sb falls, sd rises, each edge through the wide device
+* sd drives SAEC (the core's SAE gates, the DOUT latch's stacks and both
+* transmission gates, about 15 fF) through the switch's 4 um PMOS.
 xbp sb n1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xbn sb n1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 xdp sd sb VDD VDD sg13_lv_pmos w=4.0u l=0.13u
 xdn sd sb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * kill, off the enable's path, and from it the replica pull-downs' gates
+* KILL's 3 um PMOS drives sixteen NOR inputs and 5 fF of track (about 25 fF);
+* pdg and pdt each drive eight 0.5 um pull-down gates. Minimum-delay sizing
+* here only saves replica energy, not split.
 xkbp kb sd VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xkbn kb sd VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 xkp KILL kb VDD VDD sg13_lv_pmos w=3.0u l=0.13u
