@@ -27,59 +27,28 @@ crwl6 rwl6 VSS 1f
 xrd7 RWLB stb rwl7 VWL VDD VSS yansa_wl_driver
 crwl7 rwl7 VSS 1f
 
-* active cells: the bitcell's access and pull-down
+* active cells: the bitcell's access and pull-down, two cells a row (m=2)
 * The pull-downs' gates fall once KILL rises, so RBL stops short of the
 * rail.
-xa0a RBL rwl0 m0a VSS sg13_lv_nmos w=0.28u l=0.13u
-xd0a m0a pdg VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-xa0b RBL rwl0 m0b VSS sg13_lv_nmos w=0.28u l=0.13u
-xd0b m0b pdg VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-xa1a RBL rwl1 m1a VSS sg13_lv_nmos w=0.28u l=0.13u
-xd1a m1a pdg VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-xa1b RBL rwl1 m1b VSS sg13_lv_nmos w=0.28u l=0.13u
-xd1b m1b pdg VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-xa2a RBL rwl2 m2a VSS sg13_lv_nmos w=0.28u l=0.13u
-xd2a m2a pdg VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-xa2b RBL rwl2 m2b VSS sg13_lv_nmos w=0.28u l=0.13u
-xd2b m2b pdg VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-xa3a RBL rwl3 m3a VSS sg13_lv_nmos w=0.28u l=0.13u
-xd3a m3a pdg VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-xa3b RBL rwl3 m3b VSS sg13_lv_nmos w=0.28u l=0.13u
-xd3b m3b pdg VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-xa4a RBL rwl4 m4a VSS sg13_lv_nmos w=0.28u l=0.13u
-xd4a m4a pdt VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-xa4b RBL rwl4 m4b VSS sg13_lv_nmos w=0.28u l=0.13u
-xd4b m4b pdt VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-xa5a RBL rwl5 m5a VSS sg13_lv_nmos w=0.28u l=0.13u
-xd5a m5a pdt VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-xa5b RBL rwl5 m5b VSS sg13_lv_nmos w=0.28u l=0.13u
-xd5b m5b pdt VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-xa6a RBL rwl6 m6a VSS sg13_lv_nmos w=0.28u l=0.13u
-xd6a m6a pdt VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-xa6b RBL rwl6 m6b VSS sg13_lv_nmos w=0.28u l=0.13u
-xd6b m6b pdt VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-xa7a RBL rwl7 m7a VSS sg13_lv_nmos w=0.28u l=0.13u
-xd7a m7a pdt VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-xa7b RBL rwl7 m7b VSS sg13_lv_nmos w=0.28u l=0.13u
-xd7b m7b pdt VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+xa0 RBL rwl0 m0 VSS sg13_lv_nmos w=0.28u l=0.13u m=2
+xd0 m0 pdg VSS VSS sg13_lv_nmos w=0.50u l=0.13u m=2
+xa1 RBL rwl1 m1 VSS sg13_lv_nmos w=0.28u l=0.13u m=2
+xd1 m1 pdg VSS VSS sg13_lv_nmos w=0.50u l=0.13u m=2
+xa2 RBL rwl2 m2 VSS sg13_lv_nmos w=0.28u l=0.13u m=2
+xd2 m2 pdg VSS VSS sg13_lv_nmos w=0.50u l=0.13u m=2
+xa3 RBL rwl3 m3 VSS sg13_lv_nmos w=0.28u l=0.13u m=2
+xd3 m3 pdg VSS VSS sg13_lv_nmos w=0.50u l=0.13u m=2
+xa4 RBL rwl4 m4 VSS sg13_lv_nmos w=0.28u l=0.13u m=2
+xd4 m4 pdt VSS VSS sg13_lv_nmos w=0.50u l=0.13u m=2
+xa5 RBL rwl5 m5 VSS sg13_lv_nmos w=0.28u l=0.13u m=2
+xd5 m5 pdt VSS VSS sg13_lv_nmos w=0.50u l=0.13u m=2
+xa6 RBL rwl6 m6 VSS sg13_lv_nmos w=0.28u l=0.13u m=2
+xd6 m6 pdt VSS VSS sg13_lv_nmos w=0.50u l=0.13u m=2
+xa7 RBL rwl7 m7 VSS sg13_lv_nmos w=0.28u l=0.13u m=2
+xd7 m7 pdt VSS VSS sg13_lv_nmos w=0.50u l=0.13u m=2
 
-* sixteen cell loads, each a cell storing 1 on the RBL side
-xl0 RBL VSS VDD VSS sg13_lv_nmos w=0.28u l=0.13u
-xl1 RBL VSS VDD VSS sg13_lv_nmos w=0.28u l=0.13u
-xl2 RBL VSS VDD VSS sg13_lv_nmos w=0.28u l=0.13u
-xl3 RBL VSS VDD VSS sg13_lv_nmos w=0.28u l=0.13u
-xl4 RBL VSS VDD VSS sg13_lv_nmos w=0.28u l=0.13u
-xl5 RBL VSS VDD VSS sg13_lv_nmos w=0.28u l=0.13u
-xl6 RBL VSS VDD VSS sg13_lv_nmos w=0.28u l=0.13u
-xl7 RBL VSS VDD VSS sg13_lv_nmos w=0.28u l=0.13u
-xl8 RBL VSS VDD VSS sg13_lv_nmos w=0.28u l=0.13u
-xl9 RBL VSS VDD VSS sg13_lv_nmos w=0.28u l=0.13u
-xl10 RBL VSS VDD VSS sg13_lv_nmos w=0.28u l=0.13u
-xl11 RBL VSS VDD VSS sg13_lv_nmos w=0.28u l=0.13u
-xl12 RBL VSS VDD VSS sg13_lv_nmos w=0.28u l=0.13u
-xl13 RBL VSS VDD VSS sg13_lv_nmos w=0.28u l=0.13u
-xl14 RBL VSS VDD VSS sg13_lv_nmos w=0.28u l=0.13u
-xl15 RBL VSS VDD VSS sg13_lv_nmos w=0.28u l=0.13u
+* sixteen cell loads, each a cell storing 1 on the RBL side (access gate at 0)
+xl RBL VSS VDD VSS sg13_lv_nmos w=0.28u l=0.13u m=16
 
 * wire: the column's bitline estimate and the drawn core's BL wiring
 crbl RBL VSS 10f

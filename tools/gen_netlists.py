@@ -18,6 +18,11 @@ ROWS = 16
 
 # ---- cycle (ns from the start of each 10 ns cycle, at the bench sources) ----
 CYCLE = 10.0
+# The read decks hold their time step to 20 ps; the truncation-error control
+# takes smaller steps on the edges. Against a step held to 5 ps the split at
+# SAE moved by under 1% at tt (385.2 to 381.8 mV bench-timed, 181.0 to
+# 180.3 mV self-timed; read_lean -0.74 to -0.73 mV), at 40% of the time.
+READ_TRAN = "tran 5p {t_end:.1f}n 0 20p"
 T0 = 2.0            # first cycle starts after 2 ns of precharge
 CLK_RISE = 0.2      # precharge off
 CLK_FALL = 5.7      # precharge on, SAE low
@@ -268,9 +273,10 @@ def column_deck(self_timed=False):
           "save v(vdd) i(vdd) v(vwlm) i(vamvwlm) v(vhalf) v(dout) v(clk) v(we)"
           " v(xcol.bl) v(xcol.blb) " + " ".join(f"v(xcol.wl{i})" for i in range(ROWS)) + " "
           + " ".join(f"i(vam{n})" for n, _ in pins),
-          "* The SOA lines come from every model evaluation, Newton steps included: at",
-          "* a 50 ps step those on DT's and DC's edges pass 1.6 V while no accepted",
-          "* point does, so the step is held to 20 ps.",
+          *([] if self_timed else [
+              "* The SOA lines come from every model evaluation, Newton steps included: at",
+              "* a 50 ps step those on DT's and DC's edges pass 1.6 V while no accepted",
+              "* point does, so the step is held to 20 ps."]),
           f"tran 50p {t_end:.1f}n 0 20p" if not self_timed else f"tran 50p {t_end:.1f}n",
           "meas tran vh find v(vdd) at=1n"]
     # energy over the pattern
@@ -410,7 +416,7 @@ def read_timing_deck():
     L += ["", ".control", "set num_threads=1",
           "save v(vdd) v(vhalf) v(adout) v(bdout) v(asae) v(bsae) v(xa.bl) v(xa.blb)"
           " v(xb.bl) v(xb.blb) v(xa.wl0) v(xb.wl0) v(xa.xsa.iso) v(xa.xsa.ten) v(isoth) v(tenth)",
-          f"tran 5p {t_end:.1f}n",
+          READ_TRAN.format(t_end=t_end),
           "meas tran vh find v(vdd) at=1n"]
     for p, first in (("a", 0), ("b", 1)):
         edge = "fall" if first == 0 else "rise"
@@ -477,7 +483,7 @@ def read_self_deck(trim=0):
           "save v(vdd) v(vhalf) " + " ".join(
               f"v({p}dout) v(x{p}.saec) v(x{p}.bl) v(x{p}.blb) v(x{p}.wl0) v(x{p}.xrep.rwl0) v(x{p}.xrep.rbl)"
               for p, _, _ in cols),
-          f"tran 5p {t_end:.1f}n",
+          READ_TRAN.format(t_end=t_end),
           "meas tran vh find v(vdd) at=1n"]
     for p, first, _ in cols:
         edge = "fall" if first == 0 else "rise"
@@ -539,7 +545,7 @@ def replica_mc_deck():
           ".ic v(xcol.xdl.q)={vdd} v(xcol.xdl.qb)=0",
           "", ".control", "set num_threads=1",
           "save v(vhalf) v(xcol.saec) v(xcol.bl) v(xcol.blb)",
-          f"tran 5p {t_end:.1f}n",
+          READ_TRAN.format(t_end=t_end),
           f"meas tran bl_s find v(xcol.bl) when v(xcol.saec)=v(vhalf) rise=1 td={T0:.2f}n",
           f"meas tran blb_s find v(xcol.blb) when v(xcol.saec)=v(vhalf) rise=1 td={T0:.2f}n",
           "let split_mv = (blb_s - bl_s)*1e3",
