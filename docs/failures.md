@@ -455,3 +455,32 @@ Cause: the KILL input made the driver's input a NOR. With the WLB PMOS at
 0.15 um under a 0.6 um KILL PMOS, WL rose later and the bench-timed split at
 ss, 85 C fell from 164 to 133 mV (read_timing, core extracted).
 Fix: 0.3 um WLB PMOS and 1.0 um KILL PMOS: 159 mV.
+
+## CI over its 30 minutes with the self-timed read
+Cause: the replica doubled the devices of every deck that holds the column
+(588 transistors a column, 183 of them the replica's: rows, cells, loads),
+and the new self-timed benches added 55 runs; matrix load (the device
+models) is 85-90% of every run. CI after the replica was built
+took 2217 s on a clean clone; on an idle machine here, the spec check alone took
+2030 s. The read decks (read_timing, read_self, read_trim, replica_mc) were
+slower than they needed to be: `tran 5p` holds the step to 5 ps over the
+whole 12 to 22 ns, 4456 time points at tt where the truncation error asked
+for about 1350. And the four model runs of macro_write_yield, the last row
+of the configuration, started last and ran alone at the end.
+Fix: the read decks hold their step to 20 ps (the split at SAE moved by
+under 1% at tt, 385.2 to 381.8 mV bench-timed and 181.0 to 180.3 mV
+self-timed, at 40% of the time); the column bench holds it to 30 ps instead
+of 20 (no SOA line at the five corners, every figure within 1.5 mV, 15%
+faster); the replica's two cells a row and its sixteen loads are written as
+multiplied devices (m=2, m=16; the kit scales their mismatch with m), 43
+transistors fewer a column; and the rows of the longest runs (the model at
+every corner, write_trip, column_self) stand first in the configuration, so
+signoff starts them early. Tried and left: the column at a 50 ps step with
+10 ps breakpoints on the sense edges (the DT/DC Newton steps still passed
+1.6 V unless both edges were covered, and then it was no faster), the
+self-timed column at 100 and 200 ps (no faster: the truncation error sets
+its step), the replica's rows as m=4 instances (ngspice refuses a
+multiplier on an instance of a subcircuit that the cell netlist defines
+twice, as signoff's netlist does for yansa_wl_driver), KLU (no faster: the
+factor is 5% of a run), and setting the model's split with alter in place
+of a reset (the same offsets, no faster).
