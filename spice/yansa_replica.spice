@@ -7,45 +7,23 @@ xstn stb STE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * replica rows
 * Each row is a row of the array: a wordline driver, 1 fF of wire and two
-* access gates, so RWL rises with WL. The replica never fires while STE is
-* low. Rows 0-3 are always on, rows 4-7 only while TRIM is low: 16 cells
-* pull RBL down with TRIM low, 8 with TRIM high.
-xrd0 RWLB stb rwl0 VWL VDD VSS yansa_wl_driver
-crwl0 rwl0 VSS 1f
-xrd1 RWLB stb rwl1 VWL VDD VSS yansa_wl_driver
-crwl1 rwl1 VSS 1f
-xrd2 RWLB stb rwl2 VWL VDD VSS yansa_wl_driver
-crwl2 rwl2 VSS 1f
-xrd3 RWLB stb rwl3 VWL VDD VSS yansa_wl_driver
-crwl3 rwl3 VSS 1f
-xrd4 RWLB stb rwl4 VWL VDD VSS yansa_wl_driver
-crwl4 rwl4 VSS 1f
-xrd5 RWLB stb rwl5 VWL VDD VSS yansa_wl_driver
-crwl5 rwl5 VSS 1f
-xrd6 RWLB stb rwl6 VWL VDD VSS yansa_wl_driver
-crwl6 rwl6 VSS 1f
-xrd7 RWLB stb rwl7 VWL VDD VSS yansa_wl_driver
-crwl7 rwl7 VSS 1f
+* access gates, so RWL rises with WL. Eight rows in two groups of four, each
+* group one node (four drivers in parallel, mult=4, on 4 fF and eight access
+* gates). The replica never fires while STE is low. Rows 0-3 (rwla) are
+* always on, rows 4-7 (rwlt) only while TRIM is low: 16 cells pull RBL down
+* with TRIM low, 8 with TRIM high.
+xrda RWLB stb rwla VWL VDD VSS yansa_wl_driver mult=4
+crwla rwla VSS 4f
+xrdt RWLB stb rwlt VWL VDD VSS yansa_wl_driver mult=4
+crwlt rwlt VSS 4f
 
-* active cells: the bitcell's access and pull-down, two cells a row (m=2)
+* active cells: the bitcell's access and pull-down, eight cells a group (m=8)
 * The pull-downs' gates fall once KILL rises, so RBL stops short of the
 * rail.
-xa0 RBL rwl0 m0 VSS sg13_lv_nmos w=0.28u l=0.13u m=2
-xd0 m0 pdg VSS VSS sg13_lv_nmos w=0.50u l=0.13u m=2
-xa1 RBL rwl1 m1 VSS sg13_lv_nmos w=0.28u l=0.13u m=2
-xd1 m1 pdg VSS VSS sg13_lv_nmos w=0.50u l=0.13u m=2
-xa2 RBL rwl2 m2 VSS sg13_lv_nmos w=0.28u l=0.13u m=2
-xd2 m2 pdg VSS VSS sg13_lv_nmos w=0.50u l=0.13u m=2
-xa3 RBL rwl3 m3 VSS sg13_lv_nmos w=0.28u l=0.13u m=2
-xd3 m3 pdg VSS VSS sg13_lv_nmos w=0.50u l=0.13u m=2
-xa4 RBL rwl4 m4 VSS sg13_lv_nmos w=0.28u l=0.13u m=2
-xd4 m4 pdt VSS VSS sg13_lv_nmos w=0.50u l=0.13u m=2
-xa5 RBL rwl5 m5 VSS sg13_lv_nmos w=0.28u l=0.13u m=2
-xd5 m5 pdt VSS VSS sg13_lv_nmos w=0.50u l=0.13u m=2
-xa6 RBL rwl6 m6 VSS sg13_lv_nmos w=0.28u l=0.13u m=2
-xd6 m6 pdt VSS VSS sg13_lv_nmos w=0.50u l=0.13u m=2
-xa7 RBL rwl7 m7 VSS sg13_lv_nmos w=0.28u l=0.13u m=2
-xd7 m7 pdt VSS VSS sg13_lv_nmos w=0.50u l=0.13u m=2
+xaa RBL rwla ma VSS sg13_lv_nmos w=0.28u l=0.13u m=8
+xda ma pdg VSS VSS sg13_lv_nmos w=0.50u l=0.13u m=8
+xat RBL rwlt mt VSS sg13_lv_nmos w=0.28u l=0.13u m=8
+xdt mt pdt VSS VSS sg13_lv_nmos w=0.50u l=0.13u m=8
 
 * sixteen cell loads, each a cell storing 1 on the RBL side (access gate at 0)
 xl RBL VSS VDD VSS sg13_lv_nmos w=0.28u l=0.13u m=16

@@ -482,7 +482,7 @@ def read_self_deck(trim=0):
         L += read_column(cycle_waves(ops, self_timed=True, trim=trim), p, first, replica=True)
     L += ["", ".control", "set num_threads=1",
           "save v(vdd) v(vhalf) " + " ".join(
-              f"v({p}dout) v(x{p}.saec) v(x{p}.bl) v(x{p}.blb) v(x{p}.wl0) v(x{p}.xrep.rwl0) v(x{p}.xrep.rbl)"
+              f"v({p}dout) v(x{p}.saec) v(x{p}.bl) v(x{p}.blb) v(x{p}.wl0) v(x{p}.xrep.rwla) v(x{p}.xrep.rbl)"
               for p, _, _ in cols),
           READ_TRAN.format(t_end=t_end),
           "meas tran vh find v(vdd) at=1n"]
@@ -492,7 +492,7 @@ def read_self_deck(trim=0):
               f"meas tran bl_{p} find v(x{p}.bl) when v(x{p}.saec)=v(vhalf) rise=1 td={t1:.2f}n",
               f"meas tran blb_{p} find v(x{p}.blb) when v(x{p}.saec)=v(vhalf) rise=1 td={t1:.2f}n",
               f"meas tran tw_{p} when v(x{p}.wl0)=v(vhalf) rise=1 td={t1:.2f}n",
-              f"meas tran tr_{p} when v(x{p}.xrep.rwl0)=v(vhalf) rise=1 td={t1:.2f}n",
+              f"meas tran tr_{p} when v(x{p}.xrep.rwla)=v(vhalf) rise=1 td={t1:.2f}n",
               f"meas tran td_{p} when v({p}dout)=v(vhalf) {edge}=1 td={t1:.2f}n",
               f"meas tran rb_{p} min v(x{p}.xrep.rbl) from={t1:.2f}n to={t1 + CLK_FALL:.2f}n",
               f"let sp_{p} = abs(bl_{p} - blb_{p})",

@@ -471,16 +471,18 @@ Fix: the read decks hold their step to 20 ps (the split at SAE moved by
 under 1% at tt, 385.2 to 381.8 mV bench-timed and 181.0 to 180.3 mV
 self-timed, at 40% of the time); the column bench holds it to 30 ps instead
 of 20 (no SOA line at the five corners, every figure within 1.5 mV, 15%
-faster); the replica's two cells a row and its sixteen loads are written as
-multiplied devices (m=2, m=16; the kit scales their mismatch with m), 43
-transistors fewer a column; and the rows of the longest runs (the model at
+faster); the replica's eight rows are written as two groups of four, each
+one driver with its devices multiplied (yansa_wl_driver's mult=4) on one
+wordline node with eight multiplied cells, and its sixteen loads as one
+device of m=16 (the kit scales mismatch with m), 115 transistors fewer a
+column; and the rows of the longest runs (the model at
 every corner, write_trip, column_self) stand first in the configuration, so
 signoff starts them early. Tried and left: the column at a 50 ps step with
 10 ps breakpoints on the sense edges (the DT/DC Newton steps still passed
 1.6 V unless both edges were covered, and then it was no faster), the
 self-timed column at 100 and 200 ps (no faster: the truncation error sets
-its step), the replica's rows as m=4 instances (ngspice refuses a
-multiplier on an instance of a subcircuit that the cell netlist defines
-twice, as signoff's netlist does for yansa_wl_driver), KLU (no faster: the
+its step), ngspice's instance multiplier m=4 on the replica's drivers (it
+refuses it on a subcircuit that the cell netlist defines twice, as
+signoff's netlist does for yansa_wl_driver; hence the parameter mult), KLU (no faster: the
 factor is 5% of a run), and setting the model's split with alter in place
 of a reset (the same offsets, no faster).
