@@ -276,9 +276,8 @@ def column_deck(self_timed=False):
           *([] if self_timed else [
               "* The SOA lines come from every model evaluation, Newton steps included: at",
               "* a 50 ps step those on DT's and DC's edges pass 1.6 V while no accepted",
-              "* point does, so the step is held to 30 ps (none at the five corners; at",
-              "* 20 ps the figures differ by under 1.5 mV and the run takes 15% longer)."]),
-          f"tran 50p {t_end:.1f}n 0 30p" if not self_timed else f"tran 50p {t_end:.1f}n",
+              "* point does, so the step is held to 20 ps."]),
+          f"tran 50p {t_end:.1f}n 0 20p" if not self_timed else f"tran 50p {t_end:.1f}n",
           "meas tran vh find v(vdd) at=1n"]
     # energy over the pattern
     t_a, t_b = T0, T0 + n_pat * CYCLE

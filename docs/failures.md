@@ -469,15 +469,16 @@ for about 1350. And the four model runs of macro_write_yield, the last row
 of the configuration, started last and ran alone at the end.
 Fix: the read decks hold their step to 20 ps (the split at SAE moved by
 under 1% at tt, 385.2 to 381.8 mV bench-timed and 181.0 to 180.3 mV
-self-timed, at 40% of the time); the column bench holds it to 30 ps instead
-of 20 (no SOA line at the five corners, every figure within 1.5 mV, 15%
-faster); the replica's eight rows are written as two groups of four, each
+self-timed, at 40% of the time); the replica's eight rows are written as two groups of four, each
 one driver with its devices multiplied (yansa_wl_driver's mult=4) on one
 wordline node with eight multiplied cells, and its sixteen loads as one
 device of m=16 (the kit scales mismatch with m), 115 transistors fewer a
 column; and the rows of the longest runs (the model at
 every corner, write_trip, column_self) stand first in the configuration, so
-signoff starts them early. Tried and left: the column at a 50 ps step with
+signoff starts them early. Tried and left: the column at a 30 ps step (15%
+faster and every figure within 1.5 mV, but in the CI run with the grouped
+replica one Newton step put a core device at 1.605 V at ff), the column at
+a 50 ps step with
 10 ps breakpoints on the sense edges (the DT/DC Newton steps still passed
 1.6 V unless both edges were covered, and then it was no faster), the
 self-timed column at 100 and 200 ps (no faster: the truncation error sets
