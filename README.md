@@ -50,7 +50,7 @@ netlist "schematic", so the Netlist column says which cell is extracted.
 docs/runs/, and each table names its run.
 
 <!-- begin make docs: results-cell -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the self-timed read (commit 9322b6f), with an empty HOME, in .ci/run; every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the grouped replica rows and 20 ps read steps (commit 64a643d), with an empty HOME, in .ci/run; every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
@@ -59,13 +59,13 @@ From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the desi
 <!-- end make docs: results-cell -->
 
 <!-- begin make docs: results -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the self-timed read (commit 9322b6f), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the grouped replica rows and 20 ps read steps (commit 64a643d), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
 | Sense-amplifier offset sigma, 40 samples | <= 10 mV | 6.02 mV (ff) | core extracted |
-| Bitline split at SAE, against the limit and the read budget | >= 60 mV, >= 120 mV | 158 mV (ss, -40 C) | core extracted |
-| Read access, WL 50% to DOUT 50% | <= 3 ns | 1.224 ns (ss, -40 C) | core extracted |
+| Bitline split at SAE, against the limit and the read budget | >= 60 mV, >= 120 mV | 155 mV (ss, -40 C) | core extracted |
+| Read access, WL 50% to DOUT 50% | <= 3 ns | 1.226 ns (ss, -40 C) | core extracted |
 | Wrong bits over the 0101/1010 pattern | 0 | 0 (every corner) | core extracted |
 | Energy per access (VDD and VWLM), against the limit and 15% under it | <= 0.25 pJ, <= 0.2125 pJ | 0.211 pJ (tt) | core extracted |
 | 16 kbit macro write failure, error model | <= 32.3 ppm | 32.1 ppm (every corner) | model of the schematic cell and the extracted core |
@@ -100,15 +100,16 @@ failed is on the pending list (signoff/pending), which CI prints. `.ci/run` is
 CI: it installs what it uses, runs `make test`, checks the generated netlists
 and result tables against their generators, runs `signoff run` on each
 configuration in signoff/ and prints the pending list. On 8 cores of an
-otherwise idle machine, a clean clone with an empty HOME took 1219 s (about
-20 minutes; 2026-12-24) before the self-timed read was added. With it, CI
-took 2652 s on a clean clone with an empty HOME, but on a machine also
-running `make crossings` (six to nine simulations at once), so that figure
-is not the idle time; an idle run that checks the 30-minute aim is still to
-be made. Both runs' verdicts were SIGNOFF OPEN for yansa (only write_bl
-failed, on the pending list with its out_of_reach records) and SIGNOFF PASS
-for yansa_sense (the drawn core: DRC, LVS, extraction, its offset at tt and
-the latch-capacitance rows).
+otherwise idle machine, a clean clone with an empty HOME took 1852 s (about
+31 minutes; 2026-12-24, commit 64a643d): the spec check 1475 s, the planted
+faults 325 s (their three copies share the cores two each, and the model
+fault's five runs take three turns). Before the self-timed read it took
+1219 s; with the replica first built it took 2217 s on a clean clone
+(docs/failures.md has what brought it down). The 30-minute aim is not met here by 52 s. The
+verdicts were SIGNOFF OPEN for yansa (only write_bl failed, on the pending
+list with its out_of_reach records) and SIGNOFF PASS for yansa_sense (the
+drawn core: DRC, LVS, extraction, its offset at tt and the
+latch-capacitance rows).
 
 Outside CI: `make wlm-table` remakes benches/cell_margin_wlm.csv (WLm and alpha
 per corner from 100 samples each, about 14 minutes on 3 cores) and

@@ -34,7 +34,7 @@ its extraction. Its own configuration, signoff/yansa_sense.toml, also holds
 the wiring of its two latch nodes to a match:
 
 <!-- begin make docs: core -->
-From `signoff run signoff/yansa_sense.toml` of 2026-12-24 on a clean clone of the design with the self-timed read (commit 9322b6f), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Values in docs/runs/yansa_sense.csv.
+From `signoff run signoff/yansa_sense.toml` of 2026-12-24 on a clean clone of the design with the grouped replica rows and 20 ps read steps (commit 64a643d), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF PASS. Values in docs/runs/yansa_sense.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
@@ -109,7 +109,7 @@ bold, and a dash marks a corner at which the row is not set. `make docs`
 writes these tables from the runs in docs/runs/.
 
 <!-- begin make docs: cell -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the self-timed read (commit 9322b6f), with an empty HOME, in .ci/run; every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the grouped replica rows and 20 ps read steps (commit 64a643d), with an empty HOME, in .ci/run; every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -129,7 +129,7 @@ schematics, and the offset rows take 40 mismatch samples of the extracted
 core:
 
 <!-- begin make docs: column -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the self-timed read (commit 9322b6f), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the grouped replica rows and 20 ps read steps (commit 64a643d), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -161,14 +161,14 @@ Read timing is judged at the slow corner, at both ends of the temperature
 range:
 
 <!-- begin make docs: read -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the self-timed read (commit 9322b6f), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the grouped replica rows and 20 ps read steps (commit 64a643d), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | ss, -40 C | ss, 85 C | Netlist |
 |---|---|---|---|---|
-| Bitline split at SAE, against the limit and the read budget | >= 60 mV, >= 120 mV | 158 | 159 | core extracted |
-| Read access, WL 50% to DOUT 50% | <= 3 ns | 1.224 | 1.223 | core extracted |
+| Bitline split at SAE, against the limit and the read budget | >= 60 mV, >= 120 mV | 155 | 157 | core extracted |
+| Read access, WL 50% to DOUT 50% | <= 3 ns | 1.226 | 1.226 | core extracted |
 | DOUT at the opposite rail before the timed read (D1) | >= 1 | 1 | 1 | core extracted |
-| Lean: half the read-0 split less the read-1 split (R11) | +-2 mV | -0.61 | -0.61 | core extracted |
+| Lean: half the read-0 split less the read-1 split (R11) | +-2 mV | -0.60 | -0.61 | core extracted |
 <!-- end make docs: read -->
 
 The 40 offset samples lie high. Over 200 samples at tt the offset sigma is
@@ -200,28 +200,28 @@ cells. The plan and its review are doc/self_timed_read.md and R18-R25 in
 doc/design_review.rst.
 
 <!-- begin make docs: self -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the self-timed read (commit 9322b6f), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the grouped replica rows and 20 ps read steps (commit 64a643d), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
-| Split at the replica's enable, TRIM low | >= 120 mV | 181 | 165 | 185 | 146 | 179 | core extracted |
+| Split at the replica's enable, TRIM low | >= 120 mV | 180 | 165 | 184 | 146 | 178 | core extracted |
 | Wrong bits over the pattern, self-timed | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
 | Writes that disturb DOUT, self-timed | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
 | Energy per access, self-timed (beside energy) (pJ) | - | 0.403 | - | - | - | - | core extracted |
 <!-- end make docs: self -->
 
 <!-- begin make docs: self-points -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the self-timed read (commit 9322b6f), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the grouped replica rows and 20 ps read steps (commit 64a643d), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
 | Split at the replica's enable, TRIM low, ss at both ends | >= 120 mV | 161 mV (ss, 85 C) | core extracted |
-| Split at the replica's enable, TRIM low, ff, 1.32 V, -40 C | >= 120 mV | 196 mV (ff, -40 C, 1.32 V) | core extracted |
+| Split at the replica's enable, TRIM low, ff, 1.32 V, -40 C | >= 120 mV | 195 mV (ff, -40 C, 1.32 V) | core extracted |
 | Split at the replica's enable, TRIM high, ss, 1.08 V, 85 C | >= 120 mV | 218 mV (ss, 85 C) | core extracted |
-| Split at the replica's enable, TRIM high, ff, 1.32 V, -40 C | >= 120 mV | 262 mV (ff, -40 C, 1.32 V) | core extracted |
-| Read access, self-timed, WL 50% to DOUT 50% | <= 3 ns | 1.290 ns (ss, -40 C) | core extracted |
-| Split at the replica's enable, 40 mismatch samples, least | >= 60 mV | 117 mV (ss, 85 C) | core extracted |
-| Split at the replica's enable, 40 mismatch samples, sigma | - | 16.1 mV (ss, 85 C) | core extracted |
+| Split at the replica's enable, TRIM high, ff, 1.32 V, -40 C | >= 120 mV | 260 mV (ff, -40 C, 1.32 V) | core extracted |
+| Read access, self-timed, WL 50% to DOUT 50% | <= 3 ns | 1.294 ns (ss, -40 C) | core extracted |
+| Split at the replica's enable, 40 mismatch samples, least | >= 60 mV | 120 mV (ss, 85 C) | core extracted |
+| Split at the replica's enable, 40 mismatch samples, sigma | - | 16.2 mV (ss, 85 C) | core extracted |
 <!-- end make docs: self-points -->
 
 The self-timed mode holds the split near its budget, but it costs energy.
