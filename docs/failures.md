@@ -460,16 +460,17 @@ Fix: 0.3 um WLB PMOS and 1.0 um KILL PMOS: 159 mV.
 Cause: the replica doubled the devices of every deck that holds the column
 (588 transistors a column, 183 of them the replica's: rows, cells, loads),
 and the new self-timed benches added 55 runs; matrix load (the device
-models) is 85-90% of every run. CI after the replica was built
-took 2217 s on a clean clone; on an idle machine here, the spec check alone took
-2030 s. The read decks (read_timing, read_self, read_trim, replica_mc) were
-slower than they needed to be: `tran 5p` holds the step to 5 ps over the
-whole 12 to 22 ns, 4456 time points at tt where the truncation error asked
-for about 1350. And the four model runs of macro_write_yield, the last row
-of the configuration, started last and ran alone at the end.
+models) is 85-90% of every run. CI after the replica was built took 2217 s
+on a clean clone; on an idle machine here, the spec check alone took 2030 s.
+The read decks (read_timing, read_self, read_trim, replica_mc) were slower
+than they needed to be: `tran 5p` holds the step to 5 ps over the whole 12
+to 22 ns, 4456 time points at tt where the truncation error asked for about
+1350. And the four model runs of macro_write_yield, the last row of the
+configuration, started last and ran alone at the end.
 Fix: the read decks hold their step to 20 ps (the split at SAE moved by
 under 1% at tt, 385.2 to 381.8 mV bench-timed and 181.0 to 180.3 mV
-self-timed, at 40% of the time); the replica's eight rows are written as two groups of four, each
+self-timed, at 40% of the time; signoff sim at tt in scratch clones, core
+extracted); the replica's eight rows are written as two groups of four, each
 one driver with its devices multiplied (yansa_wl_driver's mult=4) on one
 wordline node with eight multiplied cells, and its sixteen loads as one
 device of m=16 (the kit scales mismatch with m), 115 transistors fewer a
