@@ -481,3 +481,110 @@ mux, an inverter pair as detector).
        ``self_split_trim_fast``); TRIM high switches half the cells off,
        about 55 mV more split
      - fixed
+
+Cases from the review of the self-timed read as built
+-----------------------------------------------------
+
+The first self-timed design (R18-R25) met its rows but was read again with
+every part of the replica on its own current probe. Its repair is the
+second design described in ``doc/self_timed_read.md``. The figures under
+"Test or run" come from ``signoff sim signoff/yansa.toml`` of the repaired
+design (replica_mc, column, read_timing, read_self, read_trim,
+read_self_short, column_self, leakage, write_trip, write_trip_self; core
+extracted, other cells as schematics); the result tables of
+``docs/datasheet.md`` hold the same rows from the CI run they name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 30 24 10
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R26: a self-timed access cost 0.403 pJ at tt against the
+       specification's 0.25 pJ: the replica took about 380 fJ of a 560 fJ
+       read (RBL precharge 92, row drivers 61, replica wordlines 45, KILL
+       74, enable and SAEC 68, pull-down gate inverters 26, detector 16).
+     - major
+     - one replica row of two cells on its own supply, RBL only the cells'
+       and detector's own load, the detector itself driving KILL, SAEC two
+       small inversions behind it, static pull-down and trim gates, nothing
+       switching in writes but the row's enable sr; the array rows' NOR
+       supplies in four groups, each with a 0.3 um KILL header and a
+       1.0 um STE header for the bench-timed mode; the SAE pin's gate and
+       the DOUT latch's SAE devices halved.
+     - row ``energy_self`` at most 0.25 pJ at tt, the specification's row
+       and figure: 0.245 pJ (bench-timed ``energy`` 0.211 pJ);
+       ``read_self`` prints ``replica_fj``, the replica's own supply
+       charge a read: 67 fJ at tt, SAEC included
+     - fixed
+   * - R27: the replica drivers loaded VWL and slowed the read row's
+       wordline to 192 ps 10-90% at tt, 278 ps at ss, 85 C.
+     - major
+     - the replica row's driver on VDDR, the replica's own supply pin.
+     - rows ``self_wl_rise`` (five corners) and ``self_wl_rise_ends`` (ss
+       at both ends), at most 150 ps: 121 ps at fs, 134 ps at ss, 85 C
+     - fixed
+   * - R28: SAEC stayed high 1.24 ns and KILL 1.66 ns after CLK fell at
+       ss, 85 C, because the detector reset only as RBL recharged.
+     - major
+     - CLK falling pulls KILL down at once through a PMOS whose gate is CLK;
+       SAEC follows KILL. The datasheet states a least CLK-low time of
+       1.5 ns.
+     - rows ``kill_reset`` (five corners) and ``kill_reset_ends`` (ss at
+       both ends), at most 0.4 ns: 0.236 ns at ss, 85 C; row
+       ``self_short_split``: a read after a write through a 1.5 ns CLK-low
+       phase, at least 120 mV at ss and ff at both ends: 319 mV at ss,
+       85 C
+     - fixed
+   * - R29: nothing stopped the replica in a write; with RWLB falling with
+       every WLB the replica would end each write's wordline.
+     - major
+     - the replica row's NOR supply sr = NOR(KILL, WE, STE low): the row
+       cannot fire while WE is high.
+     - ``column_self`` drops RWLB with every WLB, writes included (rows
+       ``pattern_self``, ``write_hold_self`` and ``energy_self``); the
+       trip staircase with STE high and RWLB with every WLB
+       (``write_trip_self``): its seven rows at tt in CI, all met; run
+       once at every corner, see below
+     - fixed
+   * - R30: three self-timed rows could not fail: the mismatch row needed
+       one sample in 40 about 6 sigma low; pattern_self reads right on any
+       positive split; self_access (from WL 50%) failed only if SAEC never
+       rose.
+     - major
+     - the mismatch rows hold sigma at most S = 45 mV and mean less 3
+       sigma at least 60 + 3 S = 195 mV, reading 0 and 1, at ss at both
+       ends, so mean less 6 sigma is at least 60 mV; self_access is timed
+       from WLB at the column's pin.
+     - rows ``replica_mc_sigma_0/1`` and ``replica_mc_3sigma_0/1``: sigma
+       40.8 mV and mean less 3 sigma 211 mV (reading 0, ss, -40 C);
+       ``self_access`` 1.99 ns. The failing case of each, run once from a
+       deliberate bug in tests/faults/ (review_*.patch): see below
+     - fixed
+   * - R31: the replica doubled the idle column's leakage, 176.6 to
+       332.7 nA at ff, 1.32 V, 85 C.
+     - major
+     - the replica's wide pull-ups in stacks that are off while the
+       column idles, its static gates thick-oxide, its cells' pull-downs
+       off with STE low; the rows' WLB PMOS back at 0.15 um, its speed in
+       the bench-timed mode from the STE headers.
+     - row ``standby_idle`` at most 186.6 nA at ff, 1.32 V, 85 C: 184.1 nA,
+       the replica's own supply 7.2 nA (leakage bench); with STE high the
+       idle column takes 190.2 nA, printed as ``standby_self_na``
+     - fixed
+   * - R32: about 60% of the split came after the detector tripped, and
+       the comments disagreed with the runs.
+     - minor
+     - RBL is now only about 4 fF and crosses the trip within tens of ps
+       of RWL; the split is what the bitline gathers from WL's rise to its
+       end, through RWL's lag, the detector, KILL and the array driver's
+       own fall. The comments give the present figures; the first design's
+       wrong ones are listed in ``doc/self_timed_read.md``.
+     - ``read_self`` prints ``trip_split_mv`` (the split as KILL crosses
+       50%: 155-235 mV over the corners, 55-65% of the split at SAEC) and
+       ``trip_saec_ps``; the eleven points and their spread in
+       ``docs/crossings.md``
+     - shown

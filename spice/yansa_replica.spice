@@ -1,93 +1,104 @@
-* yansa_replica: replica bitline, detector and timing-mode switch
-.subckt yansa_replica RWLB CLK STE TRIM SAE SAEC KILL VWL VDD VSS
+* yansa_replica: replica bitline, detector, the array's KILL and the timing-mode switch
+.subckt yansa_replica RWLB CLK STE WE TRIM SAE SAEC KILL SK0 SK1 SK2 SK3 VDDR VDD VSS
+* VDDR: the replica's own supply pin (tied to VDD in use). Everything here
+* runs on it except the array drivers' KILL headers and the SAE pin's
+* transmission gate, so the replica row never loads the array's VWL and the
+* replica's charge and leakage can be measured on their own.
+* Energy: each fF that switches in a read costs about 1.4 fJ at 1.2 V, and
+* KILL (about 13 fF) and SAEC (about 15 fF) must switch. So the rest is
+* minimum-sized and few: in a read only the row, RBL, KILL, kb, sr, SAEC and
+* clkb switch; in a write only clkb and sr; in the bench-timed mode nothing.
+* Idle leakage: at ff, 1.32 V, 85 C an off sg13_lv PMOS leaks about 4 nA a
+* um and an NMOS about 2, so the wide pull-ups sit in stacks that are off
+* while the column idles, and the static gates are thick-oxide.
 
-* mode
-xstp stb STE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xstn stb STE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* static gates, thick-oxide (200 times less leakage; speed is no matter)
+* stb = inv(STE); tre = NOR(TRIM, stb), the second cell's pull-down gate
+xstp stb STE VDDR VDDR sg13_hv_pmos w=0.3u l=0.4u
+xstn stb STE VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+xtr1 tr1 TRIM VDDR VDDR sg13_hv_pmos w=0.6u l=0.4u
+xtr2 tre stb tr1 VDDR sg13_hv_pmos w=0.6u l=0.4u
+xtr3 tre TRIM VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+xtr4 tre stb VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 
-* replica rows
-* Each row is a row of the array: a wordline driver, 1 fF of wire and two
-* access gates, so RWL rises with WL. Eight rows in two groups of four, each
-* group one node (four drivers in parallel, mult=4, on 4 fF and eight access
-* gates). The replica never fires while STE is low. Rows 0-3 (rwla) are
-* always on, rows 4-7 (rwlt) only while TRIM is low: 16 cells pull RBL down
-* with TRIM low, 8 with TRIM high.
-xrda RWLB stb rwla VWL VDD VSS yansa_wl_driver mult=4
-crwla rwla VSS 4f
-xrdt RWLB stb rwlt VWL VDD VSS yansa_wl_driver mult=4
-crwlt rwlt VSS 4f
+* row enable: sr = NOR(KILL, WE, stb), the replica row driver's NOR supply
+* (its SK). The row takes RWLB as an array row takes WLB, so RWL tracks WL.
+* It cannot fire in a write: with sr low its NOR cannot raise sel (WE rises
+* before RWLB may fall and falls after it has risen). KILL, on the driver's
+* kill input, ends the row with the array's. With STE low sr stays low, so
+* nothing here switches in the bench-timed mode's writes.
+xsr0 sr0 stb VDDR VDDR sg13_lv_pmos w=0.45u l=0.13u
+xsr1 sr1 WE sr0 VDDR sg13_lv_pmos w=0.45u l=0.13u
+xsr2 sr KILL sr1 VDDR sg13_lv_pmos w=0.45u l=0.13u
+xsr3 sr KILL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xsr4 sr WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xsr5 sr stb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* active cells: the bitcell's access and pull-down, eight cells a group (m=8)
-* The pull-downs' gates fall once KILL rises, so RBL stops short of the
-* rail.
-xaa RBL rwla ma VSS sg13_lv_nmos w=0.28u l=0.13u m=8
-xda ma pdg VSS VSS sg13_lv_nmos w=0.50u l=0.13u m=8
-xat RBL rwlt mt VSS sg13_lv_nmos w=0.28u l=0.13u m=8
-xdt mt pdt VSS VSS sg13_lv_nmos w=0.50u l=0.13u m=8
+* replica row: a row of the array, one wordline driver on the replica's own
+* supply, 1 fF of wire and two access gates, both of them active cells
+xrd RWLB KILL sr rwl VDDR VDDR VSS yansa_wl_driver
+crwl rwl VSS 1f
 
-* sixteen cell loads, each a cell storing 1 on the RBL side (access gate at 0)
-xl RBL VSS VDD VSS sg13_lv_nmos w=0.28u l=0.13u m=16
+* active cells: the bitcell's access and pull-down
+* The pull-downs' gates are static (STE, and tre for the trim), so with STE
+* low each access device leaks into an off pull-down (a stack).
+* TRIM low: two cells pull RBL down; TRIM high: one.
+xaa RBL rwl ma VSS sg13_lv_nmos w=0.28u l=0.13u
+xda ma STE VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+xab RBL rwl mb VSS sg13_lv_nmos w=0.28u l=0.13u
+xdb mb tre VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 
-* wire: the column's bitline estimate and the drawn core's BL wiring
-crbl RBL VSS 10f
-crblc RBL VSS 6.6f
+* RBL: the two cells' junctions, the detector's gates and the precharge,
+* about 4 fF against BL's 35 fF; RBL falls through the trip within tens of
+* ps of RWL, so the split is set by the delay from WL's rise to its end
+* (RWL, the detector and the array driver's fall), which every row tracks
+* as the array's own wordline does.
+xpc RBL CLK VDDR VDDR sg13_lv_pmos w=0.3u l=0.13u
 
-* the core's BL-side devices, as in a read
-xpc RBL CLK VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-xeq RBL VDD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xcp RBL VDD VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-xcs RBL VSS VDD VSS sg13_lv_nmos w=8u l=0.13u ng=8
-xiso RBL VSS rsal VDD sg13_lv_pmos w=1.0u l=0.13u
+* detector: KILL = inv(RBL), driving the array's KILL directly
+* CLK high: KILL rises as RBL falls through the trip. CLK falling pulls KILL
+* down at once through a PMOS whose gate is CLK itself, whatever RBL is
+* doing, until RBL has recharged and the NMOS holds it. The PMOS pull-up is
+* wide against a narrow NMOS, so the trip sits above mid-rail, and it drives
+* KILL's sixteen 0.15 um NOR gates, four headers, the replica row's kill and
+* sr, and 5 fF of track. It is a stack with stb's PMOS, off while STE is low.
+xk1 k1 stb VDDR VDDR sg13_lv_pmos w=1.0u l=0.13u
+xk2 KILL RBL k1 VDDR sg13_lv_pmos w=1.0u l=0.13u
+xk3 KILL RBL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xk4 KILL CLK VSS VDDR sg13_lv_pmos w=0.3u l=0.13u
 
-* latch node: the pair's drains and gates, the output inverter and wiring
-xlnd rsal VSS VSS VSS sg13_lv_nmos w=4.0u l=0.30u
-xlpd rsal VDD VDD VDD sg13_lv_pmos w=1.0u l=0.30u
-xlng VSS rsal VSS VSS sg13_lv_nmos w=4.0u l=0.30u
-xlpg VDD rsal VDD VDD sg13_lv_pmos w=1.0u l=0.30u
-xlog VSS rsal VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-xlop VDD rsal VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-crsal rsal VSS 12.7f
+* the array drivers' NOR supplies SK0-SK3, one for each group of four rows
+* When KILL rises, the read row's sel falls through its 0.15 um KILL NMOS and
+* takes its group's SK down with it until its WLB PMOS cuts off. One header
+* for all sixteen rows put a column-high track on that node and held the
+* wordline 190 ps after KILL at tt; a quarter of it discharges in a few tens
+* of ps and costs a quarter of the charge.
+* Two headers a group: xkh, gated by KILL, alone in the self-timed mode,
+* where every um of its gate is KILL's charge in every read; and xkb, gated
+* by STE, on in the bench-timed mode only, where WLB to WL sets the split at
+* the fixed SAE delay (with xkh alone at 0.4 um the bench-timed split at ss
+* fell to 111 mV).
+xkh0 SK0 KILL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xkh1 SK1 KILL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xkh2 SK2 KILL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xkh3 SK3 KILL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xkb0 SK0 STE VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+xkb1 SK1 STE VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+xkb2 SK2 STE VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+xkb3 SK3 STE VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 
-* detector latch: det = n1, set as RBL falls, reset while CLK is low
-* The RBL PMOS is wide against a narrow NMOS stack, so the trip sits high,
-* and n1 drives only n2 and one gate.
-xn1p n1 RBL VDD VDD sg13_lv_pmos w=3.0u l=0.13u
-xn1q n1 n2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xn1n n1 RBL n1s VSS sg13_lv_nmos w=0.3u l=0.13u
-xn1m n1s n2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xn2p n2 n1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xn2q n2 CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xn2n n2 n1 n2s VSS sg13_lv_nmos w=0.3u l=0.13u
-xn2m n2s CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-
-* enable: sb falls, sd rises, each edge through the wide device
-* sd drives SAEC (the core's SAE gates, the DOUT latch's stacks and both
-* transmission gates, about 15 fF) through the switch's 4 um PMOS.
-xbp sb n1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xbn sb n1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-xdp sd sb VDD VDD sg13_lv_pmos w=4.0u l=0.13u
-xdn sd sb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* kill, off the enable's path, and from it the replica pull-downs' gates
-* KILL's 3 um PMOS drives sixteen NOR inputs and 5 fF of track (about 25 fF);
-* pdg and pdt each drive eight 0.5 um pull-down gates. Minimum-delay sizing
-* here only saves replica energy, not split.
-xkbp kb sd VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xkbn kb sd VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-xkp KILL kb VDD VDD sg13_lv_pmos w=3.0u l=0.13u
-xkn KILL kb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xgp pdg KILL VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-xgn pdg KILL VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-xtp1 pdt1 TRIM VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-xtp2 pdt KILL pdt1 VDD sg13_lv_pmos w=1.0u l=0.13u
-xtn1 pdt TRIM VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xtn2 pdt KILL VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* mode switch: STE low passes the SAE pin, STE high the detector
-* Transmission gates, so that in the bench-timed mode the pin's source, not
-* VDD, charges the core's SAE gates. SAEC rises through the PMOS.
-xs1n SAE stb SAEC VSS sg13_lv_nmos w=1.0u l=0.13u
-xs1p SAE STE SAEC VDD sg13_lv_pmos w=4.0u l=0.13u
-xs2n sd STE SAEC VSS sg13_lv_nmos w=1.0u l=0.13u
-xs2p sd stb SAEC VDD sg13_lv_pmos w=4.0u l=0.13u
+* mode switch
+* STE low: a transmission gate passes the SAE pin, so the pin's source, not
+* VDD, charges the core's SAE gates. STE high: SAEC = KILL, two inversions
+* later (kb, then a stack with STE's devices, so each side is off while STE
+* is low and never fights the pin). The wordline is ending by then and the
+* bitlines hold their split, so SAEC's driver can be small.
+xbp kb KILL VDDR VDDR sg13_lv_pmos w=0.3u l=0.13u
+xbn kb KILL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xs1n SAE stb SAEC VSS sg13_lv_nmos w=0.15u l=0.13u
+xs1p SAE STE SAEC VDD sg13_lv_pmos w=0.6u l=0.13u
+xs2a se1 stb VDDR VDDR sg13_lv_pmos w=0.6u l=0.13u
+xs2b SAEC kb se1 VDDR sg13_lv_pmos w=0.6u l=0.13u
+xs2c SAEC kb se2 VSS sg13_lv_nmos w=0.3u l=0.13u
+xs2d se2 STE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends yansa_replica

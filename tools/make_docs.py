@@ -61,6 +61,7 @@ README_COLUMN = (
     Line("Wrong bits over the 0101/1010 pattern", ("pattern",), ".0f", CORE),
     Line("Energy per access (VDD and VWLM), against the limit and 15% under it",
          ("energy", "energy_margin"), ".3f", CORE),
+    Line("Energy per access in the self-timed mode", ("energy_self",), ".3f", CORE),
     Line("16 kbit macro write failure, error model", ("macro_write_yield",), ".3g", MODEL),
     Line("Standby leakage, VWLM at VDD", ("standby_leakage",), ".0f", CORE),
     Line("Amplifier input noise, .noise estimate", ("sa_noise",), ".2g", CORE),
@@ -113,9 +114,11 @@ READ_LINES = (
 
 SELF_LINES = (
     Line("Split at the replica's enable, TRIM low", ("self_split",), ".0f", CORE),
-    Line("Wrong bits over the pattern, self-timed", ("pattern_self",), ".0f", CORE),
+    Line("Read row's wordline rise, 10-90% (R27)", ("self_wl_rise",), ".0f", CORE),
+    Line("CLK falling to KILL falling (R28)", ("kill_reset",), ".3f", CORE),
+    Line("Wrong bits over the pattern, self-timed, RWLB with every WLB (R29)", ("pattern_self",), ".0f", CORE),
     Line("Writes that disturb DOUT, self-timed", ("write_hold_self",), ".0f", CORE),
-    Line("Energy per access, self-timed (beside energy)", ("energy_self",), ".3f", CORE),
+    Line("Energy per access, self-timed (R26)", ("energy_self",), ".3f", CORE),
 )
 
 SELF_POINT_LINES = (
@@ -123,9 +126,20 @@ SELF_POINT_LINES = (
     Line("Split at the replica's enable, TRIM low, ff, 1.32 V, -40 C", ("self_split_fast",), ".0f", CORE),
     Line("Split at the replica's enable, TRIM high, ss, 1.08 V, 85 C", ("self_split_trim_slow",), ".0f", CORE),
     Line("Split at the replica's enable, TRIM high, ff, 1.32 V, -40 C", ("self_split_trim_fast",), ".0f", CORE),
-    Line("Read access, self-timed, WL 50% to DOUT 50%", ("self_access",), ".3f", CORE),
-    Line("Split at the replica's enable, 40 mismatch samples, least", ("replica_mc_split",), ".0f", CORE),
-    Line("Split at the replica's enable, 40 mismatch samples, sigma", ("replica_mc_sigma",), ".1f", CORE),
+    Line("Split after a write and the least CLK-low time, ss and ff at both ends (R28)",
+         ("self_short_split",), ".0f", CORE),
+    Line("Read access, self-timed, WLB at the pin to DOUT (R30)", ("self_access",), ".3f", CORE),
+    Line("Read row's wordline rise, ss at both ends (R27)", ("self_wl_rise_ends",), ".0f", CORE),
+    Line("CLK falling to KILL falling, ss at both ends (R28)", ("kill_reset_ends",), ".3f", CORE),
+    Line("Split reading 0, 40 mismatch samples, sigma (R30)", ("replica_mc_sigma_0",), ".1f", CORE),
+    Line("Split reading 1, 40 mismatch samples, sigma (R30)", ("replica_mc_sigma_1",), ".1f", CORE),
+    Line("Split reading 0, 40 mismatch samples, mean less 3 sigma (R30)", ("replica_mc_3sigma_0",), ".0f", CORE),
+    Line("Split reading 1, 40 mismatch samples, mean less 3 sigma (R30)", ("replica_mc_3sigma_1",), ".0f", CORE),
+    Line("Trip search with STE high and RWLB with every WLB: steps 30 mV above flip (R29)",
+         ("write_trip_flips_self",), ".0f", CORE),
+    Line("Trip search with STE high and RWLB with every WLB: no step below flips (R29)",
+         ("write_trip_fails_self",), ".0f", CORE),
+    Line("Idle column with its replica, STE low (R31)", ("standby_idle",), ".1f", CORE),
 )
 
 CORE_LINES = (

@@ -28,15 +28,17 @@ the logic checks and the place-and-route flow do not apply.
                                     latch + buffered tail (SAEC)
                                            ▲ SAEC              │
  RWLB, STE, TRIM, SAE ─► yansa_replica ────┴───────────────────┘
-                         replica bitline, detector, KILL ─► wordline drivers
+ VDDR (tie to VDD)       replica row and bitline, detector, KILL ─► wordline drivers
                          (STE low: SAEC = SAE; STE high: SAEC from the replica)
 ```
 
 One block a file in spice/; spice/yansa_col16.spice, the column with its wire
 estimates, is made by tools/gen_netlists.py, which also writes the pattern
-decks (bench-timed and self-timed), the two read-timing decks, the replica's
-mismatch deck and the test-mode deck. Ports of the column: VDD VSS VWLM TM
-CLK SAE WE D DOUT WLB0..15 RWLB STE TRIM.
+decks (bench-timed and self-timed), the read-timing decks (bench-timed,
+self-timed at both TRIM settings, and self-timed after the least CLK-low
+time), the replica's mismatch deck and the test-mode decks (bench-timed and
+self-timed). Ports of the column: VDD VSS VWLM TM CLK SAE WE D DOUT
+WLB0..15 RWLB STE TRIM VDDR.
 
 ## Results
 
@@ -125,7 +127,7 @@ with the run's name (see its `--help`).
 
 ## Files
 
-- spice/: the six leaf cells and the generated column.
+- spice/: the seven leaf cells and the generated column.
 - layout/yansa_sense.py: the sense core drawn from the kit's device cells (`make layout`; picture docs/yansa_sense_layout.png).
 - benches/: plain ngspice decks (column, read_timing, write_trip and cell_margin
   with their post scripts, leakage, sa_noise) and two command benches (sa_offset, a trim search by

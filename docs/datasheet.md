@@ -57,9 +57,10 @@ From `signoff run signoff/yansa_sense.toml` of 2026-12-24 on a clean clone of th
 | D | input | write data (D = 0 pulls BL low) |
 | SAE | input | sense enable in the bench-timed mode: isolates the latch and fires its tail |
 | WLB0..WLB15 | input | row select, active low, one at a time |
-| RWLB | input | replica row select, active low: falls and rises with the row's WLB in a self-timed read, high otherwise |
+| RWLB | input | replica row select, active low: falls and rises with the row's WLB in a self-timed read; it may fall with WLB in writes too (the column keeps the replica off while WE is high); high in the bench-timed mode |
 | STE | input, static | timing mode: low, SAE from its pin (bench-timed); high, from the replica bitline (self-timed) |
-| TRIM | input, static | self-timed margin: low, sixteen replica cells; high, eight (more split, slower read) |
+| TRIM | input, static | self-timed margin: low, two replica cells pull RBL down; high, one (more split, slower read) |
+| VDDR | supply | the replica's own supply: tie to VDD; a pin of its own so that its charge and leakage can be measured |
 | DOUT | output | read data, held until the next read decides |
 
 The inputs are gates of the slice's own devices. Over the pattern the bench
@@ -77,7 +78,7 @@ which drive the pins through kit buffers.
 | D valid | T | - | - |
 | WE high | T + 0.5 to T + 4.6 ns | low | low |
 | WLB low | T + 1.0 to T + 3.8 ns | from T + 0.8 ns until SAE rises | T + 0.8 to T + 3.8 ns |
-| RWLB low | high | high | T + 0.8 to T + 3.8 ns |
+| RWLB low | high, or with WLB | high | T + 0.8 to T + 3.8 ns |
 | SAE rises | low | T + 1.2 ns, 0.40 ns after WLB falls | low (the replica times the enable) |
 | CLK falls, SAE falls | T + 5.7 ns | T + 5.7 ns | T + 5.7 ns |
 
@@ -85,7 +86,10 @@ In the bench-timed mode (STE low) the sense-enable delay is one number,
 0.40 ns after WLB falls, at every corner, and the wordline falls as SAE
 rises. In the self-timed mode (STE high) the column ends the wordline itself
 when the replica fires; WLB and RWLB must rise before CLK falls, or the
-wordline returns during precharge. WE must fall at least 0.3 ns before
+wordline returns during precharge. CLK must stay low at least 1.5 ns: KILL
+falls within 0.24 ns of CLK falling at every corner and at ss at both ends,
+and a read after a write through a 1.5 ns CLK-low phase keeps its split
+(row self_short_split). WE must fall at least 0.3 ns before
 CLK, to avoid a fight between precharge and the write path. In the test
 mode, TM and VWLM change only while every wordline is low, at least 2 ns
 (t_tm_wl) before the next wordline rises, and VWLM takes at least 1 ns from
@@ -188,15 +192,16 @@ latch resolves within 0.3 ns.
 
 ## Self-timed read
 
-With STE high a replica bitline times the sense enable. RBL carries the
-bitline's wire, sixteen cell loads and copies of the core's bitline-side
-devices, so it follows BL over corners. Eight replica rows, each a wordline
-driver with a row's load and two of the cell's discharging halves, pull it
-down sixteen times faster than a cell pulls BL (eight with TRIM high). A
-NAND latch sets once RBL passes its trip and resets while CLK is low; it
-drives the core's SAE through a transmission gate, and KILL, which ends
-every wordline through a NOR input in the row drivers and stops the replica
-cells. The plan and its review are doc/self_timed_read.md and R18-R25 in
+With STE high a replica row and bitline time the sense enable and end the
+wordline. The replica row is a copy of the row driver on the replica's own
+supply VDDR, with a row's load: two of the cell's discharging halves (one
+with TRIM high) on RBL, which carries only their and the detector's own
+load, about 4 fF. The detector KILL = inv(RBL) drives the rows' NOR inputs
+directly, so every wordline ends one driver's fall after the trip; SAEC
+follows KILL by two small gates, and CLK falling pulls KILL down through a
+PMOS whose gate is CLK. In writes (WE high) the replica row cannot fire,
+whatever RWLB does. The design, its energy budget and the first design's
+faults are in doc/self_timed_read.md; the review cases are R26-R32 in
 doc/design_review.rst.
 
 <!-- begin make docs: self -->
@@ -224,17 +229,22 @@ From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the desi
 | Split at the replica's enable, 40 mismatch samples, sigma | - | 16.2 mV (ss, 85 C) | core extracted |
 <!-- end make docs: self-points -->
 
-The self-timed mode holds the split near its budget, but it costs energy.
-At tt a self-timed read cycle drew 474 fC from VDD against about 140 fC
-bench-timed (a scratch copy of the column_self deck integrating each cycle,
-extracted core): RBL and its latch-node copy swing to the rail, because
-sixteen replica cells pull RBL down within about 250 ps while the detector
-and KILL take about 400 ps to stop them, and the eight replica drivers,
-KILL's sixteen inputs and the switch add the rest. A replica that stops at
-its trip is the next step for this mode's energy.
+The energy per access in the two modes, from the CI run named above
+(column and column_self at tt, each averaged over the 64 accesses of the
+pattern): the slice's own supplies (VDD, VWLM and, self-timed, VDDR) take
+ENERGY_BENCH pJ bench-timed and ENERGY_SELF pJ self-timed; the charge that the
+input pins' sources deliver adds INPUT_BENCH pJ bench-timed (the SAE pin charges
+the core's SAE gates) and INPUT_SELF pJ self-timed, ENERGY_BENCH_ALL and
+ENERGY_SELF_ALL pJ in all. The replica's own supply takes REPLICA_SELF pJ an
+access of the self-timed figure (about 67 fJ a read at tt in read_self,
+SAEC included). The specification's energy row holds in both modes.
 
-The split at SAE over the five corners and the six crossings, bench-timed
-and self-timed, is in docs/crossings.md, with its spread:
+The split at the replica's enable is what the bitline gathers from the
+wordline's rise to its end: RWL's lag on WL, RBL's short fall to the trip,
+KILL's rise and the array driver's own fall. As KILL crosses 50% the split
+is 55-65% of its final value (read_self's trip_split_mv). The split at SAE
+over the five corners and the six crossings, bench-timed and self-timed,
+is in docs/crossings.md, with its spread:
 
 ![Split at SAE over the eleven points](split_points.png)
 
@@ -323,6 +333,3 @@ release:
   and driver, and an analysis in signoff/yansa.toml, show that 10 mV at ff
   needs select and driver about 37% wider, some 9 fJ an access more at tt,
   where the energy row leaves 1.8 fJ. A write assist is the way to it.
-- In the self-timed mode a read costs more energy than in the bench-timed
-  mode, because the replica bitline swings to the rail (Self-timed read,
-  above). energy_self is printed beside energy and has no limit.

@@ -488,3 +488,80 @@ refuses it on a subcircuit that the cell netlist defines twice, as
 signoff's netlist does for yansa_wl_driver; hence the parameter mult), KLU (no faster: the
 factor is 5% of a run), and setting the model's split with alter in place
 of a reset (the same offsets, no faster).
+
+## Self-timed read: a replica row's wordline named like the RWLB pin
+Cause: the second replica row's wordline was the node rwlb inside
+yansa_replica, whose port is RWLB; ngspice folds case, so the row's driver
+drove its own input pin and the row's access gate sat on RWLB (high while
+idle). RBL idled at 0.52 V and the detector fired as CLK rose, before any
+wordline (read_self at tt: every wordline measure found nothing).
+Fix: the row's node renamed; the replica now has one row, rwl.
+
+## Self-timed read: 0.40 pJ an access against the 0.25 pJ energy row (R26)
+Cause: the replica's energy is the charge of every node it switches, and
+the first redesigns kept too many of them. A smaller replica (three cells,
+two rows, RBL scaled down, an enable NAND, KILL and SAEC each from an
+inverter of the detector) still took 137 fJ a read at tt and put
+column_self at 0.302 pJ; every node in a read costs about 1.4 fJ a fF, and
+the enable gates also switched in every write (about 33 fJ a write). The
+detector's slow stages made the split at tt 380-490 mV, so the bitlines
+also swung further than bench-timed.
+Fix, step by step (signoff sim column_self and read_self at tt in scratch
+copies, core extracted): one replica row of two cells, its driver's supply
+and kill taken from nodes that switch anyway (sr and KILL itself), so a
+write switches only sr; pull-down and trim gates static (STE and TRIM
+through thick-oxide gates); the detector an inverter of RBL that drives
+the array's KILL directly, with SAEC two small inversions behind it; the
+SAE pin's transmission gate and the DOUT latch's SAE devices halved
+(SAEC's load). Wider KILL and SAEC drivers were tried and cost more than
+the bitline charge they saved (the detector's stack at 1.4 um: 0.2494 pJ;
+at 0.7 um: 0.2474 pJ; at 0.5 um: 0.2475 pJ with 464 mV of split at tt).
+With the 1.0 um stack: 0.245 pJ.
+
+## Self-timed read: one KILL header for sixteen rows held the wordline 190 ps (R26)
+Cause: the array drivers' NOR took its pull-up supply SK from one shared
+header. When KILL rose, the read row's sel could fall only by draining SK's
+column-high track through its 0.15 um KILL NMOS, and WL fell 190 ps after
+KILL at tt (read_self, scratch copy): the bitline kept discharging.
+Fix: one supply node for each group of four rows (SK0-SK3), each on a
+quarter of the track: WL falls about 150 ps after KILL, the driver's own
+fall.
+
+## Self-timed read: the KILL headers' gates against the bench-timed split
+Cause: a header in series with the rows' WLB PMOS slows WLB to WL, and in
+the bench-timed mode SAE comes a fixed 0.40 ns after WLB: with 0.15 um
+headers the bench-timed split at ss, 85 C fell from 157 to 82 mV, with
+0.4 um to 111 mV (limit 120). But every um of KILL header is KILL's charge
+in every self-timed read: 1.0 um headers gave 132-139 mV and put energy_self
+at 0.2536 pJ (read_timing, column_self in scratch copies). A 0.45/0.2 WLB
+PMOS (drive of a 0.3 um device, leakage of a 0.15 um one) coupled WLB's
+edge into WL, 12.9 mV over VWLM at ss against 10.
+Fix: two headers a group: 0.3 um gated by KILL, alone in the self-timed
+mode, and 1.0 um gated by STE, on only in the bench-timed mode; the WLB
+PMOS stays 0.15/0.13. Bench-timed split 134-141 mV at ss, energy 0.211 pJ,
+energy_self 0.245 pJ.
+
+## Self-timed read: a write gate in the replica row's input lagged RWL by 115 ps
+Cause: to stop the replica in writes (R29), RWLB first went through
+OR(RWLB, WE, STE low), two gates in front of the row's driver; RWL lagged
+WL by 104-115 ps at tt and 200 ps at ss, 85 C, and the split grew by that
+much slope.
+Fix: the row takes RWLB as an array row takes WLB; its NOR's supply is
+sr = NOR(KILL, WE, STE low), so it cannot raise sel in a write. RWL lags WL
+by 36 ps at tt.
+
+## Idle leakage: the NOR drivers' 0.3 um WLB PMOS added 14 nA (R31)
+Cause: with a 1.0 um KILL header in every row, the row drivers' WLB PMOS
+went from 0.15 to 0.3 um to keep WLB to WL fast; sixteen of them, off in
+idle, leak 14 nA more at ff, 1.32 V, 85 C (the column without its replica:
+190.8 nA against 176.6 nA before the NOR; leakage bench in a scratch copy
+with the replica cut out).
+Fix: 0.15 um again, its speed in the bench-timed mode from the STE headers;
+the idle column with its replica takes 184.1 nA, the replica's own supply
+7.2 nA of it.
+
+## Self-timed read: a PMOS with its body on VSS
+Cause: the reset PMOS that pulls KILL down while CLK is low was first
+written with its body on VSS; its junctions forward-biased and column_self
+read 0.408 pJ an access (scratch copy).
+Fix: its body on VDDR, as every PMOS of the replica.
