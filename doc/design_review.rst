@@ -322,8 +322,7 @@ Cases from the review of the drawn core, the model and the datasheet
        see it.
      - major
      - high bitline within VDD + 0.1 V: a driven or clamped high side, a
-       slower column-select edge or less select overlap.
-     - the keepers gave way to a 1.5/0.13 PMOS pass pair beside the select
+       slower column-select edge or less select overlap: the keepers gave way to a 1.5/0.13 PMOS pass pair beside the select
        (gate cselb, on before csel rises), the select inverter's PMOS went
        from 3.0 to 1.75 um for a slower csel edge, the write driver releases
        its line before precharge turns off, and the underdrive supply's
@@ -548,7 +547,7 @@ extracted, other cells as schematics); the result tables of
        ``pattern_self``, ``write_hold_self`` and ``energy_self``); the
        trip staircase with STE high and RWLB with every WLB
        (``write_trip_self``): its seven rows at tt in CI, all met; run
-       once at every corner, see below
+       once at every corner (runs below)
      - fixed
    * - R30: three self-timed rows could not fail: the mismatch row needed
        one sample in 40 about 6 sigma low; pattern_self reads right on any
@@ -562,7 +561,7 @@ extracted, other cells as schematics); the result tables of
      - rows ``replica_mc_sigma_0/1`` and ``replica_mc_3sigma_0/1``: sigma
        40.8 mV and mean less 3 sigma 211 mV (reading 0, ss, -40 C);
        ``self_access`` 1.99 ns. The failing case of each, run once from a
-       deliberate bug in tests/faults/ (review_*.patch): see below
+       deliberate bug in tests/faults/ (review_*.patch): runs below
      - fixed
    * - R31: the replica doubled the idle column's leakage, 176.6 to
        332.7 nA at ff, 1.32 V, 85 C.
@@ -584,7 +583,41 @@ extracted, other cells as schematics); the result tables of
        own fall. The comments give the present figures; the first design's
        wrong ones are listed in ``doc/self_timed_read.md``.
      - ``read_self`` prints ``trip_split_mv`` (the split as KILL crosses
-       50%: 155-235 mV over the corners, 55-65% of the split at SAEC) and
-       ``trip_saec_ps``; the eleven points and their spread in
-       ``docs/crossings.md``
-     - shown
+       50%: 155-287 mV over the eleven points, 55-66% of the split at
+       SAEC) and ``trip_saec_ps`` (133-364 ps); ``make crossings``: the
+       split at SAEC 271-435 mV over the eleven points, a spread of
+       164 mV (``docs/crossings.md``)
+     - open: the 60 mV spread aim is not met, and the spread is wider than
+       the first design's 72 mV; the fixed delays that the energy row left
+       carry most of the split (``doc/self_timed_read.md``, Spread);
+       listed in ``signoff/pending``
+
+Runs recorded for R29 and R30
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each was run once, 2026-12-25, with ``signoff sim signoff/yansa.toml``,
+schematic cells with the sense core extracted, from the design committed
+with this table (the failing cases in a clone with the patch applied).
+
+- R29, ``write_trip_self`` at the other four corners (CI runs it at tt):
+  ``--corner ss,ff,sf`` and ``--corner fs``. All seven rows met at every
+  corner. Worst over the five corners, tt from the CI run: lowest step that
+  flipped 13.5 mV over the DC trip (fs, limit 30), highest step that held
+  10.6 mV under it (ff, limit 30), wordline over VWLM in the steps 3.7 mV
+  (ss, limit 10), over VDD 4.5 mV (sf, limit 10), wordline rise 125.8 ps
+  (fs, limit 150).
+- R30, failing case of ``pattern_self``: ``tests/faults/review_saec_never.patch``
+  (SAEC's top PMOS on STE, so SAEC never rises), ``column_self`` at tt:
+  ``pattern_self`` 16 wrong bits (limit 0), missed.
+- R30, failing case of ``self_access``: ``tests/faults/review_saec_slow.patch``
+  (SAEC's pull-up stack 0.15/0.7), ``read_self`` at ss at both ends: SAEC
+  crosses 50% 2.96 ns after WLB at the column's pin and DOUT does not move
+  within the cycle, so ``self_access`` gets no value and fails.
+- R30, failing case of the mismatch rows: ``tests/faults/review_kill_fast.patch``
+  (the detector's PMOS stack 4.0 um in place of 1.0 um, so KILL rises
+  sooner), ``replica_mc`` at ss at both ends, 40 samples each:
+  ``replica_mc_3sigma_0`` 151.2 mV and ``replica_mc_3sigma_1`` 166.7 mV
+  (ss, -40 C; limit 195), missed; the sigma rows met (28.5 and 23.9 mV).
+
+These three patches are records for this review, not CI faults: the CI
+faults are the ``[[fault]]`` entries of ``signoff/yansa.toml``.

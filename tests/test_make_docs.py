@@ -315,3 +315,17 @@ def test_take_copies_the_run_with_its_name(tmp_path):
     with pytest.raises(docs.DocsError):
         docs.take("small", str(spec), info, str(runs))
     assert (runs / "small.csv").read_text() == HEADER + VALUES
+
+
+@pytest.mark.parametrize("text, corner, at", [
+    ("ss temp=-40, 3sigma of 40 samples", "ss", (("temp", "-40"),)),
+    ("tt, sigma/mean of 100 samples", "tt", ()),
+    ("ff temp=-40 vdd=1.32", "ff", (("temp", "-40"), ("vdd", "1.32"))),
+])
+def test_places_with_each_statistic_parse(text, corner, at):
+    assert docs.parse_where(text, "table.md") == (corner, at)
+
+
+def test_a_garbled_place_fails():
+    with pytest.raises(docs.DocsError):
+        docs.parse_where("ss temp=-40, 3 sigma of 40", "table.md")

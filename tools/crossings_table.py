@@ -51,7 +51,7 @@ FINDINGS = """
 ## What the crossings found
 
 - energy: above 0.25 pJ at every 1.32 V crossing (0.252 pJ at ss, -40 C to
-  0.268 pJ at ff, -40 C). The specification sets energy at typical, 1.2 V,
+  0.269 pJ at ff, -40 C). The specification sets energy at typical, 1.2 V,
   27 C only, so these figures are for information; the energy of a CV^2
   column grows with the square of the supply (0.211 pJ at tt, 1.2 V, scales
   to about 0.255 pJ at 1.32 V). energy_margin likewise.
@@ -60,20 +60,26 @@ FINDINGS = """
   (its records are docs/attempts/write_bl_*.md).
 - bl_peak: the high bitline stays within 86 mV of VDD at every crossing
   (row 100 mV).
-- soa_clear: at ss and fs, 1.32 V, -40 C the column's post script counts a
-  few row drivers' xi2p past 1.6 V (up to 1.67 V). Those lines come from
-  Newton steps: rerun with the drivers' pdn saved, pdn stays above -0.08 V
-  at every accepted point, so xi2p sees at most 1.40 V. An earlier run of
-  these crossings found a real excursion, the wordline supply's NOR stack at
-  1.71 V (its middle node 0.39 V under VSS as TM fell, ss, 1.32 V, -40 C);
-  that NOR now pulls down through one NMOS.
-- ss, 1.08 V, 85 C is the slowest read: split 164 mV (budget 120 mV) and the
-  slowest wordline rise (131 ps, row 150 ps); every row is met there.
-- Self-timed read: the split at the replica's enable stays between about
-  145 and 200 mV at the eleven points (spread in the table above, against
-  the bench-timed split's several hundred mV). The 60 mV aim for the spread
-  is not met: the delays after the detector's trip multiply a bitline
-  slope that varies about four times over the points.
+SOA_FINDING
+- ss, 1.08 V, 85 C is the slowest read: bench-timed split 134 mV (budget
+  120 mV) and the slowest wordline rise (132 ps, row 150 ps); every row is
+  met there.
+- Self-timed read: the split at the replica's enable lies between 271 mV
+  (sf, 1.08 V, -40 C) and 435 mV (fs, 1.32 V, -40 C) at the eleven points,
+  a spread of 164 mV against the bench-timed split's 554 mV. The aim of
+  60 mV or less is not met, and the spread is wider than the first
+  replica's 72 mV (146-218 mV). The energy row (R26) left the replica one
+  row of two cells on a 4 fF RBL with a 1.0 um detector, so RBL crosses the
+  trip within tens of ps of RWL and most of the split is gathered over
+  fixed delays: RWL's lag (21-68 ps), the detector and KILL, and the array
+  driver's own fall. As KILL crosses 50% the split is 155-287 mV
+  (read_self's trip_split_mv, 55-66% of the final split), and from there
+  to SAEC is 133-364 ps. Those delays run at a bitline slope that varies
+  about 2.5 times over the points, and the split also grows with VDD (the
+  three 1.32 V, -40 C points are the three highest). The least point keeps
+  151 mV over the 120 mV budget; a replica with more cells on a larger RBL
+  would let the ratio carry more of the split, at energy the 0.25 pJ row
+  does not leave.
 - No block stopped working at any crossing: the pattern read back without
   error everywhere, and the test mode's trip search resolved the nominal
   cell's trip within 14 mV at every case.

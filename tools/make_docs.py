@@ -18,7 +18,7 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 STATES = ("met", "missed", "measured", "not measured")
 WHERE = re.compile(r"^(?P<corner>[a-z]+)(?P<at>(?: [a-z_]+=-?[0-9.]+)*)"
-                   r"(?: sample \d+)?(?:, [a-z/]+ of \d+ samples)?$")
+                   r"(?: sample \d+)?(?:, [0-9a-z/]+ of \d+ samples)?$")
 BLOCK = re.compile(r"<!-- begin make docs: (?P<name>[\w-]+) -->\n(?P<body>.*?)"
                    r"<!-- end make docs: (?P=name) -->", re.S)
 CORNERS = ("tt", "ss", "ff", "sf", "fs")

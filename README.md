@@ -52,7 +52,7 @@ netlist "schematic", so the Netlist column says which cell is extracted.
 docs/runs/, and each table names its run.
 
 <!-- begin make docs: results-cell -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the grouped replica rows and 20 ps read steps (commit 64a643d), with an empty HOME, in .ci/run; every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 76c874c), with an empty HOME, signoff run alone (not in .ci/run); every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
@@ -61,17 +61,18 @@ From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the desi
 <!-- end make docs: results-cell -->
 
 <!-- begin make docs: results -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the grouped replica rows and 20 ps read steps (commit 64a643d), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 76c874c), with an empty HOME, signoff run alone (not in .ci/run); yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
-| Sense-amplifier offset sigma, 40 samples | <= 10 mV | 6.02 mV (ff) | core extracted |
-| Bitline split at SAE, against the limit and the read budget | >= 60 mV, >= 120 mV | 155 mV (ss, -40 C) | core extracted |
-| Read access, WL 50% to DOUT 50% | <= 3 ns | 1.226 ns (ss, -40 C) | core extracted |
+| Sense-amplifier offset sigma, 40 samples | <= 10 mV | 5.99 mV (ff) | core extracted |
+| Bitline split at SAE, against the limit and the read budget | >= 60 mV, >= 120 mV | 134 mV (ss, 85 C) | core extracted |
+| Read access, WL 50% to DOUT 50% | <= 3 ns | 1.371 ns (ss, -40 C) | core extracted |
 | Wrong bits over the 0101/1010 pattern | 0 | 0 (every corner) | core extracted |
 | Energy per access (VDD and VWLM), against the limit and 15% under it | <= 0.25 pJ, <= 0.2125 pJ | 0.211 pJ (tt) | core extracted |
+| Energy per access in the self-timed mode | <= 0.25 pJ | 0.245 pJ (tt) | core extracted |
 | 16 kbit macro write failure, error model | <= 32.3 ppm | 32.1 ppm (every corner) | model of the schematic cell and the extracted core |
-| Standby leakage, VWLM at VDD | <= 30 nA (stretch) | 333 nA (ff), missed | core extracted |
+| Standby leakage, VWLM at VDD | <= 30 nA (stretch) | 184 nA (ff), missed | core extracted |
 | Amplifier input noise, .noise estimate | <= 1 mV (stretch) | 0.74 mV (ss) | core extracted |
 
 Rows missed in this run: standby_leakage (stretch), write_bl.

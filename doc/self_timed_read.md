@@ -60,6 +60,23 @@ of its own so that the replica's charge and leakage can be measured).
   the column idles, or is thick-oxide (the static STE and TRIM gates), so
   the replica adds a few nA to the idle column (R31).
 
+## Spread over the corners
+
+The split at SAEC lies between 271 mV (sf, 1.08 V, -40 C) and 435 mV (fs,
+1.32 V, -40 C) over the five corners and six crossings (docs/crossings.md,
+`make crossings` of 2026-12-25, schematic cells, core extracted): a spread
+of 164 mV, against 554 mV bench-timed. The review's aim of 60 mV or less is
+not met, and the first design spread 72 mV (146-218 mV). Because RBL trips
+within tens of ps, most of the split is gathered over fixed delays (RWL's
+lag, the detector, KILL, the array driver's fall) that run at a bitline
+slope varying about 2.5 times over the points, and the split grows with VDD.
+At KILL's 50% point the split is 55-66% of its final value (read_self's
+trip_split_mv), and from there to SAEC takes 133-364 ps. Fewer fixed delays
+need faster detector and KILL drivers or more replica cells on a larger RBL,
+both charge that the 0.25 pJ row does not leave (see Energy). The least
+point keeps 151 mV over the 120 mV budget. The spread stands in
+signoff/pending.
+
 ## Energy
 
 Every fF that switches in a read costs about 1.4 fJ at 1.2 V. KILL (about

@@ -26,24 +26,24 @@ crossing for information and judged only at tt.
 
 ## Figures
 
-From the run of 2026-12-24 (schematic cells, sense core extracted).
+From the run of 2026-12-25 (schematic cells, sense core extracted).
 
 | Row | ff 1.08 V 85 C | ff 1.32 V -40 C | fs 1.32 V -40 C | sf 1.32 V 85 C | ss 1.08 V 85 C | ss 1.32 V -40 C |
 |---|---|---|---|---|---|---|
 | pattern | 0 | 0 | 0 | 0 | 0 | 0 |
-| bitline_split | 333.819 mV | 721.419 mV | 636.423 mV | 464.169 mV | 159.355 mV | 451.976 mV |
-| read_lean | -0.2953 mV | -0.78725 mV | -0.92815 mV | -0.69785 mV | -0.61485 mV | -0.83305 mV |
-| read_access | 0.88505 ns | 0.70127 ns | 0.77384 ns | 0.80261 ns | 1.22298 ns | 0.85536 ns |
-| energy | 0.178619 pJ | 0.268544 pJ **missed** | 0.260685 pJ **missed** | 0.261657 pJ **missed** | 0.165047 pJ | 0.25222 pJ **missed** |
-| write_bl | 10.4062 mV **missed** | 12.8996 mV **missed** | 11.1966 mV **missed** | 11.6429 mV **missed** | 8.01822 mV | 9.59324 mV |
-| bl_peak | 65.3 mV | 79.999 mV | 83.289 mV | 79.834 mV | 78.773 mV | 85.695 mV |
-| soa_clear | 0 | 0 | 4 **missed** | 0 | 0 | 14 **missed** |
-| wl_underdrive | 0.018 mV | 0 mV | 0 mV | 0.004 mV | 0.0118 mV | 0 mV |
-| wl_peak_over | 4.3849 mV | 5.2792 mV | 5.5172 mV | 5.2657 mV | 6.1691 mV | 6.7198 mV |
-| wl_rise | 92.1 ps | 60.12 ps | 72.9 ps | 76.4 ps | 130.564 ps | 77.014 ps |
+| bitline_split | 310.997 mV | 688.317 mV | 599.131 mV | 436.059 mV | 134.406 mV | 422.406 mV |
+| read_lean | -0.2147 mV | -0.689 mV | -0.8134 mV | -0.59225 mV | -0.54125 mV | -0.723 mV |
+| read_access | 0.95909 ns | 0.74706 ns | 0.82966 ns | 0.86502 ns | 1.34621 ns | 0.92866 ns |
+| energy | 0.177581 pJ | 0.268523 pJ **missed** | 0.260234 pJ **missed** | 0.261545 pJ **missed** | 0.165126 pJ | 0.251982 pJ **missed** |
+| write_bl | 10.3937 mV **missed** | 12.8883 mV **missed** | 11.1624 mV **missed** | 11.6003 mV **missed** | 8.00144 mV | 9.59598 mV |
+| bl_peak | 65.41 mV | 79.694 mV | 83.773 mV | 79.401 mV | 79.21 mV | 85.159 mV |
+| soa_clear | 0 | 16 **missed** | 16 **missed** | 16 **missed** | 0 | 16 **missed** |
+| wl_underdrive | 0.015 mV | 0 mV | 0 mV | 0.003 mV | 0.0082 mV | 0 mV |
+| wl_peak_over | 2.8412 mV | 2.9035 mV | 3.5582 mV | 3.2993 mV | 3.9681 mV | 4.1627 mV |
+| wl_rise | 93.4 ps | 60.7 ps | 73.8 ps | 77.421 ps | 132.359 ps | 77.7 ps |
 | write_trip_flip_gap | 11.17 mV | 10.84 mV | 10.97 mV | 9.62 mV | 13.8 mV | 11.94 mV |
 | write_trip_hold_gap | 8.83 mV | 9.16 mV | 9.03 mV | 10.38 mV | 6.2 mV | 8.06 mV |
-| iso_before_tail | 97 | 54.04 | 65.88 | 72.04 | 166.7 | 84.14 |
+| iso_before_tail | 98.02 | 54.83 | 66.83 | 71.5 | 168.19 | 84.31 |
 | cell_margin.wnm_vdd_mv (nominal cell) | 411.59 mV | 519.06 mV | 515.96 mV | 520.14 mV | 449.69 mV | 553.15 mV |
 | cell_margin.awnm_mv (nominal cell) | 971.36 mV | 1183 mV | 1129.6 mV | 1132.6 mV | 774.26 mV | 933.64 mV |
 | cell_margin.alpha (nominal cell) | 2.0391 | 2.4259 | 2.0213 | 2.2036 | 2.1291 | 2.2252 |
@@ -51,12 +51,12 @@ From the run of 2026-12-24 (schematic cells, sense core extracted).
 
 ## Every row, by case
 
-- ff, 1.08 V, 85 C (`--corner ff --at vdd=1.08 --at temp=85`): 28 rows, missed: write_bl.
-- ff, 1.32 V, -40 C (`--corner ff --at vdd=1.32 --at temp=-40`): 28 rows, missed: energy, write_bl, energy_margin.
-- fs, 1.32 V, -40 C (`--corner fs --at vdd=1.32 --at temp=-40`): 28 rows, missed: energy, write_bl, soa_clear, energy_margin.
-- sf, 1.32 V, 85 C (`--corner sf --at vdd=1.32 --at temp=85`): 28 rows, missed: energy, write_bl, energy_margin.
-- ss, 1.08 V, 85 C (`--corner ss --at vdd=1.08 --at temp=85`): 28 rows, all met.
-- ss, 1.32 V, -40 C (`--corner ss --at vdd=1.32 --at temp=-40`): 28 rows, missed: energy, soa_clear, energy_margin.
+- ff, 1.08 V, 85 C (`--corner ff --at vdd=1.08 --at temp=85`): 32 rows, missed: write_bl.
+- ff, 1.32 V, -40 C (`--corner ff --at vdd=1.32 --at temp=-40`): 32 rows, missed: energy, write_bl, soa_clear, energy_margin.
+- fs, 1.32 V, -40 C (`--corner fs --at vdd=1.32 --at temp=-40`): 32 rows, missed: energy, write_bl, soa_clear, energy_margin.
+- sf, 1.32 V, 85 C (`--corner sf --at vdd=1.32 --at temp=85`): 32 rows, missed: energy, write_bl, soa_clear, energy_margin.
+- ss, 1.08 V, 85 C (`--corner ss --at vdd=1.08 --at temp=85`): 32 rows, all met.
+- ss, 1.32 V, -40 C (`--corner ss --at vdd=1.32 --at temp=-40`): 32 rows, missed: energy, soa_clear, energy_margin.
 
 ## Split at sense enable, eleven points
 
@@ -68,18 +68,18 @@ docs/split_points.png.
 
 | Point | Bench-timed | Self-timed, TRIM low |
 |---|---|---|
-| tt 1.2 V 27 C | 385 mV | 181 mV |
-| ss 1.08 V -40 C | 158 mV | 165 mV |
-| ff 1.32 V 85 C | 607 mV | 185 mV |
-| sf 1.08 V -40 C | 223 mV | 146 mV |
-| fs 1.08 V 85 C | 259 mV | 179 mV |
-| ff 1.08 V 85 C | 334 mV | 155 mV |
-| ff 1.32 V -40 C | 721 mV | 196 mV |
-| fs 1.32 V -40 C | 636 mV | 218 mV |
-| sf 1.32 V 85 C | 464 mV | 173 mV |
-| ss 1.08 V 85 C | 159 mV | 161 mV |
-| ss 1.32 V -40 C | 452 mV | 199 mV |
-| spread (greatest less least) | 564 mV | 72 mV |
+| tt 1.2 V 27 C | 361 mV | 354 mV |
+| ss 1.08 V -40 C | 141 mV | 334 mV |
+| ff 1.32 V 85 C | 577 mV | 342 mV |
+| sf 1.08 V -40 C | 209 mV | 271 mV |
+| fs 1.08 V 85 C | 229 mV | 347 mV |
+| ff 1.08 V 85 C | 311 mV | 278 mV |
+| ff 1.32 V -40 C | 688 mV | 368 mV |
+| fs 1.32 V -40 C | 599 mV | 435 mV |
+| sf 1.32 V 85 C | 436 mV | 331 mV |
+| ss 1.08 V 85 C | 134 mV | 320 mV |
+| ss 1.32 V -40 C | 422 mV | 406 mV |
+| spread (greatest less least) | 554 mV | 164 mV |
 
 ## What the crossings found
 

@@ -113,7 +113,7 @@ bold, and a dash marks a corner at which the row is not set. `make docs`
 writes these tables from the runs in docs/runs/.
 
 <!-- begin make docs: cell -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the grouped replica rows and 20 ps read steps (commit 64a643d), with an empty HOME, in .ci/run; every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 76c874c), with an empty HOME, signoff run alone (not in .ci/run); every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -133,30 +133,30 @@ schematics, and the offset rows take 40 mismatch samples of the extracted
 core:
 
 <!-- begin make docs: column -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the grouped replica rows and 20 ps read steps (commit 64a643d), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 76c874c), with an empty HOME, signoff run alone (not in .ci/run); yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
-| Offset sigma, 40 samples | <= 10 mV | 5.75 | 5.53 | 6.02 | 5.56 | 5.79 | core extracted |
-| Offset mean, 40 samples | +-2 mV | -1.14 | -1.11 | -1.10 | -1.08 | -1.11 | core extracted |
+| Offset sigma, 40 samples | <= 10 mV | 5.76 | 5.53 | 5.99 | 5.56 | 5.79 | core extracted |
+| Offset mean, 40 samples | +-2 mV | -1.14 | -1.09 | -1.08 | -1.08 | -1.11 | core extracted |
 | Wrong bits over the pattern | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
 | Energy per access, against the limit and 15% under it | <= 0.25 pJ, <= 0.2125 pJ | 0.211 | - | - | - | - | core extracted |
 | WE falling to CLK falling at the core (D2) | >= 0.3 ns | 1.10 | 1.10 | 1.10 | 1.10 | 1.10 | core extracted |
-| Low bitline while the wordline writes (D3) | <= 10 mV | 9.8 | 7.4 | **13.7** | 8.4 | 9.0 | core extracted |
-| Highest bitline in a write over VDD, mV (R14) | <= 100 mV | 77 | 80 | 77 | 70 | 72 | core extracted |
+| Low bitline while the wordline writes (D3) | <= 10 mV | 9.8 | 7.4 | **13.5** | 8.3 | 9.0 | core extracted |
+| Highest bitline in a write over VDD, mV (R14) | <= 100 mV | 77 | 81 | 77 | 70 | 72 | core extracted |
 | Devices past one of the kit's operating limits (R14) | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
 | Writes that disturb DOUT (R5) | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
-| Isolation off before the tail conducts, ps (D10) | >= 0 | 92 | 173 | 56 | 134 | 125 | core extracted |
-| WL against VWLM at mid-pulse, floor and VDD (D6) | <= 10 mV | 0 | 0.68 | 0.017 | 0.0049 | 0.0055 | core extracted |
-| WL over VWLM after a TM or VWLM change (R3) | <= 10 mV | 5.7 | 7.9 | 4.6 | 7.0 | 5.0 | core extracted |
-| WL over VWLM in the trip staircase (R3) | <= 10 mV | 5.4 | 5.7 | 5.0 | 5.0 | 5.1 | core extracted |
-| WL over VDD in normal writes and reads (R3) | <= 10 mV | 4.0 | 4.3 | 3.9 | 3.9 | 3.7 | core extracted |
-| WL rise, 10-90% | <= 150 ps | 88 | 114 | 70 | 90 | 120 | core extracted |
+| Isolation off before the tail conducts, ps (D10) | >= 0 | 92 | 174 | 56 | 135 | 127 | core extracted |
+| WL against VWLM at mid-pulse, floor and VDD (D6) | <= 10 mV | 0 | 0.66 | 0.014 | 0.0039 | 0.004 | core extracted |
+| WL over VWLM after a TM or VWLM change (R3) | <= 10 mV | 3.3 | 5.2 | 2.8 | 4.3 | 3.1 | core extracted |
+| WL over VWLM in the trip staircase (R3) | <= 10 mV | 3.3 | 3.7 | 3.0 | 3.0 | 3.1 | core extracted |
+| WL over VDD in normal writes and reads (R3) | <= 10 mV | 2.6 | 4.2 | 2.4 | 4.5 | 2.4 | core extracted |
+| WL rise, 10-90% | <= 150 ps | 89 | 114 | 71 | 91 | 122 | core extracted |
 | Trip search: every step 30 mV above the DC trip flips (R1) | >= 1 | 1 | 1 | 1 | 1 | 1 | core extracted |
 | Trip search: no step below the DC trip flips (R1) | >= 1 | 1 | 1 | 1 | 1 | 1 | core extracted |
 | Lowest step that flipped, above the DC trip | <= 30 mV | 11.2 | 13.3 | 9.4 | 13.3 | 13.5 | core extracted |
 | Highest step that held, below the DC trip | <= 30 mV | 8.8 | 6.7 | 10.6 | 6.7 | 6.5 | core extracted |
-| Standby leakage, VWLM at VDD | <= 30 nA (stretch) | - | - | **333** | - | - | core extracted |
+| Standby leakage, VWLM at VDD | <= 30 nA (stretch) | - | - | **184** | - | - | core extracted |
 | Amplifier input noise, .noise estimate | <= 1 mV (stretch) | 0.089 | 0.74 | 0.13 | 0.077 | 0.1 | core extracted |
 | 16 kbit macro write failure, error model | <= 32.3 ppm | 32.1 | 32.1 | 32.1 | 32.1 | 32.1 | model of the schematic cell and the extracted core |
 <!-- end make docs: column -->
@@ -165,14 +165,14 @@ Read timing is judged at the slow corner, at both ends of the temperature
 range:
 
 <!-- begin make docs: read -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the grouped replica rows and 20 ps read steps (commit 64a643d), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 76c874c), with an empty HOME, signoff run alone (not in .ci/run); yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | ss, -40 C | ss, 85 C | Netlist |
 |---|---|---|---|---|
-| Bitline split at SAE, against the limit and the read budget | >= 60 mV, >= 120 mV | 155 | 157 | core extracted |
-| Read access, WL 50% to DOUT 50% | <= 3 ns | 1.226 | 1.226 | core extracted |
+| Bitline split at SAE, against the limit and the read budget | >= 60 mV, >= 120 mV | 141 | 134 | core extracted |
+| Read access, WL 50% to DOUT 50% | <= 3 ns | 1.371 | 1.346 | core extracted |
 | DOUT at the opposite rail before the timed read (D1) | >= 1 | 1 | 1 | core extracted |
-| Lean: half the read-0 split less the read-1 split (R11) | +-2 mV | -0.60 | -0.61 | core extracted |
+| Lean: half the read-0 split less the read-1 split (R11) | +-2 mV | -0.54 | -0.54 | core extracted |
 <!-- end make docs: read -->
 
 The 40 offset samples lie high. Over 200 samples at tt the offset sigma is
@@ -205,37 +205,47 @@ faults are in doc/self_timed_read.md; the review cases are R26-R32 in
 doc/design_review.rst.
 
 <!-- begin make docs: self -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the grouped replica rows and 20 ps read steps (commit 64a643d), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 76c874c), with an empty HOME, signoff run alone (not in .ci/run); yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
-| Split at the replica's enable, TRIM low | >= 120 mV | 180 | 165 | 184 | 146 | 178 | core extracted |
-| Wrong bits over the pattern, self-timed | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
+| Split at the replica's enable, TRIM low | >= 120 mV | 354 | 334 | 342 | 271 | 347 | core extracted |
+| Read row's wordline rise, 10-90% (R27) | <= 150 ps | 93 | 120 | 73 | 97 | 121 | core extracted |
+| CLK falling to KILL falling (R28) | <= 0.4 ns | 0.145 | 0.234 | 0.103 | 0.178 | 0.181 | core extracted |
+| Wrong bits over the pattern, self-timed, RWLB with every WLB (R29) | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
 | Writes that disturb DOUT, self-timed | 0 | 0 | 0 | 0 | 0 | 0 | core extracted |
-| Energy per access, self-timed (beside energy) (pJ) | - | 0.403 | - | - | - | - | core extracted |
+| Energy per access, self-timed (R26) | <= 0.25 pJ | 0.245 | - | - | - | - | core extracted |
 <!-- end make docs: self -->
 
 <!-- begin make docs: self-points -->
-From `signoff run signoff/yansa.toml` of 2026-12-24 on a clean clone of the design with the grouped replica rows and 20 ps read steps (commit 64a643d), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 76c874c), with an empty HOME, signoff run alone (not in .ci/run); yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
-| Split at the replica's enable, TRIM low, ss at both ends | >= 120 mV | 161 mV (ss, 85 C) | core extracted |
-| Split at the replica's enable, TRIM low, ff, 1.32 V, -40 C | >= 120 mV | 195 mV (ff, -40 C, 1.32 V) | core extracted |
-| Split at the replica's enable, TRIM high, ss, 1.08 V, 85 C | >= 120 mV | 218 mV (ss, 85 C) | core extracted |
-| Split at the replica's enable, TRIM high, ff, 1.32 V, -40 C | >= 120 mV | 260 mV (ff, -40 C, 1.32 V) | core extracted |
-| Read access, self-timed, WL 50% to DOUT 50% | <= 3 ns | 1.294 ns (ss, -40 C) | core extracted |
-| Split at the replica's enable, 40 mismatch samples, least | >= 60 mV | 120 mV (ss, 85 C) | core extracted |
-| Split at the replica's enable, 40 mismatch samples, sigma | - | 16.2 mV (ss, 85 C) | core extracted |
+| Split at the replica's enable, TRIM low, ss at both ends | >= 120 mV | 320 mV (ss, 85 C) | core extracted |
+| Split at the replica's enable, TRIM low, ff, 1.32 V, -40 C | >= 120 mV | 368 mV (ff, -40 C, 1.32 V) | core extracted |
+| Split at the replica's enable, TRIM high, ss, 1.08 V, 85 C | >= 120 mV | 345 mV (ss, 85 C) | core extracted |
+| Split at the replica's enable, TRIM high, ff, 1.32 V, -40 C | >= 120 mV | 402 mV (ff, -40 C, 1.32 V) | core extracted |
+| Split after a write and the least CLK-low time, ss and ff at both ends (R28) | >= 120 mV | 319 mV (ss, 85 C) | core extracted |
+| Read access, self-timed, WLB at the pin to DOUT (R30) | <= 3 ns | 1.995 ns (ss, -40 C) | core extracted |
+| Read row's wordline rise, ss at both ends (R27) | <= 150 ps | 134 ps (ss, 85 C) | core extracted |
+| CLK falling to KILL falling, ss at both ends (R28) | <= 0.4 ns | 0.236 ns (ss, 85 C) | core extracted |
+| Split reading 0, 40 mismatch samples, sigma (R30) | <= 45 mV | 40.8 mV (ss, -40 C) | core extracted |
+| Split reading 1, 40 mismatch samples, sigma (R30) | <= 45 mV | 34.9 mV (ss, -40 C) | core extracted |
+| Split reading 0, 40 mismatch samples, mean less 3 sigma (R30) | >= 195 mV | 211 mV (ss, -40 C) | core extracted |
+| Split reading 1, 40 mismatch samples, mean less 3 sigma (R30) | >= 195 mV | 231 mV (ss, -40 C) | core extracted |
+| Trip search with STE high and RWLB with every WLB: steps 30 mV above flip (R29) | >= 1 | 1 (tt) | core extracted |
+| Trip search with STE high and RWLB with every WLB: no step below flips (R29) | >= 1 | 1 (tt) | core extracted |
+| Idle column with its replica, STE low (R31) | <= 186.6 nA | 184.1 nA (ff) | core extracted |
 <!-- end make docs: self-points -->
 
-The energy per access in the two modes, from the CI run named above
+The energy per access in the two modes, from the run named above
 (column and column_self at tt, each averaged over the 64 accesses of the
 pattern): the slice's own supplies (VDD, VWLM and, self-timed, VDDR) take
-ENERGY_BENCH pJ bench-timed and ENERGY_SELF pJ self-timed; the charge that the
-input pins' sources deliver adds INPUT_BENCH pJ bench-timed (the SAE pin charges
-the core's SAE gates) and INPUT_SELF pJ self-timed, ENERGY_BENCH_ALL and
-ENERGY_SELF_ALL pJ in all. The replica's own supply takes REPLICA_SELF pJ an
+0.211 pJ bench-timed and 0.245 pJ self-timed; the charge that the
+input pins' sources deliver adds 0.051 pJ bench-timed (the SAE pin charges
+the core's SAE gates) and 0.038 pJ self-timed, 0.262 and
+0.284 pJ in all. The replica's own supply takes 0.035 pJ an
 access of the self-timed figure (about 67 fJ a read at tt in read_self,
 SAEC included). The specification's energy row holds in both modes.
 
@@ -332,4 +342,4 @@ release:
   and is out of reach in this write path: three recorded sizings of select
   and driver, and an analysis in signoff/yansa.toml, show that 10 mV at ff
   needs select and driver about 37% wider, some 9 fJ an access more at tt,
-  where the energy row leaves 1.8 fJ. A write assist is the way to it.
+  where the energy row leaves 1.6 fJ. A write assist is the way to it.
