@@ -331,7 +331,9 @@ Cases from the review of the drawn core, the model and the datasheet
        77 mV at tt and ff, 81 mV at ss, 80 mV at ff, 1.32 V, -40 C; row
        ``soa_clear`` (``soa_excursions``, devices past the kit's limits in the
        column's transient, SWSOA=1) 0 at every corner and that crossing
-       (``signoff sim signoff/yansa.toml column``, core extracted); the low
+       (``signoff sim signoff/yansa.toml column``, core extracted; the
+       crossings of 2026-12-25 count lines from rejected Newton steps
+       there, see ``docs/crossings.md``); the low
        bitline while writing (``write_bl``) stays missed at ff, 13.7 mV,
        on ``signoff/pending``
      - fixed

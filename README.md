@@ -52,7 +52,7 @@ netlist "schematic", so the Netlist column says which cell is extracted.
 docs/runs/, and each table names its run.
 
 <!-- begin make docs: results-cell -->
-From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 76c874c), with an empty HOME, signoff run alone (not in .ci/run); every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 964d0cc), with an empty HOME, in .ci/run; every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
@@ -61,7 +61,7 @@ From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the desi
 <!-- end make docs: results-cell -->
 
 <!-- begin make docs: results -->
-From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 76c874c), with an empty HOME, signoff run alone (not in .ci/run); yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 964d0cc), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
@@ -103,16 +103,19 @@ failed is on the pending list (signoff/pending), which CI prints. `.ci/run` is
 CI: it installs what it uses, runs `make test`, checks the generated netlists
 and result tables against their generators, runs `signoff run` on each
 configuration in signoff/ and prints the pending list. On 8 cores of an
-otherwise idle machine, a clean clone with an empty HOME took 1852 s (about
-31 minutes; 2026-12-24, commit 64a643d): the spec check 1475 s, the planted
-faults 325 s (their three copies share the cores two each, and the model
-fault's five runs take three turns). Before the self-timed read it took
-1219 s; with the replica first built it took 2217 s on a clean clone
-(docs/failures.md has what brought it down). The 30-minute aim is not met here by 52 s. The
-verdicts were SIGNOFF OPEN for yansa (only write_bl failed, on the pending
-list with its out_of_reach records) and SIGNOFF PASS for yansa_sense (the
-drawn core: DRC, LVS, extraction, its offset at tt and the
-latch-capacitance rows).
+otherwise idle machine, a clean clone with an empty HOME took 2076 s (about 35
+minutes; 2026-12-25, commit 964d0cc): the spec check 1645 s, the planted
+faults 373 s (their three copies share the cores two each, and the model
+fault's five runs take three turns). The spec check ran 170 s longer than at
+commit 64a643d, with the reworked self-timed read's new runs (write_trip_self
+at tt, read_self_short at four points, the replica's mismatch at both
+temperature ends for both polarities, the leakage bench's three copies).
+Before the self-timed read CI took 1219 s; with the replica first built it
+took 2217 s on a clean clone (docs/failures.md has what brought it down). The
+30-minute aim is not met here by 276 s. The verdicts were SIGNOFF OPEN for
+yansa (only write_bl failed, on the pending list with its out_of_reach
+records) and SIGNOFF PASS for yansa_sense (the drawn core: DRC, LVS,
+extraction, its offset at tt and the latch-capacitance rows).
 
 Outside CI: `make wlm-table` remakes benches/cell_margin_wlm.csv (WLm and alpha
 per corner from 100 samples each, about 14 minutes on 3 cores) and

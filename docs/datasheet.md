@@ -34,7 +34,7 @@ its extraction. Its own configuration, signoff/yansa_sense.toml, also holds
 the wiring of its two latch nodes to a match:
 
 <!-- begin make docs: core -->
-From `signoff run signoff/yansa_sense.toml` of 2026-12-24 on a clean clone of the design with the grouped replica rows and 20 ps read steps (commit 64a643d), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF PASS. Values in docs/runs/yansa_sense.csv.
+From `signoff run signoff/yansa_sense.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 964d0cc), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF PASS. Values in docs/runs/yansa_sense.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
@@ -113,7 +113,7 @@ bold, and a dash marks a corner at which the row is not set. `make docs`
 writes these tables from the runs in docs/runs/.
 
 <!-- begin make docs: cell -->
-From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 76c874c), with an empty HOME, signoff run alone (not in .ci/run); every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 964d0cc), with an empty HOME, in .ci/run; every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -133,7 +133,7 @@ schematics, and the offset rows take 40 mismatch samples of the extracted
 core:
 
 <!-- begin make docs: column -->
-From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 76c874c), with an empty HOME, signoff run alone (not in .ci/run); yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 964d0cc), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -165,7 +165,7 @@ Read timing is judged at the slow corner, at both ends of the temperature
 range:
 
 <!-- begin make docs: read -->
-From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 76c874c), with an empty HOME, signoff run alone (not in .ci/run); yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 964d0cc), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | ss, -40 C | ss, 85 C | Netlist |
 |---|---|---|---|---|
@@ -205,7 +205,7 @@ faults are in doc/self_timed_read.md; the review cases are R26-R32 in
 doc/design_review.rst.
 
 <!-- begin make docs: self -->
-From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 76c874c), with an empty HOME, signoff run alone (not in .ci/run); yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 964d0cc), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -218,7 +218,7 @@ From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the desi
 <!-- end make docs: self -->
 
 <!-- begin make docs: self-points -->
-From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 76c874c), with an empty HOME, signoff run alone (not in .ci/run); yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 964d0cc), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
@@ -248,6 +248,11 @@ the core's SAE gates) and 0.038 pJ self-timed, 0.262 and
 0.284 pJ in all. The replica's own supply takes 0.035 pJ an
 access of the self-timed figure (about 67 fJ a read at tt in read_self,
 SAEC included). The specification's energy row holds in both modes.
+
+Idle at ff, 1.32 V, 85 C (the leakage bench of the same run), the column
+with its replica takes 184.1 nA with STE low (row standby_idle, at most
+186.6 nA), 7.2 nA of it from the replica's own supply; with STE high it
+takes 190.2 nA, 13.6 nA of it the replica's, and no row is set on it.
 
 The split at the replica's enable is what the bitline gathers from the
 wordline's rise to its end: RWL's lag on WL, RBL's short fall to the trip,
@@ -343,3 +348,10 @@ release:
   and driver, and an analysis in signoff/yansa.toml, show that 10 mV at ff
   needs select and driver about 37% wider, some 9 fJ an access more at tt,
   where the energy row leaves 1.6 fJ. A write assist is the way to it.
+- The self-timed split spreads 164 mV over the five corners and six
+  crossings (271-435 mV, docs/crossings.md), against the design review's
+  aim of 60 mV; every point holds the 120 mV read budget. The fixed delays
+  that the energy row leaves carry most of the split
+  (doc/self_timed_read.md, Spread over the corners).
+- The bit cell and the sixteen-row array are not drawn yet (pending row
+  yansa_array); only the sense core is drawn and extracted.

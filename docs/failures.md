@@ -565,3 +565,16 @@ Cause: the reset PMOS that pulls KILL down while CLK is low was first
 written with its body on VSS; its junctions forward-biased and column_self
 read 0.408 pJ an access (scratch copy).
 Fix: its body on VDDR, as every PMOS of the replica.
+
+## Self-timed read: the split spreads 164 mV over the eleven points (R32)
+Cause: the replica that fits the energy row (one row of two cells, a 4 fF
+RBL, a 1.0 um detector) trips within tens of ps of RWL, so most of the split
+is gathered over fixed delays (RWL's lag, the detector, KILL, the array
+driver's fall) at a bitline slope that varies about 2.5 times over the
+points; the split runs from 271 mV (sf, 1.08 V, -40 C) to 435 mV (fs,
+1.32 V, -40 C) in `make crossings` of 2026-12-25, against 146-218 mV for the
+first replica.
+Fix: none yet; every point holds the 120 mV budget, and the spread stands
+in signoff/pending. Less fixed delay needs faster detector and KILL drivers
+or more replica cells on a larger RBL, both charge that the 0.25 pJ row
+does not leave.
