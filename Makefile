@@ -23,12 +23,16 @@ column: layout
 netlists:
 	$(PYTHON) tools/gen_netlists.py
 
-# the sense core's GDS (build/layout, never committed) and its picture in docs/
+# the drawn blocks' GDS (build/layout, never committed) and their pictures in
+# docs/: the sense core, and the bit cell with its mirrored 2x2 and 3x3 tiles
+# and the sixteen-row array yansa_array16
 layout:
 	$(PYTHON_EXE) layout/yansa_sense.py
+	$(PYTHON_EXE) layout/yansa_bitcell.py
 
 layout-image:
 	$(PYTHON_EXE) layout/yansa_sense.py --image
+	$(PYTHON_EXE) layout/yansa_bitcell.py --image
 
 # docs/read_ss.png: one read at ss, 85 C, with the drawn core extracted
 read-plot: layout

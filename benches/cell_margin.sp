@@ -16,7 +16,7 @@ Yansa cell_margin: write and read butterflies of one 6T cell, forced inner nodes
 * parked at 1e15 ohm, so each sweep sees the cell with one node forced and the
 * other free. One instance: both curves come from the same mismatch draw.
 
-xcell bl blb wl vdd 0 yansa_bitcell
+xcell bl blb wl vdd 0 vdd 0 yansa_bitcell
 
 Vdd vdd 0 {vdd}
 * bitlines: BL = vdd * v(nbl) (0 in a write, 1 in a read), BLB = VDD

@@ -4,7 +4,7 @@ import os
 import re
 import sys
 
-# "OSDI(debug) n.xcol.xc3.xma1.nsg13_lv_nmos: PSP103VA: Vdb=1.6025 has exceeded Vdb_max=1.6";
+# "OSDI(debug) n.xcol.xarr.xc3.xma1.nsg13_lv_nmos: PSP103VA: Vdb=1.6025 has exceeded Vdb_max=1.6";
 # only the column's own devices count, not the bench's buffers and load
 EXCEEDED = re.compile(r"^(?:OSDI\(debug\)\s+)?n\.(xcol\.\S+)\.\w+: \S+: (\w+)=(\S+) has exceeded \w+=\S+")
 TRANSIENT = "Initial Transient Solution"

@@ -36,34 +36,34 @@ xcolf vddf 0 vwlmf lo_b lo_b lo_b lo_b lo_b doutf hi_b hi_b hi_b hi_b hi_b hi_b 
 xldf doutf_ld doutf vbench 0 sg13g2_inv_1
 xcols vdds 0 vwlms lo_b lo_b lo_b lo_b lo_b douts hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b hi_b lo_b vddrs yansa_col16
 xlds douts_ld douts vbench 0 sg13g2_inv_1
-.ic v(xcol.xc0.q)=0 v(xcol.xc0.qb)={vdd} v(xcol.xc1.q)={vdd} v(xcol.xc1.qb)=0
-.ic v(xcolf.xc0.q)=0 v(xcolf.xc0.qb)={vdd} v(xcolf.xc1.q)={vdd} v(xcolf.xc1.qb)=0
-.ic v(xcol.xc2.q)=0 v(xcol.xc2.qb)={vdd} v(xcol.xc3.q)={vdd} v(xcol.xc3.qb)=0
-.ic v(xcolf.xc2.q)=0 v(xcolf.xc2.qb)={vdd} v(xcolf.xc3.q)={vdd} v(xcolf.xc3.qb)=0
-.ic v(xcol.xc4.q)=0 v(xcol.xc4.qb)={vdd} v(xcol.xc5.q)={vdd} v(xcol.xc5.qb)=0
-.ic v(xcolf.xc4.q)=0 v(xcolf.xc4.qb)={vdd} v(xcolf.xc5.q)={vdd} v(xcolf.xc5.qb)=0
-.ic v(xcol.xc6.q)=0 v(xcol.xc6.qb)={vdd} v(xcol.xc7.q)={vdd} v(xcol.xc7.qb)=0
-.ic v(xcolf.xc6.q)=0 v(xcolf.xc6.qb)={vdd} v(xcolf.xc7.q)={vdd} v(xcolf.xc7.qb)=0
-.ic v(xcol.xc8.q)=0 v(xcol.xc8.qb)={vdd} v(xcol.xc9.q)={vdd} v(xcol.xc9.qb)=0
-.ic v(xcolf.xc8.q)=0 v(xcolf.xc8.qb)={vdd} v(xcolf.xc9.q)={vdd} v(xcolf.xc9.qb)=0
-.ic v(xcol.xc10.q)=0 v(xcol.xc10.qb)={vdd} v(xcol.xc11.q)={vdd} v(xcol.xc11.qb)=0
-.ic v(xcolf.xc10.q)=0 v(xcolf.xc10.qb)={vdd} v(xcolf.xc11.q)={vdd} v(xcolf.xc11.qb)=0
-.ic v(xcol.xc12.q)=0 v(xcol.xc12.qb)={vdd} v(xcol.xc13.q)={vdd} v(xcol.xc13.qb)=0
-.ic v(xcolf.xc12.q)=0 v(xcolf.xc12.qb)={vdd} v(xcolf.xc13.q)={vdd} v(xcolf.xc13.qb)=0
-.ic v(xcol.xc14.q)=0 v(xcol.xc14.qb)={vdd} v(xcol.xc15.q)={vdd} v(xcol.xc15.qb)=0
-.ic v(xcolf.xc14.q)=0 v(xcolf.xc14.qb)={vdd} v(xcolf.xc15.q)={vdd} v(xcolf.xc15.qb)=0
+.ic v(xcol.xarr.xc0.q)=0 v(xcol.xarr.xc0.qb)={vdd} v(xcol.xarr.xc1.q)={vdd} v(xcol.xarr.xc1.qb)=0
+.ic v(xcolf.xarr.xc0.q)=0 v(xcolf.xarr.xc0.qb)={vdd} v(xcolf.xarr.xc1.q)={vdd} v(xcolf.xarr.xc1.qb)=0
+.ic v(xcol.xarr.xc2.q)=0 v(xcol.xarr.xc2.qb)={vdd} v(xcol.xarr.xc3.q)={vdd} v(xcol.xarr.xc3.qb)=0
+.ic v(xcolf.xarr.xc2.q)=0 v(xcolf.xarr.xc2.qb)={vdd} v(xcolf.xarr.xc3.q)={vdd} v(xcolf.xarr.xc3.qb)=0
+.ic v(xcol.xarr.xc4.q)=0 v(xcol.xarr.xc4.qb)={vdd} v(xcol.xarr.xc5.q)={vdd} v(xcol.xarr.xc5.qb)=0
+.ic v(xcolf.xarr.xc4.q)=0 v(xcolf.xarr.xc4.qb)={vdd} v(xcolf.xarr.xc5.q)={vdd} v(xcolf.xarr.xc5.qb)=0
+.ic v(xcol.xarr.xc6.q)=0 v(xcol.xarr.xc6.qb)={vdd} v(xcol.xarr.xc7.q)={vdd} v(xcol.xarr.xc7.qb)=0
+.ic v(xcolf.xarr.xc6.q)=0 v(xcolf.xarr.xc6.qb)={vdd} v(xcolf.xarr.xc7.q)={vdd} v(xcolf.xarr.xc7.qb)=0
+.ic v(xcol.xarr.xc8.q)=0 v(xcol.xarr.xc8.qb)={vdd} v(xcol.xarr.xc9.q)={vdd} v(xcol.xarr.xc9.qb)=0
+.ic v(xcolf.xarr.xc8.q)=0 v(xcolf.xarr.xc8.qb)={vdd} v(xcolf.xarr.xc9.q)={vdd} v(xcolf.xarr.xc9.qb)=0
+.ic v(xcol.xarr.xc10.q)=0 v(xcol.xarr.xc10.qb)={vdd} v(xcol.xarr.xc11.q)={vdd} v(xcol.xarr.xc11.qb)=0
+.ic v(xcolf.xarr.xc10.q)=0 v(xcolf.xarr.xc10.qb)={vdd} v(xcolf.xarr.xc11.q)={vdd} v(xcolf.xarr.xc11.qb)=0
+.ic v(xcol.xarr.xc12.q)=0 v(xcol.xarr.xc12.qb)={vdd} v(xcol.xarr.xc13.q)={vdd} v(xcol.xarr.xc13.qb)=0
+.ic v(xcolf.xarr.xc12.q)=0 v(xcolf.xarr.xc12.qb)={vdd} v(xcolf.xarr.xc13.q)={vdd} v(xcolf.xarr.xc13.qb)=0
+.ic v(xcol.xarr.xc14.q)=0 v(xcol.xarr.xc14.qb)={vdd} v(xcol.xarr.xc15.q)={vdd} v(xcol.xarr.xc15.qb)=0
+.ic v(xcolf.xarr.xc14.q)=0 v(xcolf.xarr.xc14.qb)={vdd} v(xcolf.xarr.xc15.q)={vdd} v(xcolf.xarr.xc15.qb)=0
 .ic v(xcol.bl)={vdd} v(xcol.blb)={vdd} v(xcol.vwl)={vdd}
 .ic v(xcolf.bl)={vdd} v(xcolf.blb)={vdd} v(xcolf.vwl)={vdd}
 .ic v(xcol.xdl.q)=0 v(xcol.xdl.qb)={vdd}
 .ic v(xcolf.xdl.q)=0 v(xcolf.xdl.qb)={vdd}
-.ic v(xcols.xc0.q)=0 v(xcols.xc0.qb)={vdd} v(xcols.xc1.q)={vdd} v(xcols.xc1.qb)=0
-.ic v(xcols.xc2.q)=0 v(xcols.xc2.qb)={vdd} v(xcols.xc3.q)={vdd} v(xcols.xc3.qb)=0
-.ic v(xcols.xc4.q)=0 v(xcols.xc4.qb)={vdd} v(xcols.xc5.q)={vdd} v(xcols.xc5.qb)=0
-.ic v(xcols.xc6.q)=0 v(xcols.xc6.qb)={vdd} v(xcols.xc7.q)={vdd} v(xcols.xc7.qb)=0
-.ic v(xcols.xc8.q)=0 v(xcols.xc8.qb)={vdd} v(xcols.xc9.q)={vdd} v(xcols.xc9.qb)=0
-.ic v(xcols.xc10.q)=0 v(xcols.xc10.qb)={vdd} v(xcols.xc11.q)={vdd} v(xcols.xc11.qb)=0
-.ic v(xcols.xc12.q)=0 v(xcols.xc12.qb)={vdd} v(xcols.xc13.q)={vdd} v(xcols.xc13.qb)=0
-.ic v(xcols.xc14.q)=0 v(xcols.xc14.qb)={vdd} v(xcols.xc15.q)={vdd} v(xcols.xc15.qb)=0
+.ic v(xcols.xarr.xc0.q)=0 v(xcols.xarr.xc0.qb)={vdd} v(xcols.xarr.xc1.q)={vdd} v(xcols.xarr.xc1.qb)=0
+.ic v(xcols.xarr.xc2.q)=0 v(xcols.xarr.xc2.qb)={vdd} v(xcols.xarr.xc3.q)={vdd} v(xcols.xarr.xc3.qb)=0
+.ic v(xcols.xarr.xc4.q)=0 v(xcols.xarr.xc4.qb)={vdd} v(xcols.xarr.xc5.q)={vdd} v(xcols.xarr.xc5.qb)=0
+.ic v(xcols.xarr.xc6.q)=0 v(xcols.xarr.xc6.qb)={vdd} v(xcols.xarr.xc7.q)={vdd} v(xcols.xarr.xc7.qb)=0
+.ic v(xcols.xarr.xc8.q)=0 v(xcols.xarr.xc8.qb)={vdd} v(xcols.xarr.xc9.q)={vdd} v(xcols.xarr.xc9.qb)=0
+.ic v(xcols.xarr.xc10.q)=0 v(xcols.xarr.xc10.qb)={vdd} v(xcols.xarr.xc11.q)={vdd} v(xcols.xarr.xc11.qb)=0
+.ic v(xcols.xarr.xc12.q)=0 v(xcols.xarr.xc12.qb)={vdd} v(xcols.xarr.xc13.q)={vdd} v(xcols.xarr.xc13.qb)=0
+.ic v(xcols.xarr.xc14.q)=0 v(xcols.xarr.xc14.qb)={vdd} v(xcols.xarr.xc15.q)={vdd} v(xcols.xarr.xc15.qb)=0
 .ic v(xcols.bl)={vdd} v(xcols.blb)={vdd} v(xcols.vwl)={vdd}
 .ic v(xcols.xdl.q)=0 v(xcols.xdl.qb)={vdd}
 

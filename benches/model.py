@@ -174,7 +174,7 @@ def cell_deck(header, netlist, vdd, wlm, cases, devices, slope_wl=()):
         "* model: bit cell at nominal and each mismatch parameter at +-K sigma",
         f".include {header}",
         f".include {netlist}",
-        "xcell bl blb wl vdd 0 yansa_bitcell",
+        "xcell bl blb wl vdd 0 vdd 0 yansa_bitcell",
         "vdd vdd 0 {vdd}",
         "vbl bl 0 0",
         "vblb blb 0 {vdd}",

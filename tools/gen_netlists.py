@@ -77,8 +77,8 @@ def col16():
     for i in range(ROWS):
         out.append(f"xwd{i} WLB{i} kill sk{i // 4} wl{i} vwl VDD VSS yansa_wl_driver")
         out.append(f"cwl{i} wl{i} VSS 1f")
-    for i in range(ROWS):
-        out.append(f"xc{i} bl blb wl{i} VDD VSS yansa_bitcell")
+    wls = " ".join(f"wl{i}" for i in range(ROWS))
+    out.append(f"xarr bl blb {wls} VDD VSS VDD VSS yansa_array16")
     out += [
         "cbl bl VSS 6.4f",
         "cblb blb VSS 6.4f",
@@ -186,7 +186,7 @@ def ic_cells(inst, first_data):
     for i, d in enumerate(first_data):
         q = "{vdd}" if d == 0 else "0"
         qb = "0" if d == 0 else "{vdd}"
-        lines.append(f".ic v({inst}.xc{i}.q)={q} v({inst}.xc{i}.qb)={qb}")
+        lines.append(f".ic v({inst}.xarr.xc{i}.q)={q} v({inst}.xarr.xc{i}.qb)={qb}")
     return lines
 
 
@@ -705,7 +705,7 @@ def write_trip_deck(self_timed=False):
           ".ic v(xcol.xdl.q)=0 v(xcol.xdl.qb)={vdd}",
           "",
           "* nominal cell for the DC trip, forced as in cell_margin (BL = 0, BLB = VDD)",
-          "xcell 0 cell_blb cell_wl vdd 0 yansa_bitcell",
+          "xcell 0 cell_blb cell_wl vdd 0 vdd 0 yansa_bitcell",
           "Vcell_blb cell_blb 0 {vdd}",
           "Vcell_wl0 cell_wl0 0 {vdd}",
           "Vcell_wls cell_wl cell_wl0 0",
@@ -752,7 +752,7 @@ def write_trip_deck(self_timed=False):
           "",
           "alterparam trip_centre = $trip_free",
           "reset",
-          f"save v(vdd) v(vwlm) v(dout) {wl} v(xcol.xc{TRIP_ROW}.q)",
+          f"save v(vdd) v(vwlm) v(dout) {wl} v(xcol.xarr.xc{TRIP_ROW}.q)",
           f"tran 50p {t_end:.1f}n",
           "meas tran vh find v(vdd) at=1n",
           "let wl_low = 0.1*vh",
@@ -769,7 +769,7 @@ def write_trip_deck(self_timed=False):
         mid = t_write + (WLB_FALL_W + WLB_RISE_W) / 2
         L += [
             f"* step {i}",
-            f"meas tran qs{i} find v(xcol.xc{TRIP_ROW}.q) at={t_set + T_SAMPLE:.2f}n",
+            f"meas tran qs{i} find v(xcol.xarr.xc{TRIP_ROW}.q) at={t_set + T_SAMPLE:.2f}n",
             f"let set{i} = qs{i} gt vh_half",
             f"meas tran r10_{i} when {wl}=$&wl_low rise=1 td={t_set + WLB_FALL_W - 0.1:.2f}n",
             f"meas tran r90_{i} when {wl}=$&wl_high rise=1 td={t_set + WLB_FALL_W - 0.1:.2f}n",
@@ -782,7 +782,7 @@ def write_trip_deck(self_timed=False):
 
             f"meas tran wf{i} when {wl}=$&wl_low fall=1 td={mid:.2f}n",
             f"meas tran pk{i} max {wl} from={t_write + WLB_FALL_W - T_TM_WL:.2f}n to=$&wf{i}",
-            f"meas tran qw{i} find v(xcol.xc{TRIP_ROW}.q) at={t_write + T_SAMPLE:.2f}n",
+            f"meas tran qw{i} find v(xcol.xarr.xc{TRIP_ROW}.q) at={t_write + T_SAMPLE:.2f}n",
             f"meas tran rf{i} when {wl}=$&wl_low fall=1 td={t_read + read_end:.2f}n",
             f"meas tran rpk{i} max {wl} from={t_read + WLB_FALL:.2f}n to=$&rf{i}",
             f"let over_vdd[{2 * i + 1}] = rpk{i} - vh",

@@ -46,7 +46,7 @@ class Table:
 
 
 # tables
-CELL, CORE, MODEL = "cell", "core", "model"
+CELL, CORE, MODEL, ARRAY = "cell", "core", "model", "array"
 
 README_CELL = (
     Line("AWNM mean/sigma, 100 samples", ("awnm_mu_sigma",), ".1f", CELL, "mu_sigma"),
@@ -149,6 +149,12 @@ CORE_LINES = (
          ("clock_coupling_match",), ".2f", CORE),
 )
 
+ARRAY_LINES = (
+    Line("AWNM mean/sigma, 100 samples, on the drawn cell", ("awnm_mu_sigma_drawn",), ".1f", ARRAY, "mu_sigma"),
+    Line("Extracted wiring of BL against BLB at the array's pins", ("bitline_cap_match",), ".2f", ARRAY),
+    Line("A wordline's coupling to BL against BLB, largest", ("wl_coupling_match",), ".4f", ARRAY),
+)
+
 BY_CORNER = tuple((corner, ()) for corner in CORNERS)
 SLOW_ENDS = (("ss", (("temp", "-40"),)), ("ss", (("temp", "85"),)))
 
@@ -164,6 +170,7 @@ TABLES = {
         "self": Table("yansa", SELF_LINES, cases=BY_CORNER),
         "self-points": Table("yansa", SELF_POINT_LINES),
         "core": Table("yansa_sense", CORE_LINES),
+        "array": Table("yansa_array", ARRAY_LINES),
     },
 }
 
@@ -360,7 +367,8 @@ def netlist_text(run, kind):
     extracted = run.info["extracted"] != "none"
     core = "core extracted" if extracted else "schematic"
     model = "model of the schematic cell and the extracted core" if extracted else "model of the schematics"
-    return {CELL: "cell, schematic", CORE: core, MODEL: model}[kind]
+    array = "cell and array extracted" if extracted else "schematic"
+    return {CELL: "cell, schematic", CORE: core, MODEL: model, ARRAY: array}[kind]
 
 
 def agreed(texts, line, where):
@@ -437,8 +445,8 @@ def line_unit(run, line):
 
 def caption(run):
     info = run.info
-    cells = ("every cell as a schematic" if info["extracted"] == "none"
-             else f"{info['extracted']} extracted, the other cells as schematics")
+    cells = {"none": "every cell as a schematic", "all": "every cell extracted"}.get(
+        info["extracted"], f"{info['extracted']} extracted, the other cells as schematics")
     note = f" {info[NOTE]}" if NOTE in info else ""
     return (f"From `{info['command']}` of {info['date']} on {info['tree']}; {cells}.{note} "
             f"Values in {run.path}.")
@@ -510,7 +518,7 @@ def main(argv=None):
     parser.add_argument("--command", help="with --take: the command that made the run")
     parser.add_argument("--date", help="with --take: the run's date, YYYY-MM-DD")
     parser.add_argument("--tree", help="with --take: what it ran on, a clean clone or not")
-    parser.add_argument("--extracted", help="with --take: the cells simulated from their layout, or none")
+    parser.add_argument("--extracted", help="with --take: the cells simulated from their layout, none or all")
     parser.add_argument("--note", help="with --take: anything else a reader must know about the run")
     args = parser.parse_args(argv)
     folder = os.path.join(ROOT, RUNS)

@@ -46,7 +46,9 @@ The specification's rows at their worst corner, first the bit cell's and then
 the column's; the datasheet has every row by corner, the project's own rows
 from the design reviews among them. Every bench of the column simulates the
 drawn sense core (yansa_sense) from its extraction, about 78 fF of wiring,
-with the other cells as schematics. signoff's own table labels such a mixed
+with the other cells as schematics. The bit cell and the sixteen-row array
+are drawn too and signed off alone (signoff/yansa_array.toml); the column
+does not simulate their extraction yet. signoff's own table labels such a mixed
 netlist "schematic", so the Netlist column says which cell is extracted.
 `make docs` writes the tables of both documents from the runs copied into
 docs/runs/, and each table names its run.
@@ -120,7 +122,8 @@ extraction, its offset at tt and the latch-capacitance rows).
 Outside CI: `make wlm-table` remakes benches/cell_margin_wlm.csv (WLm and alpha
 per corner from 100 samples each, about 14 minutes on 3 cores) and
 docs/wnm_vs_wl.png; `make netlists` remakes the generated netlist and decks;
-`make layout` builds the sense core's GDS in build/layout (CI runs it);
+`make layout` builds the sense core's and the bit cell's and array's GDS in
+build/layout (CI runs it);
 `make crossings` runs each block's shortest bench at the six crossings and
 writes docs/crossings.md; `make mc-1000` runs 1000 samples of the cell at tt
 and sf (about 52 minutes on 4 cores) and writes docs/mc1000.md, its CSV and
@@ -131,8 +134,9 @@ with the run's name (see its `--help`).
 
 ## Files
 
-- spice/: the seven leaf cells and the generated column.
+- spice/: the seven leaf cells, the sixteen-row array and the generated column.
 - layout/yansa_sense.py: the sense core drawn from the kit's device cells (`make layout`; picture docs/yansa_sense_layout.png).
+- layout/yansa_bitcell.py: the bit cell drawn on the kit's layers, its mirrored tiles and the sixteen-row array yansa_array16 (`make layout`; pictures docs/yansa_bitcell_layout.png and docs/yansa_array16_layout.png).
 - benches/: plain ngspice decks (column, read_timing, write_trip and cell_margin
   with their post scripts, leakage, sa_noise) and two command benches (sa_offset, a trim search by
   alterparam in one ngspice run per sample, and model, the error model's own
@@ -142,7 +146,9 @@ with the run's name (see its `--help`).
   the linear error model (model.py),
   tested by tests/ with pytest.
 - signoff/: yansa.limits.toml (the specification's locked limits, a copy),
-  yansa.toml (cells, benches, the project's rows and faults), pending.
+  yansa.toml (cells, benches, the project's rows and faults), the drawn
+  blocks' configurations yansa_sense.toml and yansa_array.toml with their
+  locked limits, pending.
 - tools/: the generators of the column netlist, the AWNM table, the
   Monte Carlo record, the crossings, the read plot and the result tables
   (make_docs.py); docs/runs/ holds the runs the tables come from.

@@ -45,6 +45,58 @@ From `signoff run signoff/yansa_sense.toml` of 2026-12-25 on a clean clone of th
 
 ![Sense core layout](yansa_sense_layout.png)
 
+The bit cell (yansa_bitcell) is drawn on the kit's layers as a thin cell,
+4.50 by 1.51 um, so 6.80 um2 a bit. The kit's own SRAM macro cell takes
+about 3.5 um2 a bit (its 16 by 2 tile of 5.92 by 18.92 um). The right half
+is the left half turned by 180 degrees, so both inverters and both access
+devices are drawn alike. BL and BLB run on Metal2 from edge to edge, the
+wordline on Metal3 across, VDD on Metal2 down the middle and VSS on Metal2
+at both side edges with a Metal3 rail along the bottom. The NMOS bodies sit
+on the substrate pin VSUB and the PMOS on the well pin VNW, apart from VSS
+and VDD. Every cell carries its own substrate and well tap, which the lone
+cell needs for the latch-up rules (LU.a, LU.b) and for LVS of its body
+pins; rows that meet top edge to top edge share them.
+
+Sixteen cells, odd rows mirrored, make yansa_array16, 4.50 by 24.16 um, with
+row 0 at the far end, the wordline pins on Metal3 at the driver's edge, the
+bitline and supply pins on Metal2 at the sense core's edge, and eight
+Metal3 VSS straps across. Its configuration, signoff/yansa_array.toml,
+holds DRC, LVS and extraction of both cells, the drawn cell's AWNM row, the
+array's bitline match and the wordlines' coupling to the two bitlines; its
+planted fault places one row without its mirror, which LVS refuses.
+Extracted, each bitline carries 12.05 fF of wiring at the array's pins
+(BL 12.052, BLB 12.029 fF, no coupling between them), against the 6.4 fF
+that the column's netlist still assumes for the sixteen pitches; the access
+devices' junctions, some 4 fF a bitline, stay in their device models.
+
+<!-- begin make docs: array -->
+From `signoff run signoff/yansa_array.toml` of 2026-12-25 on the working tree with the drawn bit cell and array, not yet committed; every cell extracted. Its verdict was SIGNOFF PASS. Values in docs/runs/yansa_array.csv.
+
+| Figure | Limit | Result, worst case | Netlist |
+|---|---|---|---|
+| AWNM mean/sigma, 100 samples, on the drawn cell | >= 6.0 | 12.9 (sf) | cell and array extracted |
+| Extracted wiring of BL against BLB at the array's pins | +-1 % | 0.19 % (every corner) | cell and array extracted |
+| A wordline's coupling to BL against BLB, largest | <= 0.1 fF | 0.0006 fF (every corner) | cell and array extracted |
+<!-- end make docs: array -->
+
+The drawn cell's AWNM mean/sigma at sf, 12.9 over the row's 100 samples, is
+lower than the schematic cell's 16.6 (awnm_mu_sigma), though its nominal
+margin is the same. The difference is in the draw, not in the drawing. The
+extracted netlist names and orders its devices differently, so each sample
+gives its devices other random offsets. Over 300 samples of each (`signoff
+sim signoff/yansa_array.toml cell_margin --corner sf --samples 300`, and the
+same of signoff/yansa.toml, 2026-12-25) the mean AWNM is 649 mV drawn and
+647 mV schematic, with sigma 45.9 and 38.2 mV (mean/sigma 14.1 and 16.9).
+The offsets that the same seeds give, printed from the kit's model in an
+operating-point run, have a sigma of 22.4 mV on the drawn cell's q-side
+access device and 19.1 mV on the schematic's, against the kit's 20 mV for
+that size. The access device sets most of the AWNM's spread, so the two
+sigmas differ by about that ratio.
+
+![Bit cell layout](yansa_bitcell_layout.png)
+
+![Sixteen-row array layout](yansa_array16_layout.png)
+
 ## Pins
 
 | Pin | Direction | Function |

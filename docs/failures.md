@@ -578,3 +578,45 @@ Fix: none yet; every point holds the 120 mV budget, and the spread stands
 in signoff/pending. Less fixed delay needs faster detector and KILL drivers
 or more replica cells on a larger RBL, both charge that the 0.25 pJ row
 does not leave.
+
+## Bit cell layout: contact and gate rules on a dense cell
+Cause: the first drawing of yansa_bitcell (layout/yansa_bitcell.py, checked
+with `signoff run` on a scratch configuration of the cell) broke a run of
+front-end rules. Contacts on the 0.28 um access strip need 0.07 um of Activ
+around them (Cnt.c); the pull-down drain ended 0.07 um past its gate
+(Act.c asks 0.23 um); the 0.20 um PMOS gate narrowed 0.05 um past its Activ
+(Gat.c asks the 0.18 um endcap over the whole gate length); poly and
+Metal1 pieces overlapping by 0.01 um left diagonal necks (Gat.a, M1.a); the
+N+ to P+ spacing was first taken to the PMOS strip, not its contact pads
+(NW.c, NW.d); minimum taps and landing pads fell under the area rules
+(Act.d, pSD.k, M1.d) and via endcaps (M1.c1, V1.c1).
+Fix: the strip widened to 0.30 um at each contact, the drain to 0.23 um,
+the PMOS gate full length 0.18 um past its Activ (the cell went from 1.49
+to 1.51 um tall), longer overlaps, the PMOS 0.075 um further out, longer
+taps and tall Metal1 landing strips.
+
+## Bit cell layout: VSS in two pieces, vias and rails at the edges
+Cause: LVS found the right VSS rail as a net of its own, since the two
+Metal2 VSS rails met nowhere inside the cell. In the mirrored tiles, vias
+0.075 um from the edge sat 0.15 um from their images (V1.b, V2.b ask
+0.22 um), and two x-mirrored VSS rails merge into a 0.62 um line, which must
+keep 0.24 um to BLB (M2.e), not 0.21 um.
+Fix: a Metal3 VSS rail along the bottom edge joins the two; vias 0.205 um
+in from the edges; the cell 0.03 um wider.
+
+## Bit cell layout: the bitline pair 3% apart
+Cause: the side margins left BL 0.21 fF and BLB 0.32 fF of coupling to VSS
+in the cell, and BL also couples to the substrate tap's Metal1 in the top
+left corner (about 16 aF a cell), which BLB has no counterpart of; the
+first array extracted BL at 12.05 fF and BLB at 11.69 fF. Widening the
+whole right VSS rail by 15 nm balanced the array but broke M2.e in the
+x-mirrored tiles.
+Fix: the left VSS rail at 0.24 um from BL as the right is from BLB, and a
+0.03 um tab, 0.66 um long, on the right VSS rail opposite the tap: the pair
+extracts 12.05 and 12.03 fF (0.19%, signoff/yansa_array.toml).
+
+## Array picture showed one cell
+Cause: the --image step of layout/yansa_bitcell.py chose the cell by its
+index in the layout being written, but the view loads the GDS afresh, where
+the indices differ.
+Fix: the cells are chosen by name.
