@@ -21,8 +21,8 @@ the logic checks and the place-and-route flow do not apply.
  TM, VWLM ─► yansa_wl_supply ─► VWL ─┐            (TM high: VWL = VWLM >= 0.45 V)
  WLB<15:0> ─► yansa_wl_driver x16 ───┴─► WL<i>    (each ends at KILL)
                                           ▼
-   yansa_bitcell x16 ══ BL / BLB ══ yansa_sense ── DT/DC ─► yansa_dout_latch ─► DOUT
-   (+ wire load)           ▲        precharge trio (CLK),      ▲
+   yansa_array16 ══════ BL / BLB ══ yansa_sense ── DT/DC ─► yansa_dout_latch ─► DOUT
+   (16 x yansa_bitcell)    ▲        precharge trio (CLK),      ▲
  D ─► yansa_write_driver ─ WBL/WBLB column select (WE): NMOS and PMOS pairs,
                                     isolation (SAEC or WE),    │
                                     latch + buffered tail (SAEC)
@@ -54,7 +54,7 @@ netlist "schematic", so the Netlist column says which cell is extracted.
 docs/runs/, and each table names its run.
 
 <!-- begin make docs: results-cell -->
-From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 964d0cc), with an empty HOME, in .ci/run; every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the drawn bit cell and array (commit 8c9d649), with an empty HOME, in .ci/run; every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
@@ -63,7 +63,7 @@ From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the desi
 <!-- end make docs: results-cell -->
 
 <!-- begin make docs: results -->
-From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 964d0cc), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the drawn bit cell and array (commit 8c9d649), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
@@ -105,19 +105,22 @@ failed is on the pending list (signoff/pending), which CI prints. `.ci/run` is
 CI: it installs what it uses, runs `make test`, checks the generated netlists
 and result tables against their generators, runs `signoff run` on each
 configuration in signoff/ and prints the pending list. On 8 cores of an
-otherwise idle machine, a clean clone with an empty HOME took 2076 s (about 35
-minutes; 2026-12-25, commit 964d0cc): the spec check 1645 s, the planted
-faults 373 s (their three copies share the cores two each, and the model
-fault's five runs take three turns). The spec check ran 170 s longer than at
-commit 64a643d, with the reworked self-timed read's new runs (write_trip_self
-at tt, read_self_short at four points, the replica's mismatch at both
-temperature ends for both polarities, the leakage bench's three copies).
-Before the self-timed read CI took 1219 s; with the replica first built it
-took 2217 s on a clean clone (docs/failures.md has what brought it down). The
-30-minute aim is not met here by 276 s. The verdicts were SIGNOFF OPEN for
-yansa (only write_bl failed, on the pending list with its out_of_reach
-records) and SIGNOFF PASS for yansa_sense (the drawn core: DRC, LVS,
-extraction, its offset at tt and the latch-capacitance rows).
+otherwise idle machine, a clean clone with an empty HOME took 2122 s (about 35
+minutes; 2026-12-25, commit 8c9d649): the column's spec check 1605 s, its
+planted faults 369 s (their three copies share the cores two each, and the
+model fault's five runs take three turns), the spec checks of the drawn cell
+and array 84 s and of the sense core 48 s. The column's spec check ran 130 s
+longer than at commit 64a643d, with the reworked self-timed read's new runs
+(write_trip_self at tt, read_self_short at four points, the replica's mismatch
+at both temperature ends for both polarities, the leakage bench's three
+copies). Before the self-timed read CI took 1219 s; with the replica first
+built it took 2217 s on a clean clone (docs/failures.md has what brought it
+down). The 30-minute aim is not met here by 322 s. The verdicts were SIGNOFF
+OPEN for yansa (only write_bl failed, on the pending list with its
+out_of_reach records), SIGNOFF PASS for yansa_array (the drawn bit cell and
+array: DRC, LVS, extraction, the drawn cell's AWNM row and the bitline and
+wordline coupling rows) and SIGNOFF PASS for yansa_sense (the drawn core: DRC,
+LVS, extraction, its offset at tt and the latch-capacitance rows).
 
 Outside CI: `make wlm-table` remakes benches/cell_margin_wlm.csv (WLm and alpha
 per corner from 100 samples each, about 14 minutes on 3 cores) and

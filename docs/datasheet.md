@@ -21,7 +21,7 @@ sign-off do not apply to it.
  TM, VWLM --> yansa_wl_supply --> VWL --+          (TM high: VWL = VWLM >= 0.45 V)
  WLB<15:0> -> yansa_wl_driver x16 ------+--> WL<i>
                                             |
-   yansa_bitcell x16 == BL / BLB == yansa_sense -- DT/DC --> yansa_dout_latch --> DOUT
+   yansa_array16 ====== BL / BLB == yansa_sense -- DT/DC --> yansa_dout_latch --> DOUT
                            ^        precharge trio (CLK),
  D --> yansa_write_driver - WBL/WBLB column select (WE): NMOS and PMOS pairs,
                                     isolation held from SAE or WE to precharge,
@@ -34,7 +34,7 @@ its extraction. Its own configuration, signoff/yansa_sense.toml, also holds
 the wiring of its two latch nodes to a match:
 
 <!-- begin make docs: core -->
-From `signoff run signoff/yansa_sense.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 964d0cc), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF PASS. Values in docs/runs/yansa_sense.csv.
+From `signoff run signoff/yansa_sense.toml` of 2026-12-25 on a clean clone of the design with the drawn bit cell and array (commit 8c9d649), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF PASS. Values in docs/runs/yansa_sense.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
@@ -70,7 +70,7 @@ that the column's netlist still assumes for the sixteen pitches; the access
 devices' junctions, some 4 fF a bitline, stay in their device models.
 
 <!-- begin make docs: array -->
-From `signoff run signoff/yansa_array.toml` of 2026-12-25 on the working tree with the drawn bit cell and array, not yet committed; every cell extracted. Its verdict was SIGNOFF PASS. Values in docs/runs/yansa_array.csv.
+From `signoff run signoff/yansa_array.toml` of 2026-12-25 on a clean clone of the design with the drawn bit cell and array (commit 8c9d649), with an empty HOME, in .ci/run; every cell extracted. Its verdict was SIGNOFF PASS. Values in docs/runs/yansa_array.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
@@ -165,7 +165,7 @@ bold, and a dash marks a corner at which the row is not set. `make docs`
 writes these tables from the runs in docs/runs/.
 
 <!-- begin make docs: cell -->
-From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 964d0cc), with an empty HOME, in .ci/run; every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the drawn bit cell and array (commit 8c9d649), with an empty HOME, in .ci/run; every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -185,7 +185,7 @@ schematics, and the offset rows take 40 mismatch samples of the extracted
 core:
 
 <!-- begin make docs: column -->
-From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 964d0cc), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the drawn bit cell and array (commit 8c9d649), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -217,7 +217,7 @@ Read timing is judged at the slow corner, at both ends of the temperature
 range:
 
 <!-- begin make docs: read -->
-From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 964d0cc), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the drawn bit cell and array (commit 8c9d649), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | ss, -40 C | ss, 85 C | Netlist |
 |---|---|---|---|---|
@@ -257,7 +257,7 @@ faults are in doc/self_timed_read.md; the review cases are R26-R32 in
 doc/design_review.rst.
 
 <!-- begin make docs: self -->
-From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 964d0cc), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the drawn bit cell and array (commit 8c9d649), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -270,7 +270,7 @@ From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the desi
 <!-- end make docs: self -->
 
 <!-- begin make docs: self-points -->
-From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the reworked self-timed read (commit 964d0cc), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the drawn bit cell and array (commit 8c9d649), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
