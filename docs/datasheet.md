@@ -405,5 +405,10 @@ release:
   aim of 60 mV; every point holds the 120 mV read budget. The fixed delays
   that the energy row leaves carry most of the split
   (doc/self_timed_read.md, Spread over the corners).
-- The bit cell and the sixteen-row array are not drawn yet (pending row
-  yansa_array); only the sense core is drawn and extracted.
+- The bit cell and the sixteen-row array are drawn and signed off alone,
+  but the column still simulates the schematic cell with the estimated
+  bitline (pending row yansa_column_extracted). A scratch run of the column
+  on their extraction (2026-12-25, tt and ss) put the bitline's 12 fF of
+  drawn wiring in place of the 6.4 fF estimate and missed energy_margin
+  (0.217 pJ against 0.2125 pJ), energy_self (0.251 against 0.25 pJ) and the
+  120 mV read budget at ss, 85 C (103 mV; the specification's 60 mV holds).
