@@ -1,8 +1,8 @@
 * yansa_wl_driver: wordline driver, one a row
 .subckt yansa_wl_driver WLB KILL SK WL VWL VDD VSS
 * SK: the NOR's pull-up supply. Each group of four array rows shares its
-* headers (in yansa_replica), which turn SK off while KILL is high; the
-* replica row's driver takes its enable there.
+* headers (in yansa_replica), which in the self-timed mode turn SK off while
+* KILL is high; the replica row's driver takes its enable there.
 
 * input stage, sel = NOR(WLB, KILL)
 * Minimum WLB devices: the PMOS channel couples WLB's fast edge into sel,

@@ -80,7 +80,7 @@ signoff/pending.
 ## Energy
 
 Every fF that switches in a read costs about 1.4 fJ at 1.2 V. KILL (about
-17 fF with its track, sixteen NOR gates and four headers) and SAEC (about
+13 fF with its track, sixteen NOR gates and four headers) and SAEC (about
 15 fF) must switch; the replica row, RBL and the few gates between add the
 rest. In a write only sr switches, and in the bench-timed mode nothing. The
 road there is in docs/failures.md; wider detector and SAEC drivers shorten
