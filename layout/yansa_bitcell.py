@@ -4,15 +4,13 @@ import sys
 
 import pya
 
+from sg13g2_layers import new_layout, snap
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build/layout/yansa_bitcell.gds")
 PNG = os.path.join(ROOT, "docs/yansa_bitcell_layout.png")
 ARRAY_PNG = os.path.join(ROOT, "docs/yansa_array16_layout.png")
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-          "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-          "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
-          "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25)}
 
 # The cell is a thin cell: the left NMOS column (pull-down md1 under access
 # ma1), the two PMOS in a shared n-well in the middle, and the right NMOS
@@ -66,15 +64,7 @@ EDGE_VIA = 0.205                 # keeps Via1 and Via2 0.22 from their images ac
 VDD_X = CENTRE_X
 TAP = 0.32
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-cell = layout.create_cell("yansa_bitcell")
-layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-
-
-def snap(v):
-    return round(v / 0.005) * 0.005
+layout, cell, layer = new_layout("yansa_bitcell")
 
 
 def box(name, x1, y1, x2, y2, turn=False, target=None):

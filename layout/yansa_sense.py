@@ -14,6 +14,7 @@ KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
+from sg13g2_layers import new_layout, snap  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build/layout/yansa_sense.gds")
@@ -149,21 +150,7 @@ GAP = 0.34          # Activ to Activ between instances
 PITCH = 0.46        # Metal2 track pitch
 ROW_GAP = 0.2
 STRAP = 1.0         # width of the VSS (left) and VDD (right) Metal2 straps
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-          "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
-          "Metal4": (50, 0), "pSD": (14, 0), "NWell": (31, 0),
-          "Substrate": (40, 0), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
-          "Metal2.text": (10, 25), "Metal3.text": (30, 25)}
-
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("yansa_sense")
-layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-
-
-def snap(v):
-    return round(v / 0.005) * 0.005
+layout, top, layer = new_layout("yansa_sense")
 
 
 def box(name, x1, y1, x2, y2):

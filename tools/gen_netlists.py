@@ -180,13 +180,18 @@ def pattern_ops():
     return ops
 
 
+def cell_node(inst, row, node):
+    """A storage node (q or qb) of one row's cell inside a column instance."""
+    return f"{inst}.xarr.xc{row}.{node}"
+
+
 def ic_cells(inst, first_data):
     """Cells start holding the complement of their first write, so every write flips."""
     lines = []
     for i, d in enumerate(first_data):
         q = "{vdd}" if d == 0 else "0"
         qb = "0" if d == 0 else "{vdd}"
-        lines.append(f".ic v({inst}.xarr.xc{i}.q)={q} v({inst}.xarr.xc{i}.qb)={qb}")
+        lines.append(f".ic v({cell_node(inst, i, 'q')})={q} v({cell_node(inst, i, 'qb')})={qb}")
     return lines
 
 
@@ -752,7 +757,7 @@ def write_trip_deck(self_timed=False):
           "",
           "alterparam trip_centre = $trip_free",
           "reset",
-          f"save v(vdd) v(vwlm) v(dout) {wl} v(xcol.xarr.xc{TRIP_ROW}.q)",
+          f"save v(vdd) v(vwlm) v(dout) {wl} v({cell_node('xcol', TRIP_ROW, 'q')})",
           f"tran 50p {t_end:.1f}n",
           "meas tran vh find v(vdd) at=1n",
           "let wl_low = 0.1*vh",
@@ -769,7 +774,7 @@ def write_trip_deck(self_timed=False):
         mid = t_write + (WLB_FALL_W + WLB_RISE_W) / 2
         L += [
             f"* step {i}",
-            f"meas tran qs{i} find v(xcol.xarr.xc{TRIP_ROW}.q) at={t_set + T_SAMPLE:.2f}n",
+            f"meas tran qs{i} find v({cell_node('xcol', TRIP_ROW, 'q')}) at={t_set + T_SAMPLE:.2f}n",
             f"let set{i} = qs{i} gt vh_half",
             f"meas tran r10_{i} when {wl}=$&wl_low rise=1 td={t_set + WLB_FALL_W - 0.1:.2f}n",
             f"meas tran r90_{i} when {wl}=$&wl_high rise=1 td={t_set + WLB_FALL_W - 0.1:.2f}n",
@@ -782,7 +787,7 @@ def write_trip_deck(self_timed=False):
 
             f"meas tran wf{i} when {wl}=$&wl_low fall=1 td={mid:.2f}n",
             f"meas tran pk{i} max {wl} from={t_write + WLB_FALL_W - T_TM_WL:.2f}n to=$&wf{i}",
-            f"meas tran qw{i} find v(xcol.xarr.xc{TRIP_ROW}.q) at={t_write + T_SAMPLE:.2f}n",
+            f"meas tran qw{i} find v({cell_node('xcol', TRIP_ROW, 'q')}) at={t_write + T_SAMPLE:.2f}n",
             f"meas tran rf{i} when {wl}=$&wl_low fall=1 td={t_read + read_end:.2f}n",
             f"meas tran rpk{i} max {wl} from={t_read + WLB_FALL:.2f}n to=$&rf{i}",
             f"let over_vdd[{2 * i + 1}] = rpk{i} - vh",
