@@ -63,7 +63,10 @@ rl2 vdd d2 1k noisy=0
 .control
 set num_threads=1
 * each analysis makes its own plot: results are carried in variables
-* 1. tracking phase
+* 1. tracking phase, after its operating point's isolation state
+op
+let isd = (v(vdd) - v(xsa.iso)) / v(vdd)
+set isodrive = $&isd
 noise v(xsa.sal, xsa.salb) vin dec 20 1e8 1e11
 let vt = onoise_total
 set vtrack = $&vt
@@ -85,6 +88,7 @@ let cf = csal * 1e15
 let gmu = $gmv * 1e3
 let fng = fn / 1e9
 let ntot = sqrt(nt^2 + np^2)
+echo iso_drive_frac = $isodrive
 echo noise_track_mv = $&nt
 echo csal_ff = $&cf
 echo pair_gm_ms = $&gmu
