@@ -48,8 +48,12 @@ xsa bl blb clk sae we wbl wblb dt dc vdd 0 yansa_sense
 xdl dt dc sae dout vdd 0 yansa_dout_latch
 * wire estimate 2 fF plus 5 fF of load on DOUT
 cdout dout 0 7f
-* stated states for the operating point: latch nodes precharged, DOUT low
+* stated states for the operating point: latch nodes precharged, DOUT low.
+* With CLK high the isolation control's keeper holds iso either way; seed the
+* state that precharge leaves (iso low, isob high), else the operating point
+* may settle with the isolation pair off and the latch nodes floating.
 .nodeset v(xsa.sal)={vdd-0.05} v(xsa.salb)={vdd-0.05} v(xdl.q)=0 v(xdl.qb)={vdd}
+.nodeset v(xsa.iso)=0 v(xsa.isob)={vdd}
 
 * ---- 2. the latch NMOS pair with the loop broken ----
 vg1 g1 0 dc {0.75*vdd} ac 1

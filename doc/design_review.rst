@@ -372,6 +372,12 @@ Cases from the review of the drawn core, the model and the datasheet
        ``crossings``, ``read-plot``, ``signoff``) depends on ``layout``.
      - ``make test`` and ``make column`` on a fresh clone with an empty HOME
      - fixed
+   * - The noise bench's operating point left iso high at four corners, so
+       the latch floated and the noise read 7-10 times low.
+     - minor
+     - ``.nodeset`` seeds iso low and isob high, as precharge leaves them.
+     - rows ``sa_noise_iso_on`` and ``sa_noise_csal``
+     - fixed
 
 Cases from the review of the self-timed read plan
 -------------------------------------------------

@@ -232,8 +232,8 @@ The 40 offset samples lie high. Over 200 samples at tt the offset sigma is
 --samples 200`, 2026-12-23), and the error model's estimate below is lower
 still. The leakage is dominated by the write driver's 10 um pull-downs and
 the column select, both sized for the low bitline while writing. The noise
-is an estimate from `.noise` in the tracking phase (D13 in
-doc/design_review.rst).
+is an estimate from `.noise` in the tracking phase, with the isolation pair
+on as precharge leaves it (D13 in doc/design_review.rst).
 
 A read of a 0 at the slowest read corner, with the extracted core (made by
 `make read-plot`, tools/plot_read.py): BL develops its split by the time

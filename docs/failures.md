@@ -620,3 +620,16 @@ Cause: the --image step of layout/yansa_bitcell.py chose the cell by its
 index in the layout being written, but the view loads the GDS afresh, where
 the indices differ.
 Fix: the cells are chosen by name.
+
+## sa_noise: the latch measured floating
+Cause: with CLK high the isolation control's keeper holds iso either way,
+and the noise bench's operating point settled with iso at VDD at tt, ff, sf
+and fs, so the isolation pair was off and sal and salb floated. Their noise
+fell below the 100 MHz lower limit, the backed-out latch node capacitance
+read 976-1504 fF and the noise 0.077-0.13 mV. Only ss settled with iso low
+(20.1 fF, 0.74 mV). Runs: `signoff sim signoff/yansa.toml sa_noise` at each
+corner, sense core extracted, 2026-12-25.
+Fix: the deck's `.nodeset` seeds iso low and isob high, the state that
+precharge leaves. Rows `sa_noise_iso_on` and `sa_noise_csal` hold that
+state and a 10-50 fF latch node at every corner. Same runs after the fix:
+20.1-20.5 fF and 0.74-0.93 mV, worst at fs.
