@@ -80,6 +80,11 @@ From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the desi
 Rows missed in this run: standby_leakage (stretch), write_bl.
 <!-- end make docs: results -->
 
+The column on the drawn bit cell and array (a scratch run on their
+extraction, 2026-12-25) misses energy_margin (0.217 pJ), energy_self
+(0.251 pJ) and the 120 mV read budget (103 mV at ss, 85 C), as
+signoff/pending lists.
+
 The model's AWNM sigma against the Monte Carlo, the specification's goal, is
 in the datasheet.
 

@@ -299,7 +299,9 @@ input pins' sources deliver adds 0.051 pJ bench-timed (the SAE pin charges
 the core's SAE gates) and 0.038 pJ self-timed, 0.262 and
 0.284 pJ in all. The replica's own supply takes 0.035 pJ an
 access of the self-timed figure (about 67 fJ a read at tt in read_self,
-SAEC included). The specification's energy row holds in both modes.
+SAEC included). On the estimated bitline the specification's energy row
+holds in both modes. On the drawn array's extraction the self-timed mode
+misses it (Not yet met).
 
 Idle at ff, 1.32 V, 85 C (the leakage bench of the same run), the column
 with its replica takes 184.1 nA with STE low (row standby_idle, at most
@@ -359,7 +361,12 @@ normal-probability axes conventional WNM shows no tail on its small side in
 ## Write margin and its measurement
 
 The write noise margin WNM(WL) is the smallest square in the write channel of
-the cell's two transfer curves, negative once they cross. Below a corner's
+the cell's two transfer curves, negative once they cross. The curve of the
+inverter that drives Q is taken with QB forced from -0.35 VDD to VDD, not from
+0 V (benches/cell_margin.sp). In the upper part of the linear range the write
+channel's neck lies below ground, and curves stopped at 0 V bend WNM(WL)
+upward above the trip, so the WLm and alpha table below applies only to
+curves so extended. Below a corner's
 WLm the access device is saturated in every sample and WNM falls linearly
 with WL, with slope alpha. AWNM is WNM at WLm extrapolated to VDD:
 AWNM = WNM(WLm) + alpha (VDD - WLm). WLm and alpha come from 100 samples a
