@@ -101,6 +101,8 @@ COLUMN_LINES = (
     Line("Highest step that held, below the DC trip", ("write_trip_hold_gap",), ".1f", CORE),
     Line("Standby leakage, VWLM at VDD", ("standby_leakage",), ".0f", CORE),
     Line("Amplifier input noise, .noise estimate", ("sa_noise",), ".2g", CORE),
+    Line("Noise bench: VDD less iso at the operating point, over VDD", ("sa_noise_iso_on",), ".2f", CORE),
+    Line("Noise bench: latch node capacitance from the tracking noise", ("sa_noise_csal",), ".1f", CORE),
     Line("16 kbit macro write failure, error model", ("macro_write_yield",), ".3g", MODEL),
 )
 

@@ -54,7 +54,7 @@ netlist "schematic", so the Netlist column says which cell is extracted.
 docs/runs/, and each table names its run.
 
 <!-- begin make docs: results-cell -->
-From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the drawn bit cell and array (commit 8c9d649), with an empty HOME, in .ci/run; every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the noise bench's isolation state seeded (commit a06aba7), with an empty HOME, in .ci/run; every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
@@ -63,7 +63,7 @@ From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the desi
 <!-- end make docs: results-cell -->
 
 <!-- begin make docs: results -->
-From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the drawn bit cell and array (commit 8c9d649), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the noise bench's isolation state seeded (commit a06aba7), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
@@ -75,7 +75,7 @@ From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the desi
 | Energy per access in the self-timed mode | <= 0.25 pJ | 0.245 pJ (tt) | core extracted |
 | 16 kbit macro write failure, error model | <= 32.3 ppm | 32.1 ppm (every corner) | model of the schematic cell and the extracted core |
 | Standby leakage, VWLM at VDD | <= 30 nA (stretch) | 184 nA (ff), missed | core extracted |
-| Amplifier input noise, .noise estimate | <= 1 mV (stretch) | 0.74 mV (ss) | core extracted |
+| Amplifier input noise, .noise estimate | <= 1 mV (stretch) | 0.93 mV (fs) | core extracted |
 
 Rows missed in this run: standby_leakage (stretch), write_bl.
 <!-- end make docs: results -->
@@ -110,17 +110,17 @@ failed is on the pending list (signoff/pending), which CI prints. `.ci/run` is
 CI: it installs what it uses, runs `make test`, checks the generated netlists
 and result tables against their generators, runs `signoff run` on each
 configuration in signoff/ and prints the pending list. On 8 cores of an
-otherwise idle machine, a clean clone with an empty HOME took 2122 s (about 35
-minutes; 2026-12-25, commit 8c9d649): the column's spec check 1605 s, its
-planted faults 369 s (their three copies share the cores two each, and the
+otherwise idle machine, a clean clone with an empty HOME took 1992 s (about 33
+minutes; 2026-12-25, commit a06aba7): the column's spec check 1585 s, its
+planted faults 256 s (their three copies share the cores two each, and the
 model fault's five runs take three turns), the spec checks of the drawn cell
-and array 84 s and of the sense core 48 s. The column's spec check ran 130 s
-longer than at commit 64a643d, with the reworked self-timed read's new runs
+and array 81 s and of the sense core 41 s. The reworked self-timed read's runs
 (write_trip_self at tt, read_self_short at four points, the replica's mismatch
 at both temperature ends for both polarities, the leakage bench's three
-copies). Before the self-timed read CI took 1219 s; with the replica first
-built it took 2217 s on a clean clone (docs/failures.md has what brought it
-down). The 30-minute aim is not met here by 322 s. The verdicts were SIGNOFF
+copies) lengthened the column's spec check by about 130 s. Before the
+self-timed read CI took 1219 s; with the replica first built it took 2217 s
+on a clean clone (docs/failures.md has what brought it down). The 30-minute
+aim is not met here by 192 s. The verdicts were SIGNOFF
 OPEN for yansa (only write_bl failed, on the pending list with its
 out_of_reach records), SIGNOFF PASS for yansa_array (the drawn bit cell and
 array: DRC, LVS, extraction, the drawn cell's AWNM row and the bitline and

@@ -34,7 +34,7 @@ its extraction. Its own configuration, signoff/yansa_sense.toml, also holds
 the wiring of its two latch nodes to a match:
 
 <!-- begin make docs: core -->
-From `signoff run signoff/yansa_sense.toml` of 2026-12-25 on a clean clone of the design with the drawn bit cell and array (commit 8c9d649), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF PASS. Values in docs/runs/yansa_sense.csv.
+From `signoff run signoff/yansa_sense.toml` of 2026-12-25 on a clean clone of the design with the noise bench's isolation state seeded (commit a06aba7), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF PASS. Values in docs/runs/yansa_sense.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
@@ -70,7 +70,7 @@ that the column's netlist still assumes for the sixteen pitches; the access
 devices' junctions, some 4 fF a bitline, stay in their device models.
 
 <!-- begin make docs: array -->
-From `signoff run signoff/yansa_array.toml` of 2026-12-25 on a clean clone of the design with the drawn bit cell and array (commit 8c9d649), with an empty HOME, in .ci/run; every cell extracted. Its verdict was SIGNOFF PASS. Values in docs/runs/yansa_array.csv.
+From `signoff run signoff/yansa_array.toml` of 2026-12-25 on a clean clone of the design with the noise bench's isolation state seeded (commit a06aba7), with an empty HOME, in .ci/run; every cell extracted. Its verdict was SIGNOFF PASS. Values in docs/runs/yansa_array.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|
@@ -165,7 +165,7 @@ bold, and a dash marks a corner at which the row is not set. `make docs`
 writes these tables from the runs in docs/runs/.
 
 <!-- begin make docs: cell -->
-From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the drawn bit cell and array (commit 8c9d649), with an empty HOME, in .ci/run; every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the noise bench's isolation state seeded (commit a06aba7), with an empty HOME, in .ci/run; every cell as a schematic. The bit-cell rows of the run below. Values in docs/runs/yansa_cell.csv.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -185,7 +185,7 @@ schematics, and the offset rows take 40 mismatch samples of the extracted
 core:
 
 <!-- begin make docs: column -->
-From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the drawn bit cell and array (commit 8c9d649), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the noise bench's isolation state seeded (commit a06aba7), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -209,7 +209,9 @@ From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the desi
 | Lowest step that flipped, above the DC trip | <= 30 mV | 11.2 | 13.3 | 9.4 | 13.3 | 13.5 | core extracted |
 | Highest step that held, below the DC trip | <= 30 mV | 8.8 | 6.7 | 10.6 | 6.7 | 6.5 | core extracted |
 | Standby leakage, VWLM at VDD | <= 30 nA (stretch) | - | - | **184** | - | - | core extracted |
-| Amplifier input noise, .noise estimate | <= 1 mV (stretch) | 0.089 | 0.74 | 0.13 | 0.077 | 0.1 | core extracted |
+| Amplifier input noise, .noise estimate | <= 1 mV (stretch) | 0.84 | 0.74 | 0.91 | 0.75 | 0.93 | core extracted |
+| Noise bench: VDD less iso at the operating point, over VDD | >= 0.9 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | core extracted |
+| Noise bench: latch node capacitance from the tracking noise | 10 to 50 fF | 20.3 | 20.1 | 20.5 | 20.3 | 20.1 | core extracted |
 | 16 kbit macro write failure, error model | <= 32.3 ppm | 32.1 | 32.1 | 32.1 | 32.1 | 32.1 | model of the schematic cell and the extracted core |
 <!-- end make docs: column -->
 
@@ -217,7 +219,7 @@ Read timing is judged at the slow corner, at both ends of the temperature
 range:
 
 <!-- begin make docs: read -->
-From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the drawn bit cell and array (commit 8c9d649), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the noise bench's isolation state seeded (commit a06aba7), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | ss, -40 C | ss, 85 C | Netlist |
 |---|---|---|---|---|
@@ -257,7 +259,7 @@ faults are in doc/self_timed_read.md; the review cases are R26-R32 in
 doc/design_review.rst.
 
 <!-- begin make docs: self -->
-From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the drawn bit cell and array (commit 8c9d649), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the noise bench's isolation state seeded (commit a06aba7), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -270,7 +272,7 @@ From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the desi
 <!-- end make docs: self -->
 
 <!-- begin make docs: self-points -->
-From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the drawn bit cell and array (commit 8c9d649), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
+From `signoff run signoff/yansa.toml` of 2026-12-25 on a clean clone of the design with the noise bench's isolation state seeded (commit a06aba7), with an empty HOME, in .ci/run; yansa_sense extracted, the other cells as schematics. Its verdict was SIGNOFF OPEN: only write_bl failed, which is on the pending list with its out_of_reach records. Values in docs/runs/yansa.csv.
 
 | Figure | Limit | Result, worst case | Netlist |
 |---|---|---|---|

@@ -11,7 +11,7 @@
 | Energy per access, averaged over the pattern | at most 0.25 | 0.21088 | pJ | tt | 0.21088 | 0.21088 | met on the schematic |
 | AWNM sigma at typical from the linear error model | no limit | 42.257 | mV | tt | 42.257 | 42.257 | measured on the schematic (stretch) |
 | Standby column leakage | at most 30 | 184.07 | nA | ff | 184.07 | 184.07 | missed on the schematic (stretch) |
-| Amplifier input-referred noise, an estimate from .noise | at most 1 | 0.74391 | mV | ss | 0.076957 | 0.74391 | met on the schematic (stretch) |
+| Amplifier input-referred noise, an estimate from .noise | at most 1 | 0.92567 | mV | fs | 0.74391 | 0.92567 | met on the schematic (stretch) |
 | WE falling to CLK falling at the sense core's pins, least over the pattern's writes (D2) | at least 0.3 | 1.0999 | ns | fs | 1.0999 | 1.1003 | met on the schematic |
 | Highest low bitline while a wordline writes, over the pattern (D3) | at most 10 | 13.453 | mV | ff | 7.4062 | 13.453 | missed on the schematic |
 | Writes after which DOUT is more than 10% of VDD from the last bit read, over the pattern | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -65,3 +65,5 @@
 | Read SNM of the lobe around Q = 1, mean/sigma at least 5.0 (sigma/mean at most 0.2) | at most 0.2 | 0.074049 |  | ff, sigma/mean of 100 samples | 0.049145 | 0.074049 | met on the schematic |
 | Read SNM of the lobe around Q = 0, mean/sigma at least 5.0 (sigma/mean at most 0.2) | at most 0.2 | 0.079609 |  | fs, sigma/mean of 100 samples | 0.055083 | 0.079609 | met on the schematic |
 | Mean sense-amplifier offset over 40 fixed-seed samples, on the extracted core | at least -2, at most 2 | -1.1406 | mV | tt, mean of 40 samples | -1.1406 | -1.0781 | met |
+| Noise bench: VDD less iso at the operating point, fraction of VDD (isolation pair on) | at least 0.9 | 0.99999 |  | ff | 0.99999 | 1 | met on the schematic |
+| Noise bench: latch node capacitance backed out of the tracking-phase noise | at least 10, at most 50 | 20.075 | fF | fs | 20.075 | 20.454 | met on the schematic |
