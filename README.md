@@ -117,7 +117,8 @@ model fault's five runs take three turns), the spec checks of the drawn cell
 and array 81 s and of the sense core 41 s. The reworked self-timed read's runs
 (write_trip_self at tt, read_self_short at four points, the replica's mismatch
 at both temperature ends for both polarities, the leakage bench's three
-copies) lengthened the column's spec check by about 130 s. Before the
+copies) lengthened the column's spec check by 130 s (from the CI run of
+commit 64a643d to that of 8c9d649). Before the
 self-timed read CI took 1219 s; with the replica first built it took 2217 s
 on a clean clone (docs/failures.md has what brought it down). The 30-minute
 aim is not met here by 192 s. The verdicts were SIGNOFF
